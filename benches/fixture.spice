@@ -1,0 +1,69 @@
+* bench fixture
+.subckt rx vdd vss vslicer ibias inp inn outp outn obsp obsn clk dp dn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en
+xchain vdd vss inp inn outp outn ibias obsp obsn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en chain
+
+* slicer load on its own supply, and 100 um of wire
+xslicer vslicer vss outp outn clk dp dn slicer
+cwop outp vss 10f
+cwon outn vss 10f
+
+* pad and probe on the observation outputs
+cobsp obsp vss 5p
+cobsn obsn vss 5p
+.ends rx
+
+* Drive the static pins from the global parameters gain1, gain2, code1 and code2 with test mode off
+.subckt levels vdd vss g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en
+vg1_0 g1_0 vss {vdd*(floor(gain1/1)-2*floor(gain1/2))}
+vg1_1 g1_1 vss {vdd*(floor(gain1/2)-2*floor(gain1/4))}
+vg1_2 g1_2 vss {vdd*(floor(gain1/4)-2*floor(gain1/8))}
+vg2_0 g2_0 vss {vdd*(floor(gain2/1)-2*floor(gain2/2))}
+vg2_1 g2_1 vss {vdd*(floor(gain2/2)-2*floor(gain2/4))}
+vg2_2 g2_2 vss {vdd*(floor(gain2/4)-2*floor(gain2/8))}
+vc1_0 c1_0 vss {vdd*(floor(code1/1)-2*floor(code1/2))}
+vc1_1 c1_1 vss {vdd*(floor(code1/2)-2*floor(code1/4))}
+vc1_2 c1_2 vss {vdd*(floor(code1/4)-2*floor(code1/8))}
+vc1_3 c1_3 vss {vdd*(floor(code1/8)-2*floor(code1/16))}
+vc1_4 c1_4 vss {vdd*(floor(code1/16)-2*floor(code1/32))}
+vc1_5 c1_5 vss {vdd*(floor(code1/32)-2*floor(code1/64))}
+vc2_0 c2_0 vss {vdd*(floor(code2/1)-2*floor(code2/2))}
+vc2_1 c2_1 vss {vdd*(floor(code2/2)-2*floor(code2/4))}
+vc2_2 c2_2 vss {vdd*(floor(code2/4)-2*floor(code2/8))}
+vc2_3 c2_3 vss {vdd*(floor(code2/8)-2*floor(code2/16))}
+vc2_4 c2_4 vss {vdd*(floor(code2/16)-2*floor(code2/32))}
+vc2_5 c2_5 vss {vdd*(floor(code2/32)-2*floor(code2/64))}
+vtap1 tap1_en vss 0
+vtap2 tap2_en vss 0
+vobs obs_en vss 0
+.ends levels
+
+* Floating 100 ohm antenna whose EMF is v(drive), midpoint tied by 1 GOhm only.
+.subckt antenna drive inp inn vss
+eemfp sp mid drive vss 0.5
+eemfn mid sn drive vss 0.5
+rsp sp inp 50
+rsn sn inn 50
+rmid mid vss 1g
+.ends antenna
+
+* Chain, loads and static pins for the benches without logic
+.subckt statics vdd vss vslicer ibias inp inn outp outn obsp obsn clk dp dn
+xrx vdd vss vslicer ibias inp inn outp outn obsp obsn clk dp dn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en rx
+xlevels vdd vss g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en levels
+.ends statics
+
+* Unit PAM pattern of eight pulses, 2 ns at half height with 750 ps edges, 20 ns apart
+.subckt pattern out vss delay=0
+vpattern out vss pwl(
++ 0 0 18.625n 0 19.375n 1 20.625n 1 21.375n 0 38.625n 0
++ 39.375n -1 40.625n -1 41.375n 0 58.625n 0 59.375n -1 60.625n -1
++ 61.375n 0 78.625n 0 79.375n 1 80.625n 1 81.375n 0 98.625n 0
++ 99.375n -1 100.625n -1 101.375n 0 118.625n 0 119.375n 1 120.625n 1
++ 121.375n 0 138.625n 0 139.375n 1 140.625n 1 141.375n 0 158.625n 0
++ 159.375n -1 160.625n -1 161.375n 0) td={delay}
+.ends pattern

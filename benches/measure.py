@@ -1,0 +1,412 @@
+#!/usr/bin/env python3
+"""Bench measurements"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+SOURCE_OHMS = 100.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns, least_rows=2):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = path.read_text().split("\n")
+    header = lines[0].split() if lines else []
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(rows) < least_rows:
+        raise MeasureError(f"{path}: fewer than {least_rows} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value not finite")
+    return {name: data[:, header.index(name)] for name in columns}
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name}: not finite")
+    print(f"{name} = {value:.6g}")
+
+
+# Frequency response
+
+def db20(value):
+    return 20.0 * np.log10(np.abs(value))
+
+
+def bandwidth(freq, response):
+    """-3 dB frequency referred to the lowest swept frequency, log-interpolated."""
+    magnitude = np.abs(response)
+    target = magnitude[0] / math.sqrt(2.0)
+    below = np.nonzero(magnitude < target)[0]
+    if below.size == 0:
+        raise MeasureError("response never falls 3 dB within the sweep")
+    k = below[0]
+    if k == 0:
+        raise MeasureError("response starts below its own reference")
+    f0, f1 = math.log(freq[k - 1]), math.log(freq[k])
+    m0, m1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    share = (math.log(target) - m0) / (m1 - m0)
+    return math.exp(f0 + share * (f1 - f0))
+
+
+def complex_column(table, real, imag):
+    return table[real] + 1j * table[imag]
+
+
+def measure_ac(folder):
+    gains = {}
+    for code in range(8):
+        table = read_table(folder / f"ac_g{code}.txt", ["frequency", "gr", "gi"])
+        gains[code] = (table["frequency"], complex_column(table, "gr", "gi"))
+        emit(f"gain_code{code}_db", float(db20(gains[code][1][0])))
+
+    widths = {"trim0": bandwidth(*gains[7])}
+    for bank, code in (("nbank", 63), ("pbank", 31)):
+        table = read_table(folder / f"ac_bank{code}.txt", ["frequency", "gr", "gi"])
+        widths[bank] = bandwidth(table["frequency"], complex_column(table, "gr", "gi"))
+    for name, width in widths.items():
+        emit(f"bw_{name}_mhz", width / 1e6)
+
+    peak = float(np.max(db20(gains[7][1])) - db20(gains[7][1][0]))
+    gain_max = float(db20(gains[7][1][0]))
+    gain_min = float(db20(gains[0][1][0]))
+    emit("peaking_db", peak)
+    emit("gain_max_db", gain_max)
+    emit("gain_span_db", gain_max - gain_min)
+    emit("bw_mhz", min(widths.values()) / 1e6)
+
+
+# Input match
+
+def reflection_db(impedance, reference=SOURCE_OHMS):
+    # Floor an exact match at -180 dB so that it still prints
+    reflection = np.abs((impedance - reference) / (impedance + reference))
+    return db20(np.maximum(reflection, 1e-9))
+
+
+def worst_in_band(freq, values, low, high):
+    band = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+    if not np.any(band):
+        raise MeasureError(f"no point between {low:g} and {high:g} Hz")
+    if freq.min() > low * (1 + 1e-6) or freq.max() < high * (1 - 1e-6):
+        raise MeasureError(f"sweep does not cover {low:g} to {high:g} Hz")
+    return float(np.max(values[band]))
+
+
+def measure_s11(folder):
+    worst_300 = []
+    worst_600 = []
+    for code in (7, 0):
+        table = read_table(folder / f"s11_g{code}.txt", ["frequency", "zr", "zi"])
+        freq = table["frequency"]
+        s11 = reflection_db(complex_column(table, "zr", "zi"))
+        worst_300.append(worst_in_band(freq, s11, 10e6, 300e6))
+        worst_600.append(worst_in_band(freq, s11, 10e6, 600e6))
+        emit(f"s11_code{code}_db", worst_300[-1])
+    emit("s11_db", max(worst_300))
+    emit("s11_600_db", max(worst_600))
+
+
+# Noise figure
+
+def noise_figure_db(input_noise, kelvin, source_ohms=SOURCE_OHMS):
+    """Noise figure with the source referred to 290 K.
+
+    input_noise is the input-referred noise density (V/rtHz) at the source EMF, which
+    holds the source resistance at the simulation temperature.
+    """
+    source_at_sim = 4 * BOLTZMANN * kelvin * source_ohms
+    source_at_ref = 4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms
+    total = input_noise ** 2 - source_at_sim + source_at_ref
+    if total < source_at_ref * (1 - 1e-6):
+        raise MeasureError("input noise below the source's own")
+    return 10 * math.log10(total / source_at_ref)
+
+
+def corner_kelvin():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    return float(text) + 273.15
+
+
+def measure_noise(folder):
+    table = read_table(folder / "noise.txt", ["frequency", "inoise_spectrum"], least_rows=1)
+    index = int(np.argmin(np.abs(table["frequency"] - 100e6)))
+    if abs(table["frequency"][index] - 100e6) > 1e6:
+        raise MeasureError("no noise point at 100 MHz")
+    density = float(table["inoise_spectrum"][index])
+    emit("input_noise_nv", density * 1e9)
+    emit("nf_db", noise_figure_db(density, corner_kelvin()))
+
+
+# Loop stability
+
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain from a voltage and a current injection at one break point.
+
+    voltage_ratio is -v(return side)/v(forward side) with the voltage source driven,
+    current_ratio is -i(return side)/i(forward side) with the current source driven.
+    """
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def loop_gain(folder, mode):
+    voltage = read_table(folder / f"stb_{mode}_v.txt", ["frequency", "xr", "xi", "yr", "yi"])
+    current = read_table(folder / f"stb_{mode}_i.txt", ["frequency", "ir", "ii", "jr", "ji"])
+    if not np.allclose(voltage["frequency"], current["frequency"]):
+        raise MeasureError("injection sweeps differ")
+    forward = complex_column(voltage, "xr", "xi")
+    back = complex_column(voltage, "yr", "yi")
+    injected = complex_column(current, "jr", "ji")
+    returned = complex_column(current, "ir", "ii")
+    voltage_ratio = -back / forward
+    current_ratio = -returned / (injected + returned)
+    return voltage["frequency"], double_injection(voltage_ratio, current_ratio)
+
+
+def phase_margin(freq, gain):
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 1.0:
+        raise MeasureError("loop gain below 0 dB at the lowest frequency")
+    below = np.nonzero(magnitude < 1.0)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never crosses 0 dB")
+    k = below[0]
+    share = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    crossing = math.exp(math.log(freq[k - 1]) + share * (math.log(freq[k]) - math.log(freq[k - 1])))
+    angle = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180.0 + angle, crossing
+
+
+def measure_stb(folder):
+    freq, differential = loop_gain(folder, "dm")
+    margin, crossing = phase_margin(freq, differential)
+    _, common = loop_gain(folder, "cm")
+    emit("loop_gain_db", float(db20(differential[0])))
+    emit("crossover_mhz", crossing / 1e6)
+    emit("cm_loop_gain_db", float(np.max(db20(common))))
+    emit("phase_margin_deg", margin)
+
+
+# Bias start-up
+
+DROP_NAMES = ["tia", "vga1", "vga2", "buf"]
+LIVE_DROPS = {"tia": 0.25, "vga1": 0.15, "vga2": 0.11, "buf": 0.05}
+
+
+def settle_time(time, trace, final, band=0.02):
+    """Time of the last sample outside +/-band of final, or an error if the end is outside."""
+    outside = np.abs(trace - final) > band * abs(final)
+    if outside[-1]:
+        raise MeasureError("never settles within the band")
+    late = np.nonzero(outside)[0]
+    return float(time[late[-1] + 1]) if late.size else float(time[0])
+
+
+def ramp_end(time, supply):
+    final = supply[-1]
+    reached = np.nonzero(supply >= (1 - 1e-6) * final)[0]
+    return float(time[reached[0]])
+
+
+def measure_startup(folder):
+    live = read_table(folder / "startup_op.txt", ["index"] + DROP_NAMES, least_rows=1)
+    targets = {name: float(live[name][-1]) for name in DROP_NAMES}
+    for name, value in targets.items():
+        if value < LIVE_DROPS[name]:
+            raise MeasureError(f"operating point not live: {name} drop {value:.3f} V")
+    worst = 0.0
+    for ramp in ("fast", "slow"):
+        table = read_table(folder / f"startup_{ramp}.txt", ["time", "supply"] + DROP_NAMES)
+        end = ramp_end(table["time"], table["supply"])
+        settled = max(settle_time(table["time"], table[name], targets[name]) for name in DROP_NAMES)
+        delay = max(0.0, settled - end)
+        emit(f"settle_{ramp}_us", delay * 1e6)
+        worst = max(worst, delay)
+    emit("settle_us", worst * 1e6)
+
+
+# Power
+
+def measure_power(folder):
+    table = read_table(folder / "power.txt", ["time", "supply", "current"])
+    keep = table["time"] >= table["time"][-1] - 200e-9
+    power = np.trapezoid(table["supply"][keep] * -table["current"][keep], table["time"][keep])
+    span = table["time"][keep][-1] - table["time"][keep][0]
+    emit("power_mw", power / span * 1e3)
+
+
+# Slicer decisions
+
+def rising_edges(time, wave, level):
+    above = wave > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def pulse_centres(time, pattern):
+    """Centres and signs of the unit pulses in a +/-1 pattern waveform."""
+    centres = []
+    for sign in (1.0, -1.0):
+        starts = rising_edges(time, sign * pattern, 0.5)
+        ends = rising_edges(time, -sign * pattern, -0.5)
+        for start in starts:
+            later = ends[ends > start]
+            if later.size == 0:
+                raise MeasureError("pulse without an end")
+            centres.append(((start + later[0]) / 2, sign))
+    return sorted(centres)
+
+
+def count_errors(table, supply, after=0.0):
+    clock_edges = rising_edges(table["time"], table["clk"], supply / 2)
+    pulses = [(centre, sign) for centre, sign in pulse_centres(table["time"], table["pat"])
+              if centre > after]
+    if not pulses:
+        raise MeasureError("no pulses")
+    errors = 0
+    for centre, sign in pulses:
+        edges = clock_edges[clock_edges > centre]
+        if edges.size == 0:
+            raise MeasureError("pulse without a slicer clock")
+        # Read the latch halfway into the evaluate phase
+        read_at = edges[0] + 2e-9
+        if read_at > table["time"][-1]:
+            raise MeasureError("decision after the end of the run")
+        decision = np.interp(read_at, table["time"], table["dp"] - table["dn"])
+        if abs(decision) < supply / 2:
+            errors += 1
+        elif np.sign(decision) != sign:
+            errors += 1
+    return errors, len(pulses)
+
+
+def measure_pulse(folder):
+    total = 0
+    for name in ("pulse_g7", "pulse_g0"):
+        table = read_table(folder / f"{name}.txt", ["time", "pat", "clk", "dp", "dn", "supply"])
+        errors, count = count_errors(table, float(table["supply"][-1]))
+        emit(f"{name}_pulses", count)
+        emit(f"{name}_errors", errors)
+        total += errors
+    emit("errors", total)
+
+
+# Trim search
+
+TRIM_COLUMNS = ["time", "supply", "test", "done", "out", "obs", "trace"]
+
+
+def window_mean(time, wave, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError(f"too few samples between {start:g} and {stop:g} s")
+    return float(np.mean(wave[keep]))
+
+
+def code_value(table, prefix, supply):
+    return sum((1 << bit) for bit in range(6) if table[f"{prefix}{bit}"][-1] > supply / 2)
+
+
+def trim_figures(table, supply):
+    time = table["time"]
+    test_edges = rising_edges(time, table["test"], supply / 2)
+    if test_edges.size == 0:
+        raise MeasureError("test_en never rises")
+    done_edges = rising_edges(time, table["done"], supply / 2)
+    if done_edges.size == 0:
+        raise MeasureError("done never rises")
+    settle = 40e-9
+    if time[-1] - done_edges[0] < settle + 20e-9:
+        raise MeasureError("run ends too soon after done")
+    before = window_mean(time, table["out"], test_edges[0] - 20e-9, test_edges[0])
+    start = done_edges[0] + 20e-9
+    after = window_mean(time, table["out"], start, time[-1])
+    pad = window_mean(time, table["obs"] - table["trace"], start, time[-1])
+    return before, after, pad, done_edges[0]
+
+
+def measure_trim(folder):
+    columns = TRIM_COLUMNS + [f"c1_{bit}" for bit in range(6)] + [f"c2_{bit}" for bit in range(6)]
+    table = read_table(folder / "trim.txt", columns)
+    supply = float(table["supply"][-1])
+    before, after, pad, done = trim_figures(table, supply)
+    emit("code1", code_value(table, "c1_", supply))
+    emit("code2", code_value(table, "c2_", supply))
+    emit("search_us", done * 1e6)
+    emit("offset_before_mv", before * 1e3)
+    emit("padbuf_offset_mv", pad * 1e3)
+    emit("residual_signed_mv", after * 1e3)
+    emit("residual_offset_mv", abs(after) * 1e3)
+
+
+def measure_system(folder):
+    table = read_table(folder / "system.txt", ["time", "supply", "test", "done", "pat", "clk", "dp", "dn"])
+    supply = float(table["supply"][-1])
+    done = rising_edges(table["time"], table["done"], supply / 2)
+    exits = rising_edges(table["time"], -table["test"], -supply / 2)
+    if exits.size == 0:
+        raise MeasureError("test_en never falls")
+    errors, count = count_errors(table, supply, after=exits[-1])
+    # A search that never finished counts as one more error
+    missed = 0 if done.size else 1
+    emit("pulses", count)
+    emit("search_done", 1 - missed)
+    emit("errors", errors + missed)
+
+
+MEASURES = {
+    "ac": measure_ac,
+    "s11": measure_s11,
+    "noise": measure_noise,
+    "stb": measure_stb,
+    "startup": measure_startup,
+    "power": measure_power,
+    "pulse": measure_pulse,
+    "trim": measure_trim,
+    "system": measure_system,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MEASURES:
+        print(f"usage: measure.py {{{','.join(MEASURES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        MEASURES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,48 @@
+* whole circuit with logic
+.include fixture.spice
+.include logic.spice
+.include ../cells/core.spice
+.include ../cells/chain.spice
+.param lag=0.5n start=2u
+
+vdd vdd 0 {vdd}
+vslicer vslicer 0 {vdd}
+iibias vdd ibias 100u
+
+* 2.5 mV of planted DC offset plus 2 mV PAM pulses once the trim is over
+xpattern pat 0 pattern delay={start}
+vplanted offset 0 2.5m
+edrive drive offset pat 0 2m
+xantenna drive inp inn 0 antenna
+
+* slicer clock, one rising edge a pulse after the chain delay
+vclock clkdrive 0 pulse(0 {vdd} {start + 20n + lag} 100p 100p 5n 20n)
+rclock clkdrive clk 50
+
+* 50 MHz test clock, reset, then test mode for the search only
+vtclk tclk 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+vreset rst_n 0 pwl(0 0 40n 0 40.2n {vdd})
+vtest test_en 0 pwl(0 0 200n 0 200.2n {vdd} 1.9u {vdd} 1.9002u 0)
+
+xlogic vdd 0 tclk rst_n test_en cmp g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en done logic
+xtester vdd 0 obsp obsn cmp tester
+xrx vdd 0 vslicer ibias inp inn outp outn obsp obsn clk dp dn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en rx
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+tran 0.2n 2.175u 0 0.5n
+let supply = v(vdd)
+let test = v(test_en)
+let done = v(done)
+let pat = v(pat)
+let clk = v(clk)
+let dp = v(dp)
+let dn = v(dn)
+wrdata system.txt supply test done pat clk dp dn
+.endc
+.end

@@ -1,0 +1,21 @@
+* core
+.subckt core vdd vss inp inn outp outn vbn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en tracep tracen
+
+* first gain stage and its tap
+xvga1 vdd vss inp inn v1p v1n vbn g1_0 g1_1 g1_2 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 vga1
+xtap1 vdd vss v1p v1n tap1_en tracep tracen tap
+
+* second gain stage
+xvga2 vdd vss v1p v1n v2p v2n vbn g2_0 g2_1 g2_2 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 vga2
+
+* slicer buffer and its tap
+xbuf vdd vss v2p v2n outp outn vbn buf
+xtap2 vdd vss outp outn tap2_en tracep tracen tap
+
+* wires between stages, about 50 um each
+cwv1p v1p vss 5f
+cwv1n v1n vss 5f
+cwv2p v2p vss 5f
+cwv2n v2n vss 5f
+.ends core

@@ -1,0 +1,31 @@
+* padbuf
+.subckt padbuf vdd vss tracep tracen obsp obsn obs_en vbi
+
+* invert enable
+xmip enb obs_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, static control
+xmin enb obs_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static control
+
+* follow the trace
+xmfp vdd tracep obsp vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=32 ad=29.6 as=29.6 pd=214 ps=214 $ 96 um^2 sets 0.49 mV pair sigma, short l leaves sink headroom
+xmfn vdd tracen obsn vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=32 ad=29.6 as=29.6 pd=214 ps=214 $ 96 um^2 sets 0.49 mV pair sigma, short l leaves sink headroom
+
+* mirror vbi into the sinks
+xmsp obsp sinkg vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=4 ad=10.9 as=10.9 pd=76.7 ps=76.7 $ 4x the vbi diode, 0.4 mA, 250 um^2
+xmsn obsn sinkg vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=4 ad=10.9 as=10.9 pd=76.7 ps=76.7 $ 4x the vbi diode, 0.4 mA, 250 um^2
+
+* gate the sinks
+* Switch the sink gates rather than the sink sources, because a series switch would add its own mismatch to the sink current.
+xmgn sinkg obs_en vbi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak near vbi at ss_cold, the pfet carries it
+xmgp sinkg enb vbi vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes vbi (about 1.1 V) at every corner
+xmgd sinkg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sinks off
+
+* ground the trace when off
+xmtp tracep enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel for low leakage on the trace
+xmtn tracen enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel for low leakage on the trace
+
+* add wire loads
+cwobsp obsp vss 10f
+cwobsn obsn vss 10f
+cwsinkg sinkg vss 5f
+cwenb enb vss 3f
+.ends

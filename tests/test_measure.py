@@ -1,0 +1,305 @@
+"""Bench measurements against signals with known answers"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" " + " ".join(names)]
+    lines += [" " + " ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def single_pole(freq, gain, pole):
+    return gain / (1 + 1j * freq / pole)
+
+
+# Table reader
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_table(tmp_path / "absent.txt", ["time"])
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / "garbled_table.txt", ["time", "supply"])
+
+
+def test_missing_column_fails(tmp_path):
+    write_table(tmp_path / "t.txt", {"time": np.arange(3.0), "supply": np.ones(3)})
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.read_table(tmp_path / "t.txt", ["time", "current"])
+
+
+def test_nan_fails(tmp_path):
+    write_table(tmp_path / "t.txt", {"time": np.arange(3.0), "supply": np.array([1.0, np.nan, 1.0])})
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.read_table(tmp_path / "t.txt", ["time", "supply"])
+
+
+# Gain and bandwidth
+
+def test_bandwidth_of_single_pole():
+    freq = np.logspace(6, 10, 81)
+    width = measure.bandwidth(freq, single_pole(freq, 20.0, 650e6))
+    assert width == pytest.approx(650e6, rel=0.01)
+
+
+def test_bandwidth_without_rolloff_fails():
+    freq = np.logspace(6, 8, 21)
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth(freq, single_pole(freq, 20.0, 1e12))
+
+
+def ac_folder(folder, gains, banks):
+    freq = np.logspace(6, 10, 81)
+    for code in range(8):
+        response = single_pole(freq, gains[code], 700e6)
+        write_table(folder / f"ac_g{code}.txt", {"frequency": freq, "gr": response.real, "gi": response.imag})
+    for code, pole in banks.items():
+        response = single_pole(freq, gains[7], pole)
+        write_table(folder / f"ac_bank{code}.txt", {"frequency": freq, "gr": response.real, "gi": response.imag})
+
+
+def figures(capsys):
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+@pytest.mark.parametrize("banks", [{63: 400e6, 31: 500e6}, {63: 500e6, 31: 400e6}])
+def test_ac_takes_worst_bank_in_either_order(tmp_path, capsys, banks):
+    gains = {code: 2.0 * (code + 1) for code in range(8)}
+    ac_folder(tmp_path, gains, banks)
+    measure.measure_ac(tmp_path)
+    values = figures(capsys)
+    assert values["gain_max_db"] == pytest.approx(20 * math.log10(16.0), abs=0.01)
+    assert values["gain_span_db"] == pytest.approx(20 * math.log10(8.0), abs=0.01)
+    assert values["bw_mhz"] == pytest.approx(400, rel=0.01)
+
+
+def test_ac_missing_bank_fails(tmp_path):
+    ac_folder(tmp_path, {code: 1.0 + code for code in range(8)}, {63: 400e6})
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.measure_ac(tmp_path)
+
+
+# Input match
+
+def test_reflection_of_known_loads():
+    assert measure.reflection_db(np.array([50.0]))[0] == pytest.approx(20 * math.log10(1 / 3))
+    assert measure.reflection_db(np.array([200.0]))[0] == pytest.approx(20 * math.log10(1 / 3))
+    assert measure.reflection_db(np.array([300.0]))[0] == pytest.approx(20 * math.log10(0.5))
+
+
+@pytest.mark.parametrize("order", [(7, 0), (0, 7)])
+def test_s11_takes_worst_code(tmp_path, capsys, order):
+    freq = np.logspace(7, 9, 81)
+    loads = dict(zip(order, (100.0, 50.0)))
+    for code, ohms in loads.items():
+        write_table(tmp_path / f"s11_g{code}.txt",
+                    {"frequency": freq, "zr": np.full_like(freq, ohms), "zi": np.zeros_like(freq)})
+    measure.measure_s11(tmp_path)
+    values = figures(capsys)
+    assert values["s11_db"] == pytest.approx(20 * math.log10(1 / 3), abs=1e-4)
+
+
+def test_s11_sweep_short_of_band_fails(tmp_path):
+    freq = np.logspace(7, 8, 21)
+    for code in (7, 0):
+        write_table(tmp_path / f"s11_g{code}.txt",
+                    {"frequency": freq, "zr": np.full_like(freq, 60.0), "zi": np.zeros_like(freq)})
+    with pytest.raises(measure.MeasureError, match="cover"):
+        measure.measure_s11(tmp_path)
+
+
+# Noise figure
+
+def test_noiseless_amplifier_is_zero_db_at_any_temperature():
+    for kelvin in (233.15, 300.15, 358.15):
+        source = math.sqrt(4 * measure.BOLTZMANN * kelvin * 100)
+        assert measure.noise_figure_db(source, kelvin) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_equal_added_noise_is_three_db():
+    kelvin = 358.15
+    source = 4 * measure.BOLTZMANN * kelvin * 100
+    added = 4 * measure.BOLTZMANN * 290 * 100
+    assert measure.noise_figure_db(math.sqrt(source + added), kelvin) == pytest.approx(
+        10 * math.log10(2), abs=1e-9)
+
+
+def test_noise_below_source_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(1e-10, 300.0)
+
+
+# Loop stability
+
+def two_pole_loop(freq, dc_gain, first, second):
+    return dc_gain / ((1 + 1j * freq / first) * (1 + 1j * freq / second))
+
+
+def test_double_injection_recovers_loaded_loop():
+    freq = np.logspace(6, 10, 41)
+    forward_gain = two_pole_loop(freq, 8.0, 1e9, 4e9)
+    forward_z = 1 / (1j * 2 * np.pi * freq * 1.1e-12) + 0 * freq
+    return_z = 175.0 + 0 * freq
+    voltage_ratio = forward_gain + return_z / forward_z
+    current_ratio = (1 + forward_gain) * forward_z / return_z
+    expected = forward_gain * forward_z / (forward_z + return_z)
+    assert np.allclose(measure.double_injection(voltage_ratio, current_ratio), expected)
+
+
+def test_phase_margin_of_two_pole_loop():
+    freq = np.logspace(6, 11, 2001)
+    gain = two_pole_loop(freq, 10.0, 100e6, 1e9)
+    margin, crossing = measure.phase_margin(freq, gain)
+    # closed form: |T| = 1 at the crossing
+    omega = crossing
+    assert abs(two_pole_loop(np.array([omega]), 10.0, 100e6, 1e9)[0]) == pytest.approx(1.0, rel=0.01)
+    expected = 180 - math.degrees(math.atan(omega / 100e6) + math.atan(omega / 1e9))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert 40 < margin < 60
+
+
+def test_loop_without_crossing_fails():
+    freq = np.logspace(6, 10, 41)
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.phase_margin(freq, two_pole_loop(freq, 100.0, 1e12, 4e12))
+    with pytest.raises(measure.MeasureError, match="below 0 dB"):
+        measure.phase_margin(freq, two_pole_loop(freq, 0.8, 1e9, 4e9))
+
+
+# Start-up
+
+def test_settle_time_of_exponential():
+    time = np.linspace(0, 10e-6, 100001)
+    trace = 0.5 * (1 - np.exp(-time / 1e-6))
+    settled = measure.settle_time(time, trace, 0.5)
+    assert settled == pytest.approx(1e-6 * math.log(50), rel=0.01)
+
+
+def test_stuck_bias_fails_against_live_target():
+    time = np.linspace(0, 10e-6, 101)
+    stuck = np.full_like(time, 0.001)
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        measure.settle_time(time, stuck, 0.5)
+
+
+def startup_folder(folder, live, late):
+    write_table(folder / "startup_op.txt", {"index": np.array([0.0, 0.0]),
+                                            **{name: np.full(2, live) for name in measure.DROP_NAMES}})
+    for ramp, end in (("fast", 1e-6), ("slow", 100e-6)):
+        time = np.linspace(0, end + 6e-6, 20001)
+        supply = 1.8 * np.clip(time / end, 0, 1)
+        settle = end + (late if ramp == "slow" else 0.2e-6)
+        trace = np.where(time < settle, 0.0, live)
+        write_table(folder / f"startup_{ramp}.txt",
+                    {"time": time, "supply": supply, **{name: trace for name in measure.DROP_NAMES}})
+
+
+def test_startup_counts_from_ramp_end(tmp_path, capsys):
+    startup_folder(tmp_path, 0.4, 1.5e-6)
+    measure.measure_startup(tmp_path)
+    values = figures(capsys)
+    assert values["settle_fast_us"] == pytest.approx(0.2, abs=0.01)
+    assert values["settle_us"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_startup_refuses_dead_operating_point(tmp_path):
+    startup_folder(tmp_path, 0.01, 0.5e-6)
+    with pytest.raises(measure.MeasureError, match="not live"):
+        measure.measure_startup(tmp_path)
+
+
+# Power
+
+def test_power_of_constant_draw(tmp_path, capsys):
+    time = np.linspace(0, 300e-9, 301)
+    write_table(tmp_path / "power.txt",
+                {"time": time, "supply": np.full_like(time, 1.8), "current": np.full_like(time, -6.4e-3)})
+    measure.measure_power(tmp_path)
+    assert figures(capsys)["power_mw"] == pytest.approx(11.52, rel=1e-6)
+
+
+# Slicer decisions
+
+def pulse_table(signs, decisions, supply=1.8, offset=0.0):
+    time = np.arange(0, 40e-9 * len(signs) + 40e-9, 20e-12)
+    pattern = np.zeros_like(time)
+    clock = np.zeros_like(time)
+    positive = np.zeros_like(time)
+    negative = np.zeros_like(time)
+    for k, (sign, decision) in enumerate(zip(signs, decisions)):
+        centre = offset + 20e-9 + 40e-9 * k
+        pattern[np.abs(time - centre) < 1e-9] = sign
+        high = (time > centre + 0.5e-9) & (time < centre + 5.5e-9)
+        clock[high] = supply
+        positive[high] = supply if decision > 0 else 0.0
+        negative[high] = 0.0 if decision > 0 else supply
+    return {"time": time, "pat": pattern, "clk": clock, "dp": positive, "dn": negative,
+            "supply": np.full_like(time, supply)}
+
+
+def test_pulse_errors_counted():
+    signs = [1, -1, -1, 1, -1]
+    assert measure.count_errors(pulse_table(signs, signs), 1.8) == (0, 5)
+    wrong = [1, 1, -1, -1, -1]
+    assert measure.count_errors(pulse_table(signs, wrong), 1.8) == (2, 5)
+
+
+def test_pulse_without_clock_fails():
+    table = pulse_table([1, -1], [1, -1])
+    table["clk"] = np.zeros_like(table["clk"])
+    with pytest.raises(measure.MeasureError, match="clock"):
+        measure.count_errors(table, 1.8)
+
+
+# Trim search
+
+def trim_table(before, after, pad, done_at=1.8e-6, stop=1.92e-6):
+    time = np.arange(0, stop, 1e-9)
+    test = np.where(time > 200e-9, 1.8, 0.0)
+    done = np.where(time > done_at, 1.8, 0.0)
+    out = np.where(time < 200e-9, before, after)
+    trace = np.full_like(time, 0.010)
+    table = {"time": time, "supply": np.full_like(time, 1.8), "test": test, "done": done,
+             "out": out, "obs": trace + pad, "trace": trace}
+    return table
+
+
+@pytest.mark.parametrize("before, after", [(0.040, -0.0012), (-0.030, 0.0025)])
+def test_trim_figures_keep_sign_and_window(before, after):
+    values = measure.trim_figures(trim_table(before, after, 0.0004), 1.8)
+    assert values[0] == pytest.approx(before)
+    assert values[1] == pytest.approx(after)
+    assert values[2] == pytest.approx(0.0004)
+
+
+def test_trim_without_done_fails():
+    with pytest.raises(measure.MeasureError, match="done"):
+        measure.trim_figures(trim_table(0.04, 0.001, 0.0, done_at=5e-6), 1.8)
+
+
+def test_trim_code_read_from_bits():
+    table = {f"c1_{bit}": np.array([0.0, 1.8 if bit in (0, 3, 5) else 0.0]) for bit in range(6)}
+    assert measure.code_value(table, "c1_", 1.8) == 41
+
+
+def test_command_line_rejects_unknown_measure():
+    assert measure.main(["measure.py", "nokit"]) == 2
