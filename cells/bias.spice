@@ -14,7 +14,7 @@ xmp2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=7.25 as=7.25 p
 
 * unit output leg
 xmp3 vbn pref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=13 as=13 pd=95.2 ps=95.2 $ twice the core branch
-xmnu vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.7 ps=13.7 $ four units at unit density
+xmnu vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ four units, 8 um fingers like every tail so the mirrors bin alike
 
 * start-up
 xmps sense pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.03 as=2.03 pd=15.2 ps=15.2 $ quarter of the core branch

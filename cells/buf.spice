@@ -9,8 +9,8 @@ xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=9.28 as=9.28 pd=66.3 ps=66.3 ; 24 units, 0.6 mA
 
 * loads
-xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=1.29 ; RL about 290 ohm, 0.1 V drop
-xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=1.29
+xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=1.67 ; RL about 330 ohm, 0.1 V drop
+xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=1.67
 
 * wire estimates
 cwoutp outp vss 5f

@@ -6,7 +6,7 @@ xm1 outp inn tail vss sky130_fd_pr__nfet_01v8 w=400 l=0.2 nf=40 ad=60.9 as=60.9 
 xm2 outn inp tail vss sky130_fd_pr__nfet_01v8 w=400 l=0.2 nf=40 ad=60.9 as=60.9 pd=432 ps=432 
 
 * tail
-xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=32 ad=49.3 as=49.3 pd=350 ps=350 $ 160 units, 4.0 mA
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=40 ad=48.7 as=48.7 pd=348 ps=348 $ 160 units, 4.0 mA
 
 * loads
 xrl1a vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=3.1 $ two 500 ohm halves make RL = 250 ohm and halve the current density

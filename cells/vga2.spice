@@ -10,10 +10,8 @@ xtailp sp vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd
 xtailn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 
 * loads
-xrlpu vdd mp vss sky130_fd_pr__res_high_po w=2.85 l=2.94 ; two equal segments make RL about 960 ohm, 0.22 V drop
-xrlpl mp outp vss sky130_fd_pr__res_high_po w=2.85 l=2.94
-xrlnu vdd mn vss sky130_fd_pr__res_high_po w=2.85 l=2.94
-xrlnl mn outn vss sky130_fd_pr__res_high_po w=2.85 l=2.94
+xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=8.39 ; one piece, so one head a side, RL about 1.1 kohm for a 0.22 V drop
+xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=8.39
 
 * degeneration
 xrsfix sp sn vss sky130_fd_pr__res_high_po w=2.85 l=10.18 ; sets code 0 gain
@@ -71,68 +69,68 @@ xndp4nb xp4 tsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0
 * trim banks
 * Bank spans the whole load because one res_high_po head alone exceeds RL/8 at w=2.85.
 * Fingers are single instances because ngspice bins a multi-finger pfet by total width and then fails its model check.
-xbankn0f0 outn bn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit finger about 7*31 RL at tt, full bank lowers RL by 1/8
-xbankn1f0 outn bn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn1f1 outn bn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn2f0 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn2f1 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn2f2 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn2f3 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f0 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f1 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f2 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f3 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f4 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f5 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f6 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f7 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f0 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f1 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f2 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f3 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f4 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f5 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f6 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f7 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f8 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f9 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f10 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f11 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f12 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f13 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f14 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f15 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp0f0 outp bp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp1f0 outp bp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp1f1 outp bp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp2f0 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp2f1 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp2f2 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp2f3 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f0 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f1 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f2 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f3 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f4 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f5 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f6 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f7 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f0 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f1 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f2 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f3 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f4 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f5 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f6 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f7 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f8 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f9 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f10 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f11 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f12 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f13 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f14 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f15 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.94 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn0f0 outn bn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit finger about 7*31 RL at tt, full bank lowers RL by 1/8
+xbankn1f0 outn bn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn1f1 outn bn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn2f0 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn2f1 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn2f2 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn2f3 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f0 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f1 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f2 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f3 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f4 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f5 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f6 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f7 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f0 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f1 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f2 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f3 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f4 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f5 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f6 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f7 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f8 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f9 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f10 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f11 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f12 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f13 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f14 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f15 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp0f0 outp bp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp1f0 outp bp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp1f1 outp bp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp2f0 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp2f1 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp2f2 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp2f3 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f0 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f1 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f2 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f3 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f4 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f5 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f6 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f7 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f0 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f1 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f2 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f3 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f4 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f5 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f6 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f7 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f8 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f9 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f10 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f11 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f12 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f13 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f14 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f15 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire estimates
 cwoutp outp vss 5f
