@@ -4,7 +4,7 @@ CONFIG := signoff/aegtrimchain.toml
 BENCHES := ac s11 noise stb startup power pulse trim system
 COSIM := build/cosim/trim_cosim.so
 
-.PHONY: all cosim lint test signoff typical check clean
+.PHONY: all cosim lint test signoff trim-corners typical check clean
 
 all: cosim
 
@@ -26,11 +26,18 @@ test:
 signoff: cosim
 	signoff run $(CONFIG)
 
+# Mismatch seeds of the trim bench at the extreme corners, which signoff run samples at tt only
+trim-corners: cosim
+	@for corner in ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) trim --corner $$corner | tee build/trim_$$corner.txt; \
+	  grep -q "^row residual_offset, met" build/trim_$$corner.txt || { echo "residual offset not met at $$corner"; exit 1; }; \
+	done
+
 # Run every bench at the typical corner and print its figures
 typical: cosim
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-check: lint cosim test signoff
+check: lint cosim test signoff trim-corners
 
 clean:
 	rm -rf build

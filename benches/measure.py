@@ -368,7 +368,8 @@ def measure_trim(folder):
 
 
 def measure_system(folder):
-    table = read_table(folder / "system.txt", ["time", "supply", "test", "done", "pat", "clk", "dp", "dn"])
+    columns = ["time", "supply", "test", "done", "pat", "clk", "dp", "dn"]
+    table = read_table(folder / "system_search1.txt", columns)
     supply = float(table["supply"][-1])
     done = rising_edges(table["time"], table["done"], supply / 2)
     exits = rising_edges(table["time"], -table["test"], -supply / 2)
@@ -377,8 +378,16 @@ def measure_system(folder):
     errors, count = count_errors(table, supply, after=exits[-1])
     # A search that never finished counts as one more error
     missed = 0 if done.size else 1
+
+    # The same pulses with the search skipped, for comparison only
+    untrimmed = read_table(folder / "system_search0.txt", columns)
+    if rising_edges(untrimmed["time"], untrimmed["test"], supply / 2).size:
+        raise MeasureError("test_en rises in the run without a search")
+    untrimmed_errors, _ = count_errors(untrimmed, supply)
+
     emit("pulses", count)
     emit("search_done", 1 - missed)
+    emit("untrimmed_errors", untrimmed_errors)
     emit("errors", errors + missed)
 
 

@@ -240,7 +240,7 @@ def test_power_of_constant_draw(tmp_path, capsys):
 # Slicer decisions
 
 def pulse_table(signs, decisions, supply=1.8, offset=0.0):
-    time = np.arange(0, 40e-9 * len(signs) + 40e-9, 20e-12)
+    time = np.arange(0, offset + 40e-9 * len(signs) + 40e-9, 20e-12)
     pattern = np.zeros_like(time)
     clock = np.zeros_like(time)
     positive = np.zeros_like(time)
@@ -303,3 +303,32 @@ def test_trim_code_read_from_bits():
 
 def test_command_line_rejects_unknown_measure():
     assert measure.main(["measure.py", "nokit"]) == 2
+
+
+# Whole circuit
+
+def system_files(folder, decisions, untrimmed_decisions, test_rises=False):
+    signs = [1, -1, -1, 1]
+    for name, chosen, with_search in (("system_search1", decisions, True),
+                                      ("system_search0", untrimmed_decisions, test_rises)):
+        table = pulse_table(signs, chosen, offset=2.0e-6)
+        time = table["time"]
+        table["test"] = np.where((time > 0.2e-6) & (time < 1.9e-6) & with_search, 1.8, 0.0)
+        table["done"] = np.where((time > 1.8e-6) & with_search, 1.8, 0.0)
+        del table["supply"]
+        write_table(folder / f"{name}.txt", {"supply": np.full_like(time, 1.8), **table})
+
+
+def test_system_counts_errors_after_test_mode(tmp_path, capsys):
+    system_files(tmp_path, [1, -1, -1, 1], [1, 1, 1, 1])
+    measure.measure_system(tmp_path)
+    values = figures(capsys)
+    assert values["errors"] == 0
+    assert values["untrimmed_errors"] == 2
+    assert values["pulses"] == 4
+
+
+def test_system_refuses_search_in_untrimmed_run(tmp_path):
+    system_files(tmp_path, [1, -1, -1, 1], [1, 1, 1, 1], test_rises=True)
+    with pytest.raises(measure.MeasureError, match="without a search"):
+        measure.measure_system(tmp_path)

@@ -1,0 +1,90 @@
+# aegtrimchain
+
+aegtrimchain is a DC-coupled differential receive gain chain for the impulse-UWB receiver of a low-rate ranging radio, on SKY130 (nfet_01v8, pfet_01v8 and res_high_po, 1.71 to 1.89 V, -40 to 85 C). A shunt-feedback TIA matches the 100 ohm differential antenna, two resistor-loaded variable-gain stages set their gain from static pins through switched source degeneration, and a resistor-loaded unity-gain pair drives the slicers. There are no coupling capacitors. Each gain stage instead carries a PMOS triode trim bank across its load resistors, and a test mode trims both stages in production by successive approximation through pass-gate taps, a source-follower pad buffer and the tester's comparator.
+
+```
+            pad 1.1 pF each
+ inp/inn --->+-----+   +------+       +------+   +-----+
+             | TIA +-->| VGA1 +--+--->| VGA2 +-->| BUF +--+--> outp/outn --> slicer
+             +-----+   +--^---+  |    +--^---+   +-----+  |
+                  gain1, trim1  tap1  gain2, trim2      tap2
+                                 +------ obs trace -------+   (grounded when obs_en is low)
+                                             |
+                                        +----v---+
+                                        | PADBUF +--> obsp/obsn --> tester comparator --> cmp
+                                        +--------+
+ ibias 100 uA --> BIAS (start-up, constant-gm reference) --> every gain-stage tail; PADBUF from ibias
+ tclk, rst_n, test_en, cmp, load, stored codes, gain pins --> trim_ctrl --> gains, trim codes, taps, obs_en, done
+```
+
+## Results
+
+Release 0.1 is the whole chain as schematic transistors with estimated wire and pad loads, and the trim logic co-simulated in ngspice through d_cosim and Verilator. The figures below come from the `signoff run signoff/aegtrimchain.toml` run of the commit that added this table, on the schematic (no layout is drawn yet), except the residual offset at ss_cold and ff_hot, which comes from `make trim-corners` on the same commit because `signoff run` draws the mismatch seeds at tt only. The residual offset is the worst of 10 fixed mismatch seeds at each corner. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Maximum gain (dB) | at least 23 | 28.9 | 27.3 | 29.4 |
+| Gain span (dB) | at least 14 | 20.1 | 19.4 | 20.3 |
+| Bandwidth at maximum gain (MHz) | at least 350 (stretch 500 at tt) | 647 | 575 | 745 |
+| S11, 10 to 300 MHz (dB) | at most -9 | -24.0 | -20.7 | -19.6 |
+| S11, 10 to 600 MHz (dB), stretch | at most -10 at tt | -18.1 | | |
+| Noise figure at 100 MHz (dB) | at most 12 | 10.7 | 10.2 | 11.3 |
+| Residual offset after trim, worst of 10 seeds (mV) | at most 3 | 1.64 | 1.78 | 1.61 |
+| Power, test mode off (mW) | at most 13 | 11.1 | | |
+| Pulse reception errors | 0 | 0 | 0 | 0 |
+| Whole circuit with logic, errors | 0 at tt | 0 | | |
+| TIA loop phase margin (deg) | at least 45 | 84.1 | 84.3 | 84.2 |
+| Bias start-up, settled within 2% after the ramp (us) | at most 2 | 0 | 0 | 0 |
+| Model gain error (dB) | at most 1 | not built | | |
+| Logic bench and reset test, flow slack and violations | | not built | | |
+
+Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
+
+## Use
+
+You need the EDA tools of this machine on PATH (ngspice 45 with d_cosim, Verilator, GNU make), the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command that this project is judged by. Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Run every bench at the typical corner and print its figures:
+
+```
+make typical
+```
+
+Run the tests and the whole sign-off, as CI does:
+
+```
+make check
+```
+
+`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, runs the pytest suite, then `signoff run` on every configuration in `signoff/`, and last the trim bench's mismatch seeds at ss_cold and ff_hot (`make trim-corners`).
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One hand-written subcircuit a file (`tia`, `vga1`, `vga2`, `buf`, `tap`, `padbuf`, `bias`, `slicer`) and the parents `core.spice` and `chain.spice` |
+| `rtl/` | `trim_ctrl.sv`, the test-mode logic |
+| `benches/` | ngspice decks, the shared bench fixture, the cosim wrapper and `measure.py`, which turns each deck's data into figures |
+| `signoff/` | The configuration, the locked limits and the pending list |
+| `tests/` | pytest for the measurements, own test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | Design review and design notes |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| inp, inn | analog in | antenna, 100 ohm differential, DC-coupled |
+| outp, outn | analog out | to the slicer bank |
+| ibias | analog in | 100 uA reference current, sunk by a diode-connected nfet |
+| obsp, obsn | analog out | pad buffer outputs to the tester |
+| gain1[2:0], gain2[2:0] | digital in | static gain codes, 7 is maximum gain |
+| test_en, tclk, rst_n | digital in | test mode, 50 MHz test clock, reset (active low) |
+| cmp | digital in | tester decision, 1 when obsp is above obsn |
+| load, code1_in[5:0], code2_in[5:0] | digital in | restore stored codes after reset, sampled on tclk while test_en is low |
+| done | digital out | both trim codes are found and held |
+| code1[5:0], code2[5:0] | digital out | trim codes, bit 5 is the sign (1 selects the bank on the n side) |
+
+## Trim in production
+
+When test_en is asserted the logic forces both gain codes to 7, enables the pad buffer and selects the tap after VGA1. It sets the sign of code1 from the first comparator decision, so that the bank goes on the low side, and then tries each magnitude bit from 4 to 0, clearing a bit if the decision changes. It repeats the search for code2 at the BUF output and asserts done, about 81 test clocks after test_en. Read code1 and code2 after done and restore them through load, code1_in and code2_in after every reset. Trim the part with the antenna's own DC resistance at the inputs, because the trimmed offset depends on it.
