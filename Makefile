@@ -30,7 +30,9 @@ signoff: cosim
 trim-corners: cosim
 	@for corner in ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) trim --corner $$corner | tee build/trim_$$corner.txt; \
-	  grep -q "^row residual_offset, met" build/trim_$$corner.txt || { echo "residual offset not met at $$corner"; exit 1; }; \
+	  grep "^row residual_offset" build/trim_$$corner.txt > build/trim_rows_$$corner.txt; \
+	  test -s build/trim_rows_$$corner.txt || { echo "no residual offset row printed at $$corner"; exit 1; }; \
+	  if grep -v ", met on" build/trim_rows_$$corner.txt; then echo "residual offset not met at $$corner"; exit 1; fi; \
 	done
 
 # Run every bench at the typical corner and print its figures

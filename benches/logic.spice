@@ -23,7 +23,7 @@ aoutputs [do1_2 do1_1 do1_0 do2_2 do2_1 do2_0 dc1_5 dc1_4 dc1_3 dc1_2 dc1_1 dc1_
 + tap1_en tap2_en obs_en done] toanalog
 .ends logic
 
-* Production tester comparator after the pads, 1 when obsp is above obsn
-.subckt tester vdd vss obsp obsn cmp
-bcompare cmp vss v = v(vdd, vss) / 2 * (1 + tanh(2e4 * v(obsp, obsn)))
+* Production tester comparator after the pads, 1 when obsp is above obsn by more than its offset
+.subckt tester vdd vss obsp obsn cmp offset=0
+bcompare cmp vss v = v(vdd, vss) / 2 * (1 + tanh(2e4 * (v(obsp, obsn) - offset)))
 .ends tester

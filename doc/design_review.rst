@@ -63,15 +63,15 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Still open. A majority of spaced reads per bit, with the remaining noise in the offset budget, is the planned fix.
      - Listed in ``signoff/pending``
    * - 11
-     - The trimmed offset depends on the source's DC resistance. A TIA offset reaches its output 2.0 times with 100 ohm, 3.1 times with a balun's short and 0.9 times open, so a part trimmed on 100 ohm and used with a balun can move by about 4 mV at the BUF output.
-     - Puts the trimmed offset at risk in use
-     - Still open. The trim must be run with the antenna's own DC resistance at the inputs, and a trim run with a short is not built yet.
-     - Listed in ``signoff/pending``
+     - The trimmed offset depends on the source's DC resistance. A TIA offset reaches its output about 2 times with 100 ohm and about 7.5 times with the inputs shorted, as a balun's secondary does. An edited copy of the trim bench at tt (seeds 1 to 10), trimmed on 100 ohm and then shorted at the inputs, moved the BUF output by up to 25 mV.
+     - Moves the trimmed offset in use
+     - Trim the part with the antenna's own DC resistance at the inputs (stated in the README). The trim bench also runs through a balun whose secondary shorts the inputs, as the project row ``residual_offset_balun``.
+     - ``trim`` with ``balun = 1``, 10 seeds
    * - 12
-     - The search nulls the tester comparator's offset too, and the budget leaves 0.1 mV for it. A 1 mV comparator offset gives 3.9 mV.
+     - The search nulls the tester comparator's offset too, which the plan's budget leaves no room for. The trim bench applied no comparator offset.
      - Puts residual_offset at risk in production
-     - Still open. A swapped and averaged search cancels both the pad buffer and the comparator offset, and the permitted comparator offset must be stated.
-     - Listed in ``signoff/pending``
+     - The permitted tester comparator offset is 1 mV (stated in the README), and the trim bench applies it with both signs as the project row ``residual_offset_comparator`` (2.79 mV worst of 20 runs at tt). The swapped and averaged search that would cancel it is not built.
+     - ``trim`` with ``comparator_offset`` of -1 and +1 mV, 10 seeds each
    * - 13
      - A start-up measure that compares each tail with the end of its own transient passes with the reference stuck off.
      - Hides a failed start-up

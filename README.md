@@ -87,4 +87,4 @@ make check
 
 ## Trim in production
 
-When test_en is asserted the logic forces both gain codes to 7, enables the pad buffer and selects the tap after VGA1. It sets the sign of code1 from the first comparator decision, so that the bank goes on the low side, and then tries each magnitude bit from 4 to 0, clearing a bit if the decision changes. It repeats the search for code2 at the BUF output and asserts done, about 81 test clocks after test_en. Read code1 and code2 after done and restore them through load, code1_in and code2_in after every reset. Trim the part with the antenna's own DC resistance at the inputs, because the trimmed offset depends on it.
+When test_en is asserted the logic forces both gain codes to 7, enables the pad buffer and selects the tap after VGA1. It sets the sign of code1 from the first comparator decision, so that the bank goes on the low side, and then tries each magnitude bit from 4 to 0, clearing a bit if the decision changes. It repeats the search for code2 at the BUF output and asserts done, about 81 test clocks after test_en. Read code1 and code2 after done and restore them through load, code1_in and code2_in after every reset. Trim the part with the antenna's own DC resistance at the inputs (100 ohm for a balanced antenna, a short for a balun), because the trimmed offset depends on it. The tester's comparator must have no more than 1 mV of offset, which the search adds to the residual.
