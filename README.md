@@ -19,7 +19,7 @@ aegtrimchain is a DC-coupled differential receive gain chain for the impulse-UWB
 
 ## Results
 
-Release 0.1 is the whole chain as schematic transistors with estimated wire and pad loads, and the trim logic co-simulated in ngspice through d_cosim and Verilator. The figures below come from the `signoff run signoff/aegtrimchain.toml` run of the commit that added this table, on the schematic (no layout is drawn yet), except the residual offset at ss_cold and ff_hot, which comes from `make trim-corners` on the same commit because `signoff run` draws the mismatch seeds at tt only. The residual offset is the worst of 10 fixed mismatch seeds at each corner. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended.
+Release 0.1 is the whole chain as schematic transistors with estimated wire and pad loads, and the trim logic co-simulated in ngspice through d_cosim and Verilator. The figures below come from the `signoff run signoff/aegtrimchain.toml` run of the commit that added this table, on the schematic (no layout is drawn yet), except the residual offsets at ss_cold and ff_hot, which come from `make trim-corners` on the same commit because `signoff run` draws the mismatch seeds at tt only. The residual offset is the worst of 10 fixed mismatch seeds at each corner. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -30,6 +30,8 @@ Release 0.1 is the whole chain as schematic transistors with estimated wire and 
 | S11, 10 to 600 MHz (dB), stretch | at most -10 at tt | -18.1 | | |
 | Noise figure at 100 MHz (dB) | at most 12 | 10.7 | 10.2 | 11.3 |
 | Residual offset after trim, worst of 10 seeds (mV) | at most 3 | 1.64 | 1.78 | 1.61 |
+| Residual offset through a balun, worst of 10 seeds (mV), project row | at most 3 | 1.34 | 1.31 | 1.93 |
+| Residual offset with 1 mV of comparator offset either way, worst of 20 runs (mV), project row | at most 3 | 2.79 | 2.76 | 2.78 |
 | Power, test mode off (mW) | at most 13 | 11.1 | | |
 | Pulse reception errors | 0 | 0 | 0 | 0 |
 | Whole circuit with logic, errors | 0 at tt | 0 | | |
