@@ -2,7 +2,7 @@
 .subckt buf vdd vss inp inn outp outn vbn
 
 * input pair
-xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; gm about 3.3 mS for -1 dB into RL
+xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; gm about 3.1 mS at 0.3 mA for -1 dB into RL
 xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 
 * tail

@@ -2,7 +2,7 @@
 .subckt vga2 vdd vss inp inn outp outn vbn g0 g1 g2 t0 t1 t2 t3 t4 ts
 
 * input pair
-xinp outn inp sp vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=8 ad=8.7 as=8.7 pd=62.9 ps=62.9 ; gm about 3.9 mS at 0.23 mA, loads vga1 output
+xinp outn inp sp vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=8 ad=8.7 as=8.7 pd=62.9 ps=62.9 ; gm about 3.5 mS at 0.2 mA, loads vga1 output
 xinn outp inn sn vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=8 ad=8.7 as=8.7 pd=62.9 ps=62.9
 
 * split tails
