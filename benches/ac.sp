@@ -30,6 +30,25 @@ foreach code 7 6 5 4 3 2 1 0
   wrdata ac_g{$code}.txt gr gi
 end
 
+* step each stage alone with the other at maximum gain
+foreach stage 1 2
+  foreach code 7 6 5 4 3 2 1 0
+    if $stage = 1
+      alterparam gain1 = $code
+      alterparam gain2 = 7
+    else
+      alterparam gain1 = 7
+      alterparam gain2 = $code
+    end
+    reset
+    ac dec 20 1meg 10g
+    let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+    let gr = real(gain)
+    let gi = imag(gain)
+    wrdata ac_s{$stage}_g{$code}.txt gr gi
+  end
+end
+
 * full banks on the n side (63) and on the p side (31) at maximum gain
 alterparam gain1 = 7
 alterparam gain2 = 7

@@ -12,9 +12,4 @@ xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=9.28 as=9.28 p
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=1.67 ; RL about 330 ohm, 0.1 V drop
 xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=1.67
 
-* wire estimates
-cwoutp outp vss 5f
-cwoutn outn vss 5f
-cwtail tail vss 2f
-
 .ends

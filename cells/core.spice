@@ -13,9 +13,4 @@ xvga2 vdd vss v1p v1n v2p v2n vbn g2_0 g2_1 g2_2 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 v
 xbuf vdd vss v2p v2n outp outn vbn buf
 xtap2 vdd vss outp outn tap2_en tracep tracen tap
 
-* wires between stages, about 50 um each
-cwv1p v1p vss 5f
-cwv1n v1n vss 5f
-cwv2p v2p vss 5f
-cwv2n v2n vss 5f
 .ends core

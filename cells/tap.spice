@@ -12,6 +12,4 @@ xmnp inp en tracep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.
 xmpn inn enb tracen vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.6 to 3 kohm on, under 2 fF off
 xmnn inn en tracen vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, helps only near ground
 
-* add wire loads
-cwenb enb vss 2f
 .ends

@@ -15,12 +15,68 @@ xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=8.39
 
 * degeneration
 xrsfix sp sn vss sky130_fd_pr__res_high_po w=2.85 l=10.18 ; sets code 0 gain
-xsw0 sd0 g0 sp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 ; switch about a sixth of its branch
-xrs0 sd0 sn vss sky130_fd_pr__res_high_po w=2.85 l=3.22 ; unit branch
-xsw1 sd1 g1 sp vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7
-xrs1 sd1 sn vss sky130_fd_pr__res_high_po w=5.73 l=3.23 ; twice the unit conductance
-xsw2 sd2 g2 sp vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9
-xrs2 sd2 sn vss sky130_fd_pr__res_high_po w=5.73 l=0.98 ; four times the unit conductance
+xsw1 sd1 th1 sp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; switch under an eighth of its branch
+xrs1 sd1 sn vss sky130_fd_pr__res_high_po w=1.41 l=18.90 ; branches sized for equal steps in dB
+xsw2 sd2 th2 sp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrs2 sd2 sn vss sky130_fd_pr__res_high_po w=1.41 l=13.88
+xsw3 sd3 th3 sp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrs3 sd3 sn vss sky130_fd_pr__res_high_po w=1.41 l=8.97
+xsw4 sd4 g2 sp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xrs4 sd4 sn vss sky130_fd_pr__res_high_po w=2.85 l=12.44
+xsw5 sd5 th5 sp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xrs5 sd5 sn vss sky130_fd_pr__res_high_po w=2.85 l=6.34
+xsw6 sd6 th6 sp vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=6 ad=9.28 as=9.28 pd=66.3 ps=66.3
+xrs6 sd6 sn vss sky130_fd_pr__res_high_po w=2.85 l=2.60
+xsw7 sd7 th7 sp vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=20.9 as=20.9 pd=149 ps=149
+xrs7 sd7 sn vss sky130_fd_pr__res_high_po w=5.73 l=1.14
+
+* gain decode, code k turns on branches 1 to k
+xt1p1 t1a g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic, static pins
+xt1p2 t1b g1 t1a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt1p3 th1b g0 t1b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt1n1 th1b g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt1n2 th1b g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt1n3 th1b g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt2p1 t2a g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt2p2 th2b g1 t2a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt2n1 th2b g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt2n2 th2b g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt3p1 t3a g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt3p2 t3a g0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt3p3 th3b g2 t3a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt3n1 th3b g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt3n2 th3b g1 t3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt3n3 t3b g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt5p1 th5b g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt5p2 t5a g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt5p3 th5b g0 t5a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt5n1 th5b g2 t5b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt5n2 t5b g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt5n3 t5b g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt6p1 th6b g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt6p2 th6b g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt6n1 th6b g2 t6a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt6n2 t6a g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt7p1 th7b g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt7p2 th7b g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt7p3 th7b g0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt7n1 th7b g2 t7a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt7n2 t7a g1 t7b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt7n3 t7b g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* buffer the decoded word
+xti1p th1 th1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xti1n th1 th1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xti2p th2 th2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xti2n th2 th2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xti3p th3 th3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xti3n th3 th3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xti5p th5 th5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xti5n th5 th5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xti6p th6 th6b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xti6n th6 th6b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xti7p th7 th7b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xti7n th7 th7b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * trim decode
 xtsinvp tsb ts vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic, static pins
@@ -131,11 +187,5 @@ xbankp4f12 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 
 xbankp4f13 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbankp4f14 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbankp4f15 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wire estimates
-cwoutp outp vss 5f
-cwoutn outn vss 5f
-cwsp sp vss 3f
-cwsn sn vss 3f
 
 .ends
