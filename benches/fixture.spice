@@ -1,8 +1,8 @@
 * bench fixture
 .subckt rx vdd vss vslicer ibias inp inn outp outn obsp obsn clk dp dn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap
 xchain vdd vss inp inn outp outn ibias obsp obsn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en chain
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap chain
 
 * slicer load on its own supply, and 100 um of wire
 xslicer vslicer vss outp outn clk dp dn slicer
@@ -14,9 +14,12 @@ cobsp obsp vss 5p
 cobsn obsn vss 5p
 .ends rx
 
-* Drive the static pins from the global parameters gain1, gain2, code1 and code2 with test mode off
+* Test mode off unless a bench sets testmode, which selects tap2 as the logic does
+.param testmode=0
+
+* Drive the static pins from the global parameters gain1, gain2, code1, code2 and testmode
 .subckt levels vdd vss g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap
 vg1_0 g1_0 vss {vdd*(floor(gain1/1)-2*floor(gain1/2))}
 vg1_1 g1_1 vss {vdd*(floor(gain1/2)-2*floor(gain1/4))}
 vg1_2 g1_2 vss {vdd*(floor(gain1/4)-2*floor(gain1/8))}
@@ -36,8 +39,9 @@ vc2_3 c2_3 vss {vdd*(floor(code2/8)-2*floor(code2/16))}
 vc2_4 c2_4 vss {vdd*(floor(code2/16)-2*floor(code2/32))}
 vc2_5 c2_5 vss {vdd*(floor(code2/32)-2*floor(code2/64))}
 vtap1 tap1_en vss 0
-vtap2 tap2_en vss 0
-vobs obs_en vss 0
+vtap2 tap2_en vss {vdd*testmode}
+vobs obs_en vss {vdd*testmode}
+vswap swap vss 0
 .ends levels
 
 * Floating 100 ohm antenna whose EMF is v(drive), midpoint tied by 1 GOhm only.
@@ -52,9 +56,9 @@ rmid mid vss 1g
 * Chain, loads and static pins for the benches without logic
 .subckt statics vdd vss vslicer ibias inp inn outp outn obsp obsn clk dp dn
 xrx vdd vss vslicer ibias inp inn outp outn obsp obsn clk dp dn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en rx
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap rx
 xlevels vdd vss g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en levels
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap levels
 .ends statics
 
 * Unit PAM pattern of eight pulses, 2 ns at half height with 750 ps edges, 20 ns apart

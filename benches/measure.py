@@ -99,6 +99,26 @@ def measure_ac(folder):
     emit("gain_span_db", gain_max - gain_min)
     emit("bw_mhz", min(widths.values()) / 1e6)
 
+    steps = []
+    for stage in (1, 2):
+        levels = []
+        for code in range(8):
+            table = read_table(folder / f"ac_s{stage}_g{code}.txt", ["frequency", "gr", "gi"])
+            levels.append(float(db20(complex_column(table, "gr", "gi")[0])))
+        stage_steps = gain_steps(levels)
+        emit(f"stage{stage}_step_max_db", max(stage_steps))
+        emit(f"stage{stage}_step_min_db", min(stage_steps))
+        steps.extend(stage_steps)
+    emit("gain_step_max_db", max(steps))
+    emit("gain_step_min_db", min(steps))
+
+
+def gain_steps(levels):
+    """Gain rise of each code over the one below, in dB; a fall counts as a negative step."""
+    if len(levels) != 8:
+        raise MeasureError(f"{len(levels)} gain codes, 8 expected")
+    return [levels[code] - levels[code - 1] for code in range(1, 8)]
+
 
 # Input match
 
@@ -162,6 +182,17 @@ def measure_noise(folder):
     density = float(table["inoise_spectrum"][index])
     emit("input_noise_nv", density * 1e9)
     emit("nf_db", noise_figure_db(density, corner_kelvin()))
+    emit("obs_noise_mv", observed_noise(folder / "noise_obs.txt") * 1e3)
+
+
+def observed_noise(path):
+    """Integrated rms noise at obsp - obsn in test mode, as ngspice sums it over the sweep."""
+    table = read_table(path, ["index", "rms"], least_rows=1)
+    rms = float(table["rms"][-1])
+    if not 0 < rms < 0.1:
+        raise MeasureError(f"{path}: noise of {rms:g} V rms is not plausible")
+    return rms
+
 
 
 # Loop stability
@@ -321,7 +352,7 @@ def measure_pulse(folder):
 
 # Trim search
 
-TRIM_COLUMNS = ["time", "supply", "test", "done", "out", "obs", "trace"]
+TRIM_COLUMNS = ["time", "supply", "test", "done", "swapped", "out", "obs", "trace"]
 
 
 def window_mean(time, wave, start, stop):
@@ -331,8 +362,20 @@ def window_mean(time, wave, start, stop):
     return float(np.mean(wave[keep]))
 
 
-def code_value(table, prefix, supply):
-    return sum((1 << bit) for bit in range(6) if table[f"{prefix}{bit}"][-1] > supply / 2)
+def code_value(table, prefix, supply, at=None):
+    """Code word from its six bit waveforms, at the end of the run or at time at."""
+    def level(bit):
+        wave = table[f"{prefix}{bit}"]
+        return wave[-1] if at is None else np.interp(at, table["time"], wave)
+    return sum((1 << bit) for bit in range(6) if level(bit) > supply / 2)
+
+
+def signed_code(code):
+    """Sign and magnitude trim word as a signed step count; the sign bit counts negative."""
+    if not 0 <= code < 64:
+        raise MeasureError(f"trim code {code} out of range")
+    magnitude = code & 31
+    return -magnitude if code & 32 else magnitude
 
 
 def trim_figures(table, supply):
@@ -353,13 +396,29 @@ def trim_figures(table, supply):
     return before, after, pad, done_edges[0]
 
 
+def search_codes(table, supply):
+    """Stage-2 codes of the straight and the swapped search, read just before swap rises and falls."""
+    rises = rising_edges(table["time"], table["swapped"], supply / 2)
+    falls = rising_edges(table["time"], -table["swapped"], -supply / 2)
+    if rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
+        raise MeasureError("swap does not rise and fall once")
+    straight = code_value(table, "c2_", supply, at=rises[0] - 5e-9)
+    swapped = code_value(table, "c2_", supply, at=falls[0] - 5e-9)
+    return signed_code(straight), signed_code(swapped)
+
+
 def measure_trim(folder):
     columns = TRIM_COLUMNS + [f"c1_{bit}" for bit in range(6)] + [f"c2_{bit}" for bit in range(6)]
     table = read_table(folder / "trim.txt", columns)
     supply = float(table["supply"][-1])
     before, after, pad, done = trim_figures(table, supply)
-    emit("code1", code_value(table, "c1_", supply))
-    emit("code2", code_value(table, "c2_", supply))
+    straight, swapped = search_codes(table, supply)
+    noise = read_table(folder / "trim_noise.txt", ["index", "rms"], least_rows=1)
+    emit("noise_rms_mv", float(noise["rms"][-1]) * 1e3)
+    emit("code1", signed_code(code_value(table, "c1_", supply)))
+    emit("code2_straight", straight)
+    emit("code2_swapped", swapped)
+    emit("code2", signed_code(code_value(table, "c2_", supply)))
     emit("search_us", done * 1e6)
     emit("offset_before_mv", before * 1e3)
     emit("padbuf_offset_mv", pad * 1e3)

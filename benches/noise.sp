@@ -22,5 +22,14 @@ set wr_vecnames
 noise v(outp, outn) vin lin 1 100meg 100meg
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
+
+* Integrate the noise that reaches the tester's comparator in test mode, tap2 selected.
+alterparam testmode = 1
+reset
+noise v(obsp, obsn) vin dec 20 100k 10g
+setplot noise3
+let rms = onoise_total
+let index = vector(1)
+wrdata noise_obs.txt index rms
 .endc
 .end

@@ -3,7 +3,7 @@
 .include logic.spice
 .include ../cells/core.spice
 .include ../cells/chain.spice
-.param lag=0.5n start=2u search=1
+.param lag=0.5n start=6.2u search=1
 
 vdd vdd 0 {vdd}
 vslicer vslicer 0 {vdd}
@@ -22,13 +22,13 @@ rclock clkdrive clk 50
 * 50 MHz test clock, reset, then test mode for the search only
 vtclk tclk 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 vreset rst_n 0 pwl(0 0 40n 0 40.2n {vdd})
-vtest test_en 0 pwl(0 0 200n 0 200.2n {search*vdd} 1.9u {search*vdd} 1.9002u 0)
+vtest test_en 0 pwl(0 0 200n 0 200.2n {search*vdd} 6.1u {search*vdd} 6.1002u 0)
 
 xlogic vdd 0 tclk rst_n test_en cmp g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en done logic
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap done logic
 xtester vdd 0 obsp obsn cmp tester
 xrx vdd 0 vslicer ibias inp inn outp outn obsp obsn clk dp dn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en rx
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap rx
 
 .control
 set num_threads=1
@@ -39,7 +39,7 @@ set wr_vecnames
 foreach search 1 0
   alterparam search = $search
   reset
-  tran 0.2n 2.175u 0 0.5n
+  tran 0.2n 6.375u 0 0.5n
   let supply = v(vdd)
   let test = v(test_en)
   let done = v(done)

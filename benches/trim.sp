@@ -3,7 +3,7 @@
 .include logic.spice
 .include ../cells/core.spice
 .include ../cells/chain.spice
-.param comparator_offset=0 balun=0
+.param comparator_offset=0 balun=0 noise_rms=0
 
 vdd vdd 0 {vdd}
 vslicer vslicer 0 {vdd}
@@ -11,33 +11,60 @@ iibias vdd ibias 100u
 vclk clk 0 0
 
 * antenna with no signal, through a balun whose secondary shorts the inputs at DC when balun=1
-vin drive 0 dc 0
+vin drive 0 dc 0 ac 1
 xantenna drive inp inn 0 antenna
 rsecondary inp inn {balun > 0.5 ? 0.5 : 1e12}
 
 * 50 MHz test clock, reset, then test mode
 vtclk tclk 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 vreset rst_n 0 pwl(0 0 40n 0 40.2n {vdd})
-vtest test_en 0 pwl(0 0 200n 0 200.2n {vdd})
+vtest test_en 0 pwl(0 0 100n 0 100.2n {vdd})
 
-xlogic vdd 0 tclk rst_n test_en cmp g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en done logic
-xtester vdd 0 obsp obsn cmp tester offset={comparator_offset}
+xlogic vdd 0 tclk rst_n test_en cmp l1_0 l1_1 l1_2 l2_0 l2_1 l2_2
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en ltap2 lobs swap done logic
+xtester vdd 0 obsp obsn cmp tester offset={comparator_offset} noise={noise_rms}
 xrx vdd 0 vslicer ibias inp inn outp outn obsp obsn clk dp dn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en rx
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap rx
+
+* The logic is not evaluated at DC, so the noise run holds the test-mode levels itself.
+.subckt hold in out vss
+epass out high in vss {1 - testmode}
+vhigh high vss {testmode * vdd}
+.ends hold
+xhold1_0 l1_0 g1_0 0 hold
+xhold1_1 l1_1 g1_1 0 hold
+xhold1_2 l1_2 g1_2 0 hold
+xhold2_0 l2_0 g2_0 0 hold
+xhold2_1 l2_1 g2_1 0 hold
+xhold2_2 l2_2 g2_2 0 hold
+xholdtap ltap2 tap2_en 0 hold
+xholdobs lobs obs_en 0 hold
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 0.2n 1.92u 0 1n
+* Size the comparator noise from the noise at obsp - obsn in test mode, as the noise bench does.
+alterparam testmode = 1
+reset
+noise v(obsp, obsn) vin dec 20 100k 10g
+setplot noise2
+let rms = onoise_total
+let index = vector(1)
+wrdata trim_noise.txt index rms
+alterparam noise_rms = $&rms
+alterparam testmode = 0
+reset
+
+tran 0.2n 6.1u 0 1n
 let supply = v(vdd)
 let test = v(test_en)
 let done = v(done)
 let out = v(outp) - v(outn)
 let obs = v(obsp) - v(obsn)
 let trace = v(xrx.xchain.xloop.tracep) - v(xrx.xchain.xloop.tracen)
-wrdata trim.txt supply test done out obs trace c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5
+let swapped = v(swap)
+wrdata trim.txt supply test done swapped out obs trace c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5
 .endc
 .end

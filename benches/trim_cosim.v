@@ -2,7 +2,7 @@
 
 module trim_cosim (
   input  wire [22:0] din,
-  output wire [21:0] dout
+  output wire [22:0] dout
 );
 
   trim_ctrl logic_core (
@@ -15,13 +15,14 @@ module trim_cosim (
     .code2_in (din[11:6]),
     .gain1    (din[5:3]),
     .gain2    (din[2:0]),
-    .g1       (dout[21:19]),
-    .g2       (dout[18:16]),
-    .code1    (dout[15:10]),
-    .code2    (dout[9:4]),
-    .tap1_en  (dout[3]),
-    .tap2_en  (dout[2]),
-    .obs_en   (dout[1]),
+    .g1       (dout[22:20]),
+    .g2       (dout[19:17]),
+    .code1    (dout[16:11]),
+    .code2    (dout[10:5]),
+    .tap1_en  (dout[4]),
+    .tap2_en  (dout[3]),
+    .obs_en   (dout[2]),
+    .swap     (dout[1]),
     .done     (dout[0])
   );
 

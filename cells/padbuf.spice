@@ -1,13 +1,26 @@
 * padbuf
-.subckt padbuf vdd vss tracep tracen obsp obsn obs_en vbi
+.subckt padbuf vdd vss tracep tracen obsp obsn obs_en swap vbi
 
 * invert enable
 xmip enb obs_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, static control
 xmin enb obs_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static control
 
+* cross the trace when swap is high
+xmsip swapb swap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, static control
+xmsin swapb swap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static control
+xmxpp tracep swap followp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the taps, the pfet carries the 1.4 to 1.8 V levels
+xmxpn tracep swapb followp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, helps only near ground
+xmxnp tracen swap follown vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmxnn tracen swapb follown vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmcpp tracep swapb follown vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcpn tracep swap follown vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmcnp tracen swapb followp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcnn tracen swap followp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * follow the trace
-xmfp vdd tracep obsp vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=32 ad=29.6 as=29.6 pd=214 ps=214 $ 96 um^2 sets 0.49 mV pair sigma, short l leaves sink headroom
-xmfn vdd tracen obsn vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=32 ad=29.6 as=29.6 pd=214 ps=214 $ 96 um^2 sets 0.49 mV pair sigma, short l leaves sink headroom
+* The follower gates draw no DC current, so the crossbar's on-resistance adds no offset.
+xmfp vdd followp obsp vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=32 ad=29.6 as=29.6 pd=214 ps=214 $ 96 um^2 sets 0.49 mV pair sigma, short l leaves sink headroom
+xmfn vdd follown obsn vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=32 ad=29.6 as=29.6 pd=214 ps=214 $ 96 um^2 sets 0.49 mV pair sigma, short l leaves sink headroom
 
 * mirror vbi into the sinks
 xmsp obsp sinkg vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=4 ad=10.9 as=10.9 pd=76.7 ps=76.7 $ 4x the vbi diode, 0.4 mA, 250 um^2
@@ -28,4 +41,7 @@ cwobsp obsp vss 10f
 cwobsn obsn vss 10f
 cwsinkg sinkg vss 5f
 cwenb enb vss 3f
+cwswapb swapb vss 3f
+cwfollowp followp vss 5f
+cwfollown follown vss 5f
 .ends

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a case that fails in the plan as first written, with the fix that the design now carries and the bench or test that covers it. A second reading of the revised plan gave findings 10 to 13.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a case that fails in the plan as first written, with the fix that the design now carries and the bench or test that covers it. A second reading of the revised plan gave findings 10 to 13. The plan was revised again for the second release and read once more with the first release's netlists, waveforms and figures, which gave findings 14 to 20.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 10
      - Each trim bit is decided by one read of cmp. About 0.6 mV rms of receiver noise reaches the comparator, so a late bit can move by 1.2 mV at 2 sigma. ngspice devices are silent in transient, so no trim run can show it.
      - Puts residual_offset at risk on silicon
-     - Still open. A majority of spaced reads per bit, with the remaining noise in the offset budget, is the planned fix.
-     - Listed in ``signoff/pending``
+     - Every stage-2 decision is the majority of 15 reads of cmp, and the trim bench adds the receiver noise at the tester comparator (finding 16).
+     - ``trim`` with noise, 10 seeds at each corner
    * - 11
      - The trimmed offset depends on the source's DC resistance. A TIA offset reaches its output about 2 times with 100 ohm and about 7.5 times with the inputs shorted, as a balun's secondary does. An edited copy of the trim bench at tt (seeds 1 to 10), trimmed on 100 ohm and then shorted at the inputs, moved the BUF output by up to 25 mV.
      - Moves the trimmed offset in use
@@ -70,10 +70,45 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 12
      - The search nulls the tester comparator's offset too, which the plan's budget leaves no room for. The trim bench applied no comparator offset.
      - Puts residual_offset at risk in production
-     - The permitted tester comparator offset is 1 mV (stated in the README), and the trim bench applies it with both signs as the project row ``residual_offset_comparator`` (2.79 mV worst of 20 runs at tt). The swapped and averaged search that would cancel it is not built.
-     - ``trim`` with ``comparator_offset`` of -1 and +1 mV, 10 seeds each
+     - The permitted tester comparator offset is 1 mV (stated in the README), and the trim bench applies it with both signs as the project row ``residual_offset_comparator`` . The swapped stage-2 search of finding 16 cancels it.
+     - ``trim`` with ``comparator_offset`` of -1 and +1 mV, 10 seeds each at every corner
    * - 13
      - A start-up measure that compares each tail with the end of its own transient passes with the reference stuck off.
      - Hides a failed start-up
      - The bench first checks that the operating point is live (each load drop above half its typical value), then times every drop to within 2% of that live value after the ramp, and fails if any drop never gets there.
      - ``startup`` at every corner, ``tests/test_measure.py``
+   * - 14
+     - The residual_offset row had mismatch samples but named no corners, so sign-off drew its 10 seeds at tt alone, while the other corners ran from a make target under a pending reason that blamed the tool.
+     - Puts the corners of residual_offset outside sign-off
+     - The row names tt, ss_cold and ff_hot, and so do the project rows for the balun and the comparator offset. The make target and its pending row are gone.
+     - ``trim``, 10 seeds at each corner in ``signoff run``
+   * - 15
+     - Three binary-weighted degeneration branches make the gain hyperbolic in the code. The chain stepped by 11.0, 3.8, 2.0, 1.3, 0.9, 0.6 and 0.5 dB at tt, so a gain loop would see an 11 dB jump at the bottom and almost nothing at the top.
+     - No row fails, but the gain control is unusable
+     - Each stage decodes its pins into seven thermometer-coded branches whose conductances give equal steps in dB. Codes 7 and 0 keep their conductance. Project rows gain_step_max (at most 2.0 dB) and gain_step_min (at least 1.0 dB), each stage stepped with the other at code 7.
+     - ``ac`` at every corner
+   * - 16
+     - About 58 nV/rtHz of the chain's own noise reaches the BUF output and about 1 mV rms reaches cmp. Even with a 15-read majority the budget is 3.6 mV, and the comparator-offset row, met at 2.79 mV without noise, would fail with it.
+     - Puts residual_offset and residual_offset_comparator at risk
+     - Stage 2 searches twice, with the trace straight and then crossed at the pad buffer input (``swap``), and keeps the rounded mean of the two signed codes, which cancels the pad buffer and comparator offsets. Each stage-2 decision is the majority of 15 reads.
+     - ``trim``, every residual row at three corners with noise
+   * - 17
+     - A seeded noise source at the antenna needs a step near 1 ns and a breakpoint at each, so the 6 us trim runs would take 100 s or more each and the 120 residual runs about 50 minutes on 8 cores.
+     - Puts the residual rows outside the CI time
+     - The noise enters at the bench's tester comparator as one seeded Gaussian sample per test clock, placed midway between clock edges. Its rms is the noise at obsp - obsn from a ``.noise`` run with tap2 selected, which the trim bench runs first at its own corner and sample.
+     - ``noise`` (``obs_noise_mv``), ``trim`` (``noise_rms_mv``), trim run time in the design notes
+   * - 18
+     - With the balun's 0.5 ohm secondary, a noise source in series with the antenna EMF is shorted to 0.5% of its value, so the balun runs would test the search without noise.
+     - False pass of residual_offset_balun
+     - Covered by finding 17, because the noise enters at the comparator.
+     - ``trim`` with ``balun = 1``
+   * - 19
+     - The startup bench probes the stage outputs v1p and v2p, which are not ports of the core. Under a layout fault only nets labelled in the core's top cell can be probed, so a fault aimed at start-up would crash the bench instead of moving its figure.
+     - Minor
+     - v1p, v1n, v2p and v2n are labelled on metal in the core's top cell.
+     - ``startup`` on the extracted core
+   * - 20
+     - The trim bench's operating point converged only through ngspice's transient fallback in the balun runs, which can leave latches and high-gain bench elements in an arbitrary state.
+     - Minor
+     - See the design notes, trim operating point.
+     - ``trim`` with ``balun = 1``

@@ -17,25 +17,31 @@ module trim_ctrl (
   output logic       tap1_en,
   output logic       tap2_en,
   output logic       obs_en,
+  output logic       swap,
   output logic       done
 );
 
   localparam int SETTLE_CYCLES = 8;
   // Four cycles for the chain and pad buffer, two more for the cmp synchroniser
   localparam int TRIAL_CYCLES  = 6;
+  localparam int READ_COUNT    = 15;
 
-  typedef enum logic [2:0] {IDLE, SETTLE, SIGN, TRIAL, FINISHED} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, SIGN, TRIAL, RESULT, FINISHED} state_t;
 
   state_t     state;
   logic [1:0] test_sync;
   logic [1:0] cmp_sync;
   logic       stage;
   logic [2:0] bit_index;
-  logic [3:0] wait_count;
-  logic       first_cmp;
+  logic [2:0] wait_count;
+  logic [3:0] reads_left;
+  logic [3:0] ones_count;
+  logic [5:0] straight_code;
 
   wire test_on = test_sync[1];
-  wire cmp_now = cmp_sync[1];
+
+  // Read cmp inverted while the pad buffer crosses the trace
+  wire cmp_level = cmp_sync[1] ^ swap;
 
   // Synchronise tester inputs
   always_ff @(posedge tclk or negedge rst_n) begin
@@ -48,30 +54,81 @@ module trim_ctrl (
     end
   end
 
+  // Take one read in stage 1 and the majority of 15 in stage 2
+  logic [3:0] ones_total;
+  logic       last_read;
+  logic       decision;
+
+  always_comb begin
+    ones_total = ones_count + 4'(cmp_level);
+    last_read  = !stage || reads_left == 0;
+    decision   = stage ? ones_total[3] : cmp_level;
+  end
+
+  // Resolve the trial bit of the code under search
+  logic [5:0] search_code;
+  logic [5:0] decided_code;
+  logic [5:0] next_trial;
+
+  always_comb begin
+    search_code  = stage ? code2 : code1;
+    decided_code = search_code;
+    if (decision != search_code[5]) decided_code[bit_index] = 1'b0;
+    next_trial = decided_code;
+    if (bit_index != 0) next_trial[bit_index - 1'b1] = 1'b1;
+  end
+
+  // Average the straight and swapped codes
+  function automatic logic [5:0] code_mean(input logic [5:0] first, input logic [5:0] second);
+    logic signed [6:0] first_value;
+    logic signed [6:0] second_value;
+    logic signed [6:0] sum;
+    logic signed [6:0] mean;
+    first_value  = first[5]  ? -$signed({2'b00, first[4:0]})  : $signed({2'b00, first[4:0]});
+    second_value = second[5] ? -$signed({2'b00, second[4:0]}) : $signed({2'b00, second[4:0]});
+    sum = first_value + second_value;
+
+    // Round halves up, because an arithmetic shift of sum + 1 takes the floor
+    mean = (sum + 7'sd1) >>> 1;
+    if (mean < 0) begin
+      mean = -mean;
+      return {1'b1, mean[4:0]};
+    end
+    return {1'b0, mean[4:0]};
+  endfunction
+
   // Search sequence
   always_ff @(posedge tclk or negedge rst_n) begin
     if (!rst_n) begin
-      state      <= IDLE;
-      stage      <= 1'b0;
-      bit_index  <= 3'd4;
-      wait_count <= '0;
-      first_cmp  <= 1'b0;
-      code1      <= '0;
-      code2      <= '0;
-      tap1_en    <= 1'b0;
-      tap2_en    <= 1'b0;
-      obs_en     <= 1'b0;
-      done       <= 1'b0;
+      state         <= IDLE;
+      stage         <= 1'b0;
+      bit_index     <= 3'd4;
+      wait_count    <= '0;
+      reads_left    <= '0;
+      ones_count    <= '0;
+      straight_code <= '0;
+      code1         <= '0;
+      code2         <= '0;
+      tap1_en       <= 1'b0;
+      tap2_en       <= 1'b0;
+      obs_en        <= 1'b0;
+      swap          <= 1'b0;
+      done          <= 1'b0;
     end else if (!test_on) begin
-      // An early exit drops the untested trial bit and keeps the decided ones
+      // Drop the untested trial bit and keep the decided ones
       if (state == TRIAL) begin
         if (stage) code2[bit_index] <= 1'b0;
         else       code1[bit_index] <= 1'b0;
       end
+
+      // Fall back to the straight code if the swapped search is cut short
+      if (swap) code2 <= straight_code;
+
       state   <= IDLE;
       tap1_en <= 1'b0;
       tap2_en <= 1'b0;
       obs_en  <= 1'b0;
+      swap    <= 1'b0;
       if (state == IDLE && load) begin
         code1 <= code1_in;
         code2 <= code2_in;
@@ -87,49 +144,81 @@ module trim_ctrl (
           obs_en     <= 1'b1;
           tap1_en    <= 1'b1;
           tap2_en    <= 1'b0;
-          wait_count <= 4'(SETTLE_CYCLES - 1);
+          swap       <= 1'b0;
+          wait_count <= 3'(SETTLE_CYCLES - 1);
         end
 
         SETTLE: begin
-          if (wait_count == 0) state <= SIGN;
-          else wait_count <= wait_count - 1'b1;
+          if (wait_count == 0) begin
+            state      <= SIGN;
+            reads_left <= 4'(READ_COUNT - 1);
+            ones_count <= '0;
+          end else begin
+            wait_count <= wait_count - 1'b1;
+          end
         end
 
-        // Put the bank on the low side: cmp = 1 means outp is high, so trim the n side
+        // Set the sign from cmp, because outp high (cmp = 1) calls for the n-side bank
         SIGN: begin
-          first_cmp  <= cmp_now;
-          bit_index  <= 3'd4;
-          wait_count <= 4'(TRIAL_CYCLES - 1);
-          state      <= TRIAL;
-          if (stage) code2 <= {cmp_now, 5'b10000};
-          else       code1 <= {cmp_now, 5'b10000};
+          if (!last_read) begin
+            reads_left <= reads_left - 1'b1;
+            ones_count <= ones_total;
+          end else begin
+            bit_index  <= 3'd4;
+            wait_count <= 3'(TRIAL_CYCLES - 1);
+            reads_left <= 4'(READ_COUNT - 1);
+            ones_count <= '0;
+            state      <= TRIAL;
+            if (stage) code2 <= {decision, 5'b10000};
+            else       code1 <= {decision, 5'b10000};
+          end
         end
 
         TRIAL: begin
           if (wait_count != 0) begin
             wait_count <= wait_count - 1'b1;
+          end else if (!last_read) begin
+            reads_left <= reads_left - 1'b1;
+            ones_count <= ones_total;
           end else begin
-            // Clear the bit once the output has crossed over
-            if (cmp_now != first_cmp) begin
-              if (stage) code2[bit_index] <= 1'b0;
-              else       code1[bit_index] <= 1'b0;
-            end
+            wait_count <= 3'(TRIAL_CYCLES - 1);
+            reads_left <= 4'(READ_COUNT - 1);
+            ones_count <= '0;
 
             if (bit_index != 0) begin
-              bit_index  <= bit_index - 1'b1;
-              wait_count <= 4'(TRIAL_CYCLES - 1);
-              if (stage) code2[bit_index - 1'b1] <= 1'b1;
-              else       code1[bit_index - 1'b1] <= 1'b1;
+              bit_index <= bit_index - 1'b1;
+              if (stage) code2 <= next_trial;
+              else       code1 <= next_trial;
             end else if (!stage) begin
+              // Hold code1 and move to the BUF output
+              code1      <= decided_code;
               stage      <= 1'b1;
               tap1_en    <= 1'b0;
               tap2_en    <= 1'b1;
-              wait_count <= 4'(SETTLE_CYCLES - 1);
+              wait_count <= 3'(SETTLE_CYCLES - 1);
               state      <= SETTLE;
             end else begin
-              done  <= 1'b1;
-              state <= FINISHED;
+              // Show the decided stage-2 code for one cycle before it is used
+              code2 <= decided_code;
+              state <= RESULT;
             end
+          end
+        end
+
+        RESULT: begin
+          if (!swap) begin
+            // Keep the straight code and search again through the crossed trace
+            straight_code <= code2;
+            code2         <= '0;
+            swap          <= 1'b1;
+            wait_count    <= 3'(SETTLE_CYCLES - 1);
+            state         <= SETTLE;
+          end else begin
+            // Keep the rounded mean and finish
+            code2 <= code_mean(straight_code, code2);
+            swap  <= 1'b0;
+            done  <= 1'b1;
+            state <= FINISHED;
           end
         end
 

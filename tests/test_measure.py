@@ -63,7 +63,7 @@ def test_bandwidth_without_rolloff_fails():
         measure.bandwidth(freq, single_pole(freq, 20.0, 1e12))
 
 
-def ac_folder(folder, gains, banks):
+def ac_folder(folder, gains, banks, stage_steps=((1.5,) * 7, (1.4,) * 7)):
     freq = np.logspace(6, 10, 81)
     for code in range(8):
         response = single_pole(freq, gains[code], 700e6)
@@ -71,6 +71,12 @@ def ac_folder(folder, gains, banks):
     for code, pole in banks.items():
         response = single_pole(freq, gains[7], pole)
         write_table(folder / f"ac_bank{code}.txt", {"frequency": freq, "gr": response.real, "gi": response.imag})
+    for stage, steps in enumerate(stage_steps, start=1):
+        levels_db = 28.0 - np.concatenate(([0.0], np.cumsum(steps[::-1])))[::-1]
+        for code in range(8):
+            response = single_pole(freq, 10 ** (levels_db[code] / 20), 700e6)
+            write_table(folder / f"ac_s{stage}_g{code}.txt",
+                        {"frequency": freq, "gr": response.real, "gi": response.imag})
 
 
 def figures(capsys):
@@ -90,6 +96,31 @@ def test_ac_takes_worst_bank_in_either_order(tmp_path, capsys, banks):
     assert values["gain_max_db"] == pytest.approx(20 * math.log10(16.0), abs=0.01)
     assert values["gain_span_db"] == pytest.approx(20 * math.log10(8.0), abs=0.01)
     assert values["bw_mhz"] == pytest.approx(400, rel=0.01)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_gain_steps_take_worst_of_both_stages(tmp_path, capsys, swap):
+    first = (1.2, 1.4, 2.3, 1.5, 1.5, 1.5, 1.5)
+    second = (1.6, 1.6, 1.6, 0.7, 1.6, 1.6, 1.6)
+    stages = (second, first) if swap else (first, second)
+    ac_folder(tmp_path, {code: 1.0 + code for code in range(8)}, {63: 400e6, 31: 500e6}, stages)
+    measure.measure_ac(tmp_path)
+    values = figures(capsys)
+    assert values["gain_step_max_db"] == pytest.approx(2.3, abs=1e-3)
+    assert values["gain_step_min_db"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_falling_gain_is_a_negative_step():
+    assert measure.gain_steps([0, 1.5, 3.0, 2.0, 3.5, 5.0, 6.5, 8.0])[2] == pytest.approx(-1.0)
+    with pytest.raises(measure.MeasureError, match="8 expected"):
+        measure.gain_steps([0, 1.5, 3.0])
+
+
+def test_ac_missing_stage_sweep_fails(tmp_path):
+    ac_folder(tmp_path, {code: 1.0 + code for code in range(8)}, {63: 400e6, 31: 500e6})
+    (tmp_path / "ac_s2_g3.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.measure_ac(tmp_path)
 
 
 def test_ac_missing_bank_fails(tmp_path):
@@ -141,6 +172,16 @@ def test_equal_added_noise_is_three_db():
     added = 4 * measure.BOLTZMANN * 290 * 100
     assert measure.noise_figure_db(math.sqrt(source + added), kelvin) == pytest.approx(
         10 * math.log10(2), abs=1e-9)
+
+
+def test_observed_noise_read_and_checked(tmp_path):
+    write_table(tmp_path / "noise_obs.txt", {"index": np.array([0.0]), "rms": np.array([8.1e-4])})
+    assert measure.observed_noise(tmp_path / "noise_obs.txt") == pytest.approx(8.1e-4)
+    write_table(tmp_path / "noise_obs.txt", {"index": np.array([0.0]), "rms": np.array([3.0])})
+    with pytest.raises(measure.MeasureError, match="plausible"):
+        measure.observed_noise(tmp_path / "noise_obs.txt")
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.observed_noise(tmp_path / "absent.txt")
 
 
 def test_noise_below_source_fails():
@@ -281,6 +322,39 @@ def trim_table(before, after, pad, done_at=1.8e-6, stop=1.92e-6):
     table = {"time": time, "supply": np.full_like(time, 1.8), "test": test, "done": done,
              "out": out, "obs": trace + pad, "trace": trace}
     return table
+
+
+def code_bits(time, changes):
+    """Six code bit waveforms that take each (time, code) of changes in turn."""
+    bits = {f"c2_{bit}": np.zeros_like(time) for bit in range(6)}
+    for start, code in changes:
+        for bit in range(6):
+            bits[f"c2_{bit}"][time >= start] = 1.8 if code >> bit & 1 else 0.0
+    return bits
+
+
+@pytest.mark.parametrize("straight, swapped", [(0b100101, 0b000011), (0b000011, 0b100101)])
+def test_search_codes_read_before_swap_edges(straight, swapped):
+    time = np.arange(0, 6e-6, 1e-9)
+    table = {"time": time, "swapped": np.where((time > 3e-6) & (time < 5.8e-6), 1.8, 0.0)}
+    table.update(code_bits(time, [(1e-6, straight), (3e-6, 0), (4e-6, swapped), (5.8e-6, 0b000001)]))
+    assert measure.search_codes(table, 1.8) == (measure.signed_code(straight), measure.signed_code(swapped))
+
+
+def test_search_without_swap_fails():
+    time = np.arange(0, 6e-6, 1e-9)
+    table = {"time": time, "swapped": np.zeros_like(time)}
+    table.update(code_bits(time, [(1e-6, 5)]))
+    with pytest.raises(measure.MeasureError, match="swap"):
+        measure.search_codes(table, 1.8)
+
+
+def test_signed_code_counts_sign_bit_negative():
+    assert measure.signed_code(0b100101) == -5
+    assert measure.signed_code(0b000101) == 5
+    assert measure.signed_code(0b100000) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.signed_code(64)
 
 
 @pytest.mark.parametrize("before, after", [(0.040, -0.0012), (-0.030, 0.0025)])

@@ -1,0 +1,675 @@
+# Variable-gain stages
+
+namespace eval vga {
+    variable sizes
+    variable defs
+    array set defs {}
+}
+
+# Stage sizes
+# The pair and tail are {w nf l}, resistors {w l}, a branch is {switch w, switch nf, resistor w, resistor l}
+set vga::sizes(vga1) {
+    pair {120 20 0.25} tail {40 5 0.5} load {2.85 4.2} fixed {2.85 5.39} bank 3.06
+    branches {{8 1 1.41 10.67} {8 1 2.85 16.06} {16 2 2.85 11.42} {16 2 2.85 7.06}
+              {24 3 2.85 3.92} {48 6 2.85 1.63} {96 12 5.73 1.19}}
+}
+set vga::sizes(vga2) {
+    pair {48 8 0.25} tail {16 2 0.5} load {2.85 8.39} fixed {2.85 10.18} bank 5.68
+    branches {{4 1 1.41 18.90} {8 1 1.41 13.88} {8 1 1.41 8.97} {16 2 2.85 12.44}
+              {16 2 2.85 6.34} {48 6 2.85 2.60} {128 16 5.73 1.14}}
+}
+
+# Lane widths in um for the nets that carry the stage current, the rest take the minimum
+array set vga::width {vdd 0.8 vss 0.8 sp 0.8 sn 0.8}
+
+# Track order in a channel: the outputs at opposite sides, each beside its own pair's source
+array set vga::rank {outp 0 sn 1 sp 3 outn 4}
+
+# Space between tracks, in internal units
+set vga::gap 60
+
+# Internal units (5 nm) from um
+proc vga::u {value} {
+    return [expr {int(round($value * 200))}]
+}
+
+proc vga::rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# Find the bounding box of one layer inside a box of the edit cell
+proc vga::probe {layer x1 y1 x2 y2} {
+    select clear
+    box values $x1 $y1 $x2 $y2
+    select area $layer
+    set found [select bbox]
+    select clear
+    if {[lindex $found 2] - [lindex $found 0] <= 1} {
+        return {}
+    }
+    return $found
+}
+
+# Generate a kit device once and read where its terminals are
+proc vga::device {model args} {
+    variable defs
+    variable cell
+    set key "$model $args"
+    if {[info exists defs($key)]} {
+        return $defs($key)
+    }
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model vga_probe {*}$args guard 0
+    set def [instance list celldef vga_probe]
+    select cell vga_probe
+    delete
+    load $def
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set info [dict create def $def box [list $x1 $y1 $x2 $y2] pfet [string match pfet* $model]]
+    if {[string match res* $model]} {
+        set middle [expr {($y1 + $y2) / 2}]
+        dict set info middle $middle
+        dict set info top [probe metal1 $x1 $middle $x2 $y2]
+        dict set info bottom [probe metal1 $x1 $y1 $x2 $middle]
+    } else {
+        lassign [probe nfet,pfet $x1 $y1 $x2 $y2] gx1 gy1 gx2 gy2
+        set middle [expr {($gy1 + $gy2) / 2}]
+        lassign [probe metal1 $x1 [expr {$middle - 2}] $x2 [expr {$middle + 2}]] sx1 - sx2 -
+        set fingers [dict get $args nf]
+        set step [expr {($sx2 - $sx1 - 46) / double($fingers)}]
+        set stripes {}
+        for {set k 0} {$k <= $fingers} {incr k} {
+            lappend stripes [expr {int(round($sx1 + 23 + $k * $step))}]
+        }
+        dict set info stripes $stripes
+        dict set info span [list $gy1 $gy2]
+        dict set info middle $middle
+        dict set info top [probe metal1 $x1 [expr {$gy2 + 1}] $x2 $y2]
+        dict set info bottom [probe metal1 $x1 $y1 $x2 [expr {$gy1 - 1}]]
+    }
+    load $cell
+    set defs($key) $info
+    return $info
+}
+
+# Row items
+# An item is a dict: device info, the net of each terminal, where its stripes go, and its place.
+
+# w is the total width, the generator takes it per finger
+proc vga::mos {model w nf l nets {stripes body} args} {
+    set info [device $model w [expr {$w / double($nf)}] l $l nf $nf {*}$args]
+    dict set info nets $nets
+    dict set info route $stripes
+    return $info
+}
+
+# nets is {source drain gate}, with sources on the even stripes
+proc vga::nfet {w nf l nets {stripes body}} {
+    return [mos nfet_01v8 $w $nf $l $nets $stripes topc 0 botc 1]
+}
+
+proc vga::resistor {w l nets} {
+    set name [string map {. p} [format %.2f $w]]
+    set info [device res_high_po_$name w $w l $l]
+    dict set info nets $nets
+    return $info
+}
+
+proc vga::tap {net route} {
+    set height [u 1.2]
+    set edge [expr {$net eq "vdd" ? 100 : 60}]
+    set top [expr {$height / 2 + ($net eq "vdd" ? 100 : 0)}]
+    return [dict create tap $net box [list -$edge -$top $edge $top] \
+        middle 0 route $route pfet [expr {$net eq "vdd"}]]
+}
+
+# Terminals of a placed item as {net x y1 y2 side width}
+proc vga::pins {item x y} {
+    set found {}
+    if {[dict exists $item tap]} {
+        set half [u 0.6]
+        return [list [list [dict get $item tap] $x [expr {$y - $half}] [expr {$y + $half}] [dict get $item route] 52]]
+    }
+    lassign [dict get $item nets] first second third
+    if {[dict exists $item stripes]} {
+        lassign [dict get $item span] y1 y2
+        set k 0
+        foreach stripe [dict get $item stripes] {
+            set net [expr {$k % 2 ? $second : $first}]
+            lappend found [list $net [expr {$x + $stripe}] [expr {$y + $y1}] [expr {$y + $y2}] [dict get $item route] 52]
+            incr k
+        }
+        set gate $third
+        set heads [list $gate $gate]
+        set sides {up down}
+    } else {
+        set heads [list $first $second]
+        set sides {up down}
+    }
+    foreach end {top bottom} net $heads side $sides {
+        set pad [dict get $item $end]
+        if {$pad eq ""} continue
+        lassign $pad x1 y1 x2 y2
+        set middle [expr {$x + ($x1 + $x2) / 2}]
+        set size [expr {[dict exists $item stripes] ? 52 : min($x2 - $x1 - 40, [u 1.0])}]
+        lappend found [list $net $middle [expr {$y + $y1}] [expr {$y + $y2}] $side $size]
+    }
+    return $found
+}
+
+# Logic columns
+# A column is a pfet over an nfet on the same gate: {gate pfet_w pfet_source pfet_drain nfet_source nfet_drain}
+
+proc vga::nor {out inputs} {
+    set columns {}
+    set last [expr {[llength $inputs] - 1}]
+    foreach gate $inputs k [lsearch -all $inputs *] {
+        set source [expr {$k == 0 ? "vdd" : "${out}_p[expr {$k - 1}]"}]
+        set drain [expr {$k == $last ? $out : "${out}_p$k"}]
+        lappend columns [list $gate 0.84 $source $drain vss $out]
+    }
+    return $columns
+}
+
+proc vga::nand {out inputs {width 0.84}} {
+    set columns {}
+    set last [expr {[llength $inputs] - 1}]
+    foreach gate $inputs k [lsearch -all $inputs *] {
+        set drain [expr {$k == 0 ? $out : "${out}_n[expr {$k - 1}]"}]
+        set source [expr {$k == $last ? "vss" : "${out}_n$k"}]
+        lappend columns [list $gate $width vdd $out $source $drain]
+    }
+    return $columns
+}
+
+proc vga::logic {} {
+    set columns {}
+    set gates {
+        th1b {nor {g2 g1 g0}} th2b {nor {g2 g1}} th3b {} th5b {}
+        th6b {nand {g2 g1}} th7b {nand {g2 g1 g0}}
+    }
+    foreach {out gate} $gates {
+        if {$out eq "th3b"} {
+            # g2 or (g1 and g0)
+            lappend columns {g1 0.84 vdd t3a t3b th3b} {g0 0.84 vdd t3a vss t3b} {g2 0.84 t3a th3b vss th3b}
+        } elseif {$out eq "th5b"} {
+            # g2 and (g1 or g0)
+            lappend columns {g2 0.84 vdd th5b t5b th5b} {g1 0.84 vdd t5a vss t5b} {g0 0.84 t5a th5b vss t5b}
+        } else {
+            lappend columns {*}[[lindex $gate 0] $out [lindex $gate 1]]
+        }
+        set buffered [string range $out 0 end-1]
+        lappend columns [list $out 0.84 vdd $buffered vss $buffered]
+    }
+    lappend columns {ts 0.84 vdd tsb vss tsb}
+    foreach bit {0 1 2 3 4} {
+        lappend columns {*}[nand bn$bit [list t$bit ts] 0.42] {*}[nand bp$bit [list t$bit tsb] 0.42]
+    }
+    return $columns
+}
+
+# Trim bank order: each side's five devices spread by the ruler sequence, the sides in ABBA pairs
+proc vga::bank_order {} {
+    set order {dummy}
+    for {set k 1} {$k < 32} {incr k} {
+        set zeros 0
+        while {!(($k >> $zeros) & 1)} {incr zeros}
+        set bit [expr {4 - $zeros}]
+        set pair [list "outn bn$bit" "outp bp$bit"]
+        lappend order {*}[expr {$k % 2 ? $pair : [lreverse $pair]}]
+    }
+    lappend order dummy
+    return $order
+}
+
+# Place items from left to right, each centred on the row axis
+proc vga::line {items {gap 60}} {
+    set placed {}
+    set x 200
+    foreach item $items {
+        if {[string is integer -strict $item]} {
+            incr x $item
+            continue
+        }
+        lassign [dict get $item box] x1 - x2 -
+        lappend placed [list $item [expr {$x - $x1}] [expr {-[dict get $item middle]}]]
+        set x [expr {$x - $x1 + $x2 + $gap}]
+    }
+    return $placed
+}
+
+# Rows of one stage, top to bottom, as {name up-channel down-channel placed-items}
+proc vga::rows {name} {
+    variable sizes
+    dict with sizes($name) {}
+    set rows {}
+    set space [u 1.5]
+
+    # Place the trim bank in four rows of sixteen fingers, tapped every two
+    set fingers {}
+    foreach slot [bank_order] {
+        lassign [expr {$slot eq "dummy" ? {vdd vdd} : $slot}] drain gate
+        lappend fingers [mos pfet_01v8 0.42 1 $bank [list vdd $drain $gate] up topc 0 botc 1]
+    }
+    for {set row 0} {$row < 4} {incr row} {
+        set items [list [tap vdd up]]
+        foreach {first second} [lrange $fingers [expr {16 * $row}] [expr {16 * $row + 15}]] {
+            lappend items $first $second [tap vdd up]
+        }
+        lappend rows [list bank$row bank$row.up bank$row.down [line $items]]
+    }
+
+    # Place the input pair in ABBA with dummies, then both tails
+    lassign $pair w nf l
+    set unit [list [expr {$w / 2.0}] [expr {$nf / 2}] $l]
+    set a [nfet {*}$unit {sp outn inp}]
+    set b [nfet {*}$unit {sn outp inn}]
+    set dummy [nfet [expr {2.0 * $w / $nf}] 2 $l {vss vss vss}]
+    lassign $tail w nf l
+    set end [nfet [expr {2.0 * $w / $nf}] 2 $l {vss vss vss}]
+    set items [list [tap vss up] $dummy $a $b [tap vss up] $b $a $dummy [tap vss up] $space \
+        $end [nfet $w $nf $l {vss sp vbn}] [nfet $w $nf $l {vss sn vbn}] $end [tap vss up]]
+    lappend rows [list pair pair.up pair.down [line $items]]
+
+    # Place the degeneration branches, each switch beside its resistor, then the loads with dummies
+    set items [list [tap vss up] $space [resistor {*}$fixed {sp sn}] $space]
+    foreach branch $branches gate {th1 th2 th3 g2 th5 th6 th7} k {1 2 3 4 5 6 7} {
+        lassign $branch sw nf rw rl
+        lappend items [tap vss up] [nfet $sw $nf 0.15 [list sp sd$k $gate]] $space [resistor $rw $rl [list sd$k sn]] $space
+    }
+    set dummy [resistor {*}$load {vdd vdd}]
+    lappend items $dummy $space [resistor {*}$load {vdd outp}] $space \
+        [resistor {*}$load {vdd outn}] $space $dummy $space [tap vss up]
+    lappend rows [list branch branch.up branch.down [line $items]]
+
+    # Place the logic as pfets over nfets, tapped every eight columns
+    set top {}
+    set bottom {}
+    set k 0
+    foreach column [logic] {
+        if {$k % 8 == 0} {
+            lappend top [tap vdd up]
+            lappend bottom [tap vss down]
+        }
+        lassign $column gate pw ps pd ns nd
+        lappend top [mos pfet_01v8 $pw 1 0.15 [list $ps $pd $gate] up topc 0 botc 1]
+        lappend bottom [mos nfet_01v8 0.42 1 0.15 [list $ns $nd $gate] down topc 1 botc 0]
+        incr k
+    }
+    lappend top [tap vdd up]
+    lappend bottom [tap vss down]
+    set pitch [u 1.2]
+    set ptop {}
+    set pbottom {}
+    set x 200
+    foreach upper $top lower $bottom {
+        lappend ptop [list $upper $x [expr {-[dict get $upper middle]}]]
+        lappend pbottom [list $lower $x [expr {-[dict get $lower middle]}]]
+        incr x $pitch
+    }
+    lappend rows [list pfets pfets.up gates $ptop] [list nfets gates nfets.down $pbottom]
+    return $rows
+}
+
+# Pack lanes ({net x1 x2 width}) into tracks, each track taking lanes that do not overlap
+proc vga::pack {lanes} {
+    set tracks {}
+    foreach lane [lsort -integer -index 1 $lanes] {
+        lassign $lane net x1 x2 width
+        set placed 0
+        for {set k 0} {$k < [llength $tracks]} {incr k} {
+            lassign [lindex $tracks $k] end size nets
+            if {$end + 40 <= $x1} {
+                lset tracks $k [list $x2 [expr {max($size, $width)}] [linsert $nets end $lane]]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            lappend tracks [list $x2 $width [list $lane]]
+        }
+    }
+    set ranked {}
+    foreach track $tracks {
+        set order 2
+        foreach lane [lindex $track 2] {
+            set net [lindex $lane 0]
+            if {[info exists vga::rank($net)]} {
+                set order [expr {min($order, $vga::rank($net))}]
+            }
+        }
+        lappend ranked [list $order $track]
+    }
+    return [lmap entry [lsort -integer -index 0 $ranked] {lindex $entry 1}]
+}
+
+proc vga::via1 {x y width height} {
+    set w [expr {$width / 2}]
+    set h [expr {$height / 2}]
+    rect metal1 [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
+    rect metal2 [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
+    rect via1 [expr {$x - $w}] [expr {$y - $h + 6}] [expr {$x + $w}] [expr {$y + $h - 6}]
+}
+
+proc vga::via2 {x y height} {
+    set h [expr {$height / 2}]
+    rect metal3 [expr {$x - 50}] [expr {$y - $h - 5}] [expr {$x + 50}] [expr {$y + $h + 5}]
+    rect via2 [expr {$x - 40}] [expr {$y - $h + 4}] [expr {$x + 40}] [expr {$y + $h - 4}]
+}
+
+proc vga::tap_paint {net x y} {
+    set h [u 0.6]
+    set diffusion [expr {$net eq "vdd" ? "nsd" : "psd"}]
+    set contact [expr {$net eq "vdd" ? "nsc" : "psc"}]
+    rect $diffusion [expr {$x - 29}] [expr {$y - $h - 24}] [expr {$x + 29}] [expr {$y + $h + 24}]
+    rect $contact [expr {$x - 17}] [expr {$y - $h + 12}] [expr {$x + 17}] [expr {$y + $h - 12}]
+    rect locali [expr {$x - 17}] [expr {$y - $h - 4}] [expr {$x + 17}] [expr {$y + $h + 4}]
+    rect mcon [expr {$x - 17}] [expr {$y - $h + 12}] [expr {$x + 17}] [expr {$y + $h - 12}]
+    rect metal1 [expr {$x - 23}] [expr {$y - $h}] [expr {$x + 23}] [expr {$y + $h}]
+    if {$net eq "vdd"} {
+        rect nwell [expr {$x - 100}] [expr {$y - $h - 100}] [expr {$x + 100}] [expr {$y + $h + 100}]
+    }
+}
+
+# Centre of each lane from a base level up, and the level reached
+# Output tracks keep 1 um from their neighbours, because lane coupling is most of the wiring load on the outputs.
+proc vga::levels {tracks base} {
+    set level $base
+    set previous {}
+    set found {}
+    foreach track $tracks {
+        set outer [expr {[lsearch -regexp [lindex $track 2] {^out[pn] }] >= 0}]
+        if {$previous ne ""} {
+            incr level [expr {$outer || $previous ? 200 : $vga::gap}]
+        }
+        set size [lindex $track 1]
+        foreach lane [lindex $track 2] {
+            lappend found [lindex $lane 0] [expr {$level + $size / 2}]
+        }
+        incr level $size
+        set previous $outer
+    }
+    return [list $found $level]
+}
+
+# Height of a channel's tracks with their margins
+proc vga::height {tracks channel} {
+    if {![dict exists $tracks $channel]} {
+        return 0
+    }
+    return [expr {[lindex [levels [dict get $tracks $channel] 0] 1] + 80 + $vga::gap}]
+}
+
+# Draw one stage into a new cell
+proc vga::stage {name} {
+    variable cell $name
+    variable width
+    set units [lindex [units] 0]
+    set snap [snap]
+    units internal
+    snap internal
+    load $name
+    set rows [rows $name]
+    set bottom_pins {vbn g0 g1 g2 t0 t1 t2 t3 t4 ts}
+    set edge_pins {inp {pair.down left} inn {pair.down left} outp {branch.down right} outn {branch.down right}}
+
+    # Collect the terminals and the channels that they reach
+    set pins {}
+    set right 0
+    foreach row $rows {
+        lassign $row rname up down placed
+        foreach entry $placed {
+            lassign $entry item x y
+            lassign [dict get $item box] - - x2 -
+            set right [expr {max($right, $x + $x2)}]
+            foreach pin [pins $item $x $y] {
+                set side [lindex $pin 4]
+                set channel [dict get [list up $up down $down body $rname.body] $side]
+                lappend pins [list {*}$pin $rname $channel]
+                dict lappend reach [lindex $pin 0] $channel
+            }
+        }
+    }
+
+    # Give a metal3 column to each net that joins channels, a rail or the bottom edge
+    set slots [expr {$right / 200 + 2}]
+    set W [expr {max($right + 400, $slots * 200 + 200)}]
+    set taken {}
+    set column [dict create]
+    foreach net [lsort [dict keys $reach]] {
+        set channels [lsort -unique [dict get $reach $net]]
+        set count [expr {[llength $channels] + ($net in {vdd vss}) + ($net in $bottom_pins)}]
+        if {$count < 2} continue
+        set sum 0
+        set n 0
+        foreach pin $pins {
+            if {[lindex $pin 0] eq $net} {
+                incr sum [lindex $pin 1]
+                incr n
+            }
+        }
+        set want [expr {int(round(double($sum) / $n / 200))}]
+        for {set d 0} {1} {incr d} {
+            if {$want + $d <= $slots && ($want + $d) >= 1 && ($want + $d) ni $taken} {
+                set slot [expr {$want + $d}]
+                break
+            }
+            if {$want - $d >= 1 && $want - $d <= $slots && ($want - $d) ni $taken} {
+                set slot [expr {$want - $d}]
+                break
+            }
+        }
+        lappend taken $slot
+        dict set column $net [expr {$slot * 200}]
+    }
+
+    # Pack the lanes of each channel
+    set lanes [dict create]
+    foreach pin $pins {
+        lassign $pin net x - - - - - channel
+        dict lappend spans $channel,$net $x
+    }
+    dict for {key xs} $spans {
+        lassign [split $key ,] channel net
+        if {[dict exists $column $net]} {
+            lappend xs [dict get $column $net]
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 80}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 80}]
+        if {[dict exists $edge_pins $net] && [lindex [dict get $edge_pins $net] 0] eq $channel} {
+            if {[lindex [dict get $edge_pins $net] 1] eq "left"} {set x1 0} else {set x2 $W}
+        }
+        set size [expr {[info exists width($net)] ? [u $width($net)] : 64}]
+        dict lappend lanes $channel [list $net $x1 $x2 $size]
+    }
+    set tracks [dict create]
+    dict for {channel list} $lanes {
+        dict set tracks $channel [pack $list]
+    }
+
+    # Measure the rows
+    foreach row $rows {
+        lassign $row rname up down placed
+        set top -1000000
+        set low 1000000
+        foreach entry $placed {
+            lassign $entry item x y
+            lassign [dict get $item box] - y1 - y2
+            set top [expr {max($top, $y + $y2)}]
+            set low [expr {min($low, $y + $y1)}]
+        }
+        set extent($rname) [list $low $top]
+    }
+    # Stack rows and channels from the vss rail up to the vdd rail
+    set order {}
+    foreach row $rows {
+        lassign $row rname up down
+        if {$up ni $order} {lappend order $up}
+        lappend order "row $rname"
+        lappend order $down
+    }
+    set y 240
+    set laney [dict create]
+    foreach element [lreverse $order] {
+        incr y 40
+        if {[lindex $element 0] eq "row"} {
+            set rname [lindex $element 1]
+            lassign $extent($rname) low top
+            set centre($rname) [expr {$y - $low}]
+            set y [expr {$y - $low + $top}]
+            continue
+        }
+        if {[dict exists $tracks $element]} {
+            foreach {net ly} [lindex [levels [dict get $tracks $element] [expr {$y + 40}]] 0] {
+                dict set laney $element,$net $ly
+            }
+        }
+        incr y [height $tracks $element]
+    }
+    set H [expr {$y + 280}]
+
+    # Fit the lanes in the body of a row between its stripes
+    foreach row $rows {
+        lassign $row rname
+        set channel $rname.body
+        if {![dict exists $tracks $channel]} continue
+        set low -1000000
+        set top 1000000
+        foreach pin $pins {
+            lassign $pin net x y1 y2 side - prow
+            if {$side eq "body" && $prow eq $rname} {
+                set low [expr {max($low, $y1)}]
+                set top [expr {min($top, $y2)}]
+            }
+        }
+        lassign [levels [dict get $tracks $channel] [expr {$centre($rname) + $low + 20}]] found level
+        foreach {net ly} $found {
+            dict set laney $channel,$net $ly
+        }
+        if {$level > $centre($rname) + $top - 20} {
+            error "$name: the lanes of row $rname do not fit between its stripes"
+        }
+    }
+
+    # Place devices and taps, strap the gates and merge the wells
+    foreach row $rows {
+        lassign $row rname up down placed
+        set yc $centre($rname)
+        set well {}
+        foreach entry $placed {
+            lassign $entry item x y
+            lassign [dict get $item box] x1 y1 x2 y2
+            if {[dict exists $item tap]} {
+                tap_paint [dict get $item tap] $x $yc
+            } else {
+                box values $x [expr {$yc + $y}] $x [expr {$yc + $y}]
+                getcell [dict get $item def] child 0 0 parent $x [expr {$yc + $y}]
+                foreach end {top bottom} {
+                    if {[dict exists $item $end] && [dict get $item $end] ne "" && [dict exists $item stripes]} {
+                        lassign [dict get $item $end] px1 py1 px2 py2
+                        rect metal1 [expr {$x + $px1}] [expr {$yc + $y + $py1}] [expr {$x + $px2}] [expr {$yc + $y + $py2}]
+                    }
+                }
+            }
+            if {[dict get $item pfet]} {
+                lappend well [expr {$x + $x1}] [expr {$yc + $y + $y1}] [expr {$x + $x2}] [expr {$yc + $y + $y2}]
+            }
+        }
+        if {$well ne ""} {
+            set xs [lmap {a b c d} $well {list $a $c}]
+            set ys [lmap {a b c d} $well {list $b $d}]
+            rect nwell [tcl::mathfunc::min {*}[concat {*}$xs]] [tcl::mathfunc::min {*}[concat {*}$ys]] \
+                [tcl::mathfunc::max {*}[concat {*}$xs]] [tcl::mathfunc::max {*}[concat {*}$ys]]
+        }
+    }
+
+    # Run a stub from each terminal to its lane
+    foreach pin $pins {
+        lassign $pin net x y1 y2 side size rname channel
+        set ly [dict get $laney $channel,$net]
+        set lane [expr {[info exists width($net)] ? [u $width($net)] : 64}]
+        set y1 [expr {$y1 + $centre($rname)}]
+        set y2 [expr {$y2 + $centre($rname)}]
+        set half [expr {$size / 2}]
+        if {$side eq "up"} {
+            rect metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] [expr {$ly + $lane / 2}]
+        } elseif {$side eq "down"} {
+            rect metal1 [expr {$x - $half}] [expr {$ly - $lane / 2}] [expr {$x + $half}] $y2
+        }
+        via1 $x $ly $size $lane
+    }
+
+    # Draw the lanes and rails
+    dict for {channel list} $lanes {
+        foreach lane $list {
+            lassign $lane net x1 x2 size
+            set ly [dict get $laney $channel,$net]
+            rect metal2 $x1 [expr {$ly - $size / 2}] $x2 [expr {$ly + $size / 2}]
+        }
+    }
+    rect metal2 0 0 $W 240
+    rect metal2 0 [expr {$H - 240}] $W $H
+
+    # Draw the metal3 columns
+    dict for {net x} $column {
+        set levels {}
+        dict for {key ly} $laney {
+            lassign [split $key ,] channel lnet
+            if {$lnet ne $net} continue
+            set size [expr {[info exists width($net)] ? [u $width($net)] : 64}]
+            via2 $x $ly $size
+            lappend levels $ly
+        }
+        if {$net eq "vdd"} {
+            via2 $x [expr {$H - 120}] 200
+            lappend levels [expr {$H - 120}]
+        }
+        if {$net eq "vss"} {
+            via2 $x 120 200
+            lappend levels 120
+        }
+        if {$net in $bottom_pins} {
+            lappend levels 50
+        }
+        set y1 [expr {max(0, [tcl::mathfunc::min {*}$levels] - 40)}]
+        if {$net in $bottom_pins} {set y1 0}
+        rect metal3 [expr {$x - 50}] $y1 [expr {$x + 50}] [expr {[tcl::mathfunc::max {*}$levels] + 40}]
+    }
+
+    # Label the ports in the order of the schematic
+    foreach net {vdd vss inp inn outp outn vbn g0 g1 g2 t0 t1 t2 t3 t4 ts} {
+        if {$net eq "vdd"} {
+            box values 0 [expr {$H - 240}] $W $H
+            set layer metal2
+        } elseif {$net eq "vss"} {
+            box values 0 0 $W 240
+            set layer metal2
+        } elseif {[dict exists $edge_pins $net]} {
+            lassign [dict get $edge_pins $net] channel edge
+            set ly [dict get $laney $channel,$net]
+            set size [expr {[info exists width($net)] ? [u $width($net)] : 64}]
+            set x [expr {$edge eq "left" ? 0 : $W - 60}]
+            box values $x [expr {$ly - $size / 2}] [expr {$x + 60}] [expr {$ly + $size / 2}]
+            set layer metal2
+        } else {
+            set x [dict get $column $net]
+            box values [expr {$x - 50}] 0 [expr {$x + 50}] 100
+            set layer metal3
+        }
+        label $net c $layer
+        port make
+        port use [expr {$net eq "vdd" ? "power" : $net eq "vss" ? "ground" : "signal"}]
+    }
+    select top cell
+    puts "vga: $name is [format %.2f [expr {$W / 200.0}]] x [format %.2f [expr {$H / 200.0}]] um"
+    units $units
+    snap $snap
+}
+
+# Both stages
+proc vga::draw {} {
+    stage vga1
+    stage vga2
+}
