@@ -4,8 +4,9 @@ CONFIG := signoff/aegtrimchain.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac s11 noise stb startup power pulse trim system
 COSIM := build/cosim/trim_cosim.so
+LAYOUT := build/layout/core.gds
 
-.PHONY: all cosim lint test signoff typical check clean
+.PHONY: all cosim layout picture lint test signoff typical check clean
 
 all: cosim
 
@@ -18,17 +19,29 @@ $(COSIM): rtl/trim_ctrl.sv benches/trim_cosim.v
 	cd build/cosim && ngspice vlnggen ../../benches/trim_cosim.v ../../rtl/trim_ctrl.sv
 	test -f $(COSIM)
 
+# Core layout, drawn by the Magic scripts
+layout: $(LAYOUT)
+
+$(LAYOUT): $(wildcard layout/*.tcl)
+	rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null
+	test -f $(LAYOUT)
+
+# Picture of the drawn core for the documents
+picture: $(LAYOUT)
+	klayout -zz -r layout/render.py
+
 lint:
 	verilator --lint-only -Wall rtl/trim_ctrl.sv
 
 test:
 	python3 -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Run every bench at the typical corner and print its figures
-typical: cosim
+typical: cosim layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 check: lint cosim test signoff

@@ -64,3 +64,31 @@ Slicer output latch
 -------------------
 
 A NAND set-reset latch driven straight from the StrongARM nodes loaded them unequally, depending on its state, and gave wrong decisions at 10 mV. An inverter on each latch node now drives a NOR set-reset latch.
+
+Gain steps
+----------
+
+The first gain stages switched three binary-weighted degeneration branches, so the stage gain followed 1/(1 + gm/2G) and the chain stepped by 11 dB from code 0 to 1 and by 0.5 dB from 6 to 7. A fit of that law to the ac bench (one stage stepped, the other at code 7) gave an effective gm of 9.0 mS for vga1 and 3.8 mS for vga2 and about 90 to 120 ohm for a w = 16 switch.
+
+Fix: each stage decodes its three pins into seven thermometer-coded branches. The branch conductances were taken from the fitted law for equal steps in dB between the unchanged code 0 and code 7 conductances, with each switch under an eighth of its branch resistance. The steps are now 1.30 to 1.57 dB at every corner on the schematic, and the maximum gain moved by less than 0.05 dB.
+
+Trim bench stalled at a noise step
+----------------------------------
+
+The first trim run with receiver noise stopped at 40 ns with "timestep too small". The Gaussian source stepped at exact multiples of 20 ns, on the same instant as the reset ramp and the test clock's falling edge, and the two breakpoints a rounding error apart stalled the time step.
+
+Fix: the noise steps 0.3 ns after each falling edge of the test clock, still midway between the rising edges on which cmp is sampled.
+
+Trim noise sized at the wrong gain
+----------------------------------
+
+The noise run at the start of the trim bench first gave 0.30 mV rms against 0.81 mV from the noise bench. The d_cosim logic is not evaluated at DC, so its outputs sat at zero in the operating point and the chain ran at gain code 0 with the pad buffer off.
+
+Fix: for the noise run only, the bench holds the gain pins, tap2_en and obs_en at their test-mode levels, through linear controlled sources that pass the logic's outputs unchanged in the transient run.
+
+Stage-2 codes not visible
+-------------------------
+
+The trim bench read the straight and swapped codes just before swap rose and fell, but the logic replaced the trial word with the next word on the same clock edge on which it decided bit 0, so the bench saw the trial word with bit 0 still set.
+
+Fix: the logic holds each decided stage-2 code on code2 for one test clock (state RESULT) before it clears it for the swapped search or replaces it with the mean. The search now takes 290 test clocks.
