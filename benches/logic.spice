@@ -24,10 +24,13 @@ aoutputs [do1_2 do1_1 do1_0 do2_2 do2_1 do2_0 dc1_5 dc1_4 dc1_3 dc1_2 dc1_1 dc1_
 .ends logic
 
 * Production tester comparator after the pads, 1 when obsp is above obsn by more than its offset
-* Receiver noise is added here as one seeded Gaussian sample per test clock, stepped midway
-* between rising clock edges so that successive reads are independent. The steps sit 0.3 ns
-* after the falling edge, because a breakpoint that coincides with an edge stalls the time step.
 .subckt tester vdd vss obsp obsn cmp offset=0 noise=0
+
+* Add receiver noise, one seeded Gaussian sample per test clock. The samples change 0.3 ns after
+* each falling edge, midway between the rising edges that read cmp, because a step on the edge
+* itself stalled the time step.
 vnoise noise vss dc 0 trrandom(2 20n 0.3n {noise} 0)
-bcompare cmp vss v = v(vdd, vss) / 2 * (1 + tanh(2e4 * (v(obsp, obsn) + v(noise, vss) - offset)))
+
+* Ramp the gain up over the first 50 ns, so that the operating point holds no high-gain element.
+bcompare cmp vss v = v(vdd, vss) / 2 * (1 + tanh(2e4 * min(time / 50n, 1) * (v(obsp, obsn) + v(noise, vss) - offset)))
 .ends tester

@@ -22,8 +22,10 @@ set vga::sizes(vga2) {
 # Lane widths in um for the nets that carry the stage current, the rest take the minimum
 array set vga::width {vdd 0.8 vss 0.8 sp 0.8 sn 0.8}
 
-# Track order in a channel: the outputs at opposite sides, each beside its own pair's source
-array set vga::rank {outp 0 sn 1 sp 3 outn 4}
+# Track order in a channel, the rest in the middle
+# Over the pair the outputs take the middle, where the drains have metal1, with vss between them and
+# each pair source outside its own output. Elsewhere the two inputs keep to opposite sides.
+array set vga::rank {sn 0 inn 0 outp 1 outn 3 sp 4 inp 4}
 
 # Space between tracks, in internal units
 set vga::gap 60
@@ -106,8 +108,9 @@ proc vga::mos {model w nf l nets {stripes body} args} {
 }
 
 # nets is {source drain gate}, with sources on the even stripes
-proc vga::nfet {w nf l nets {stripes body}} {
-    return [mos nfet_01v8 $w $nf $l $nets $stripes topc 0 botc 1]
+# The kit generator calls the even stripes drains, so its viasrc sets the metal1 on the odd ones.
+proc vga::nfet {w nf l nets {stripes body} args} {
+    return [mos nfet_01v8 $w $nf $l $nets $stripes topc 0 botc 1 {*}$args]
 }
 
 proc vga::resistor {w l nets} {
@@ -132,6 +135,13 @@ proc vga::pins {item x y} {
         set half [u 0.6]
         return [list [list [dict get $item tap] $x [expr {$y - $half}] [expr {$y + $half}] [dict get $item route] 52]]
     }
+    if {[dict exists $item pins]} {
+        foreach pin [dict get $item pins] {
+            lassign $pin net px y1 y2 side size
+            lappend found [list $net [expr {$x + $px}] [expr {$y + $y1}] [expr {$y + $y2}] $side $size]
+        }
+        return $found
+    }
     lassign [dict get $item nets] first second third
     if {[dict exists $item stripes]} {
         lassign [dict get $item span] y1 y2
@@ -146,7 +156,7 @@ proc vga::pins {item x y} {
         set sides {up down}
     } else {
         set heads [list $first $second]
-        set sides {up down}
+        set sides [expr {[dict exists $item sides] ? [dict get $item sides] : {up down}}]
     }
     foreach end {top bottom} net $heads side $sides {
         set pad [dict get $item $end]
@@ -210,18 +220,120 @@ proc vga::logic {} {
     return $columns
 }
 
-# Trim bank order: each side's five devices spread by the ruler sequence, the sides in ABBA pairs
+# Trim bank rows, bottom to top, as {left right} with each finger {drain gate}
+# Every row holds one finger of each side. Bits follow the ruler sequence, so each bit is centred on the
+# middle row, and the side on the left alternates within a bit, so each bit is also centred across.
 proc vga::bank_order {} {
-    set order {dummy}
+    set order {{{vdd vdd} {vdd vdd}}}
+    array set seen {}
     for {set k 1} {$k < 32} {incr k} {
         set zeros 0
         while {!(($k >> $zeros) & 1)} {incr zeros}
         set bit [expr {4 - $zeros}]
-        set pair [list "outn bn$bit" "outp bp$bit"]
-        lappend order {*}[expr {$k % 2 ? $pair : [lreverse $pair]}]
+        set pair [list [list outn bn$bit] [list outp bp$bit]]
+        if {[incr seen($bit)] % 2 == 0} {
+            set pair [lreverse $pair]
+        }
+        lappend order $pair
     }
-    lappend order dummy
+    lappend order {{vdd vdd} {vdd vdd}}
     return $order
+}
+
+# Trim bank as a cell of its own: two columns of stacked fingers whose drains face a channel
+# between the wells, where each output has one metal2 spine. Gate lanes run over each column and leave
+# at the top beside the vdd straps, the spines leave at the foot.
+# The right column sits half a row higher, so that the drain stubs of a row never meet.
+proc vga::bank {name length} {
+    variable cell
+    set parent $cell
+    set cell ${name}_bank
+    load $cell
+    set finger [device pfet_01v8 w 0.42 l $length nf 1 topc 0 botc 1]
+    lassign [dict get $finger box] - - edge -
+    set stripe [lindex [dict get $finger stripes] 1]
+    set pad [expr {$stripe - 33}]
+    set order [bank_order]
+    set pitch 260
+    set lane 100
+    set count [llength $order]
+
+    # Measure the columns from the left finger's centre
+    set middle [expr {$edge + 200}]
+    set right [expr {2 * $middle}]
+    set spine [dict create outp [expr {$middle - 120}] outn [expr {$middle + 120}]]
+    set first [expr {$stripe - 90}]
+    set strap [expr {min($first - 9 * $lane - 110, -$stripe - 149)}]
+    set top [expr {$count * $pitch + 90}]
+    set foot -180
+    set lanes(left) {bn4 bp4 bn3 bp3 bn2 bp2 bn1 bp1 bn0 bp0}
+    set lanes(right) [string map {bn bp bp bn} $lanes(left)]
+
+    # Place the fingers and join sources, gates and drains row by row
+    set low [dict create]
+    foreach pair $order row [lsearch -all $order *] {
+        foreach side {left right} slot $pair {
+            lassign $slot drain gate
+            set flip [expr {$side eq "right"}]
+            set y [expr {$row * $pitch + $flip * $pitch / 2}]
+            set at [expr {$flip ? $right : 0}]
+            box values $at $y $at $y
+            getcell [dict get $finger def] child 0 0 parent $at $y
+            set mirror [list apply {{flip right x} {expr {$flip ? $right - $x : $x}}} $flip $right]
+            rect metal1 [{*}$mirror $strap] [expr {$y + 30}] [{*}$mirror [expr {-$stripe}]] [expr {$y + 78}]
+            if {$drain eq "vdd"} {
+                rect metal1 [{*}$mirror $strap] [expr {$y - 93}] [{*}$mirror 0] [expr {$y - 47}]
+                rect metal1 [{*}$mirror [expr {-$stripe - 23}]] [expr {$y + 70}] [{*}$mirror [expr {$stripe + 23}]] [expr {$y + 118}]
+                continue
+            }
+            set x [{*}$mirror [expr {$first - [lsearch $lanes($side) $gate] * $lane}]]
+            set reach [{*}$mirror [expr {-$pad}]]
+            rect metal1 [expr {min($x - 26, $reach)}] [expr {$y - 93}] [expr {max($x + 26, $reach)}] [expr {$y - 47}]
+            via1 $x [expr {$y - 70}] 52 64
+            if {![dict exists $low $side,$gate]} {
+                dict set low $side,$gate [list $x [expr {$y - 102}]]
+            }
+            set target [dict get $spine $drain]
+            rect metal1 [{*}$mirror [expr {$stripe - 23}]] [expr {$y + 25}] $target [expr {$y + 53}]
+            via1 $target [expr {$y + 39}] 52 64
+            set high $y
+        }
+    }
+
+    # Run the gate lanes up to the top and the spines down to the foot
+    set pins {}
+    dict for {key start} $low {
+        lassign [split $key ,] side gate
+        lassign $start x y
+        rect metal2 [expr {$x - 26}] $y [expr {$x + 26}] $top
+        via1 $x $top 52 64
+        lappend pins [list $gate $x [expr {$top - 32}] [expr {$top + 32}] up 52]
+    }
+    dict for {net x} $spine {
+        rect metal2 [expr {$x - 26}] $foot [expr {$x + 26}] [expr {$high + 71}]
+        via1 $x $foot 52 64
+        lappend pins [list $net $x [expr {$foot - 32}] [expr {$foot + 32}] down 52]
+    }
+
+    # Strap each column to vdd over a well tap, one well a column
+    foreach x [list $strap [expr {$right - $strap}]] far [list $edge [expr {$right - $edge}]] {
+        rect nwell [expr {$x + ($far > $x ? -90 : 90)}] -140 $far [expr {$top - 40}]
+        rect nsd [expr {$x - 40}] -100 [expr {$x + 40}] [expr {$top - 80}]
+        rect locali [expr {$x - 20}] -100 [expr {$x + 20}] [expr {$top - 80}]
+        for {set y -40} {$y < $top - 140} {incr y 120} {
+            rect nsc [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+            rect mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+        }
+        rect metal1 [expr {$x - 50}] -140 [expr {$x + 50}] [expr {$top + 32}]
+        lappend pins [list vdd $x [expr {$top - 32}] [expr {$top + 32}] up 52]
+    }
+
+    # Return to the stage with the outline and the pins
+    set box [list [expr {$strap - 90}] [expr {$foot - 32}] [expr {$right - $strap + 90}] [expr {$top + 32}]]
+    set cell $parent
+    load $cell
+    return [dict create def ${name}_bank box $box middle [expr {([lindex $box 1] + [lindex $box 3]) / 2}] \
+        pfet 0 pins $pins]
 }
 
 # Place items from left to right, each centred on the row axis
@@ -247,41 +359,42 @@ proc vga::rows {name} {
     set rows {}
     set space [u 1.5]
 
-    # Place the trim bank in four rows of sixteen fingers, tapped every two
-    set fingers {}
-    foreach slot [bank_order] {
-        lassign [expr {$slot eq "dummy" ? {vdd vdd} : $slot}] drain gate
-        lappend fingers [mos pfet_01v8 0.42 1 $bank [list vdd $drain $gate] up topc 0 botc 1]
-    }
-    for {set row 0} {$row < 4} {incr row} {
-        set items [list [tap vdd up]]
-        foreach {first second} [lrange $fingers [expr {16 * $row}] [expr {16 * $row + 15}]] {
-            lappend items $first $second [tap vdd up]
+    # Place the loads between their dummies beside the trim bank, the output heads level with its foot
+    set block [bank $name $bank]
+    set dummy [resistor {*}$load {vdd vdd}]
+    dict set dummy sides {up up}
+    set items [list $dummy $space [resistor {*}$load {vdd outp}] $space \
+        [resistor {*}$load {vdd outn}] $space $dummy $space $block]
+    set floor [expr {[lindex [dict get $block box] 1] - [dict get $block middle]}]
+    set placed {}
+    foreach entry [line $items] {
+        lassign $entry item x y
+        if {![dict exists $item pins]} {
+            set y [expr {$floor - [lindex [dict get $item box] 1]}]
         }
-        lappend rows [list bank$row bank$row.up bank$row.down [line $items]]
+        lappend placed [list $item $x $y]
     }
+    lappend rows [list bank bank.up bank.down $placed]
 
-    # Place the input pair in ABBA with dummies, then both tails
+    # Place both tails, then the input pair in ABBA with dummies under the outputs
     lassign $pair w nf l
     set unit [list [expr {$w / 2.0}] [expr {$nf / 2}] $l]
-    set a [nfet {*}$unit {sp outn inp}]
-    set b [nfet {*}$unit {sn outp inn}]
+    set a [nfet {*}$unit {sp outn inp} body viasrc 50]
+    set b [nfet {*}$unit {sn outp inn} body viasrc 50]
     set dummy [nfet [expr {2.0 * $w / $nf}] 2 $l {vss vss vss}]
     lassign $tail w nf l
     set end [nfet [expr {2.0 * $w / $nf}] 2 $l {vss vss vss}]
-    set items [list [tap vss up] $dummy $a $b [tap vss up] $b $a $dummy [tap vss up] $space \
-        $end [nfet $w $nf $l {vss sp vbn}] [nfet $w $nf $l {vss sn vbn}] $end [tap vss up]]
+    set items [list [tap vss up] $end [nfet $w $nf $l {vss sp vbn}] [nfet $w $nf $l {vss sn vbn}] $end \
+        [tap vss up] $space [tap vss up] $dummy $a $b [tap vss up] $b $a $dummy [tap vss up]]
     lappend rows [list pair pair.up pair.down [line $items]]
 
-    # Place the degeneration branches, each switch beside its resistor, then the loads with dummies
+    # Place the degeneration branches, each switch beside its resistor
     set items [list [tap vss up] $space [resistor {*}$fixed {sp sn}] $space]
     foreach branch $branches gate {th1 th2 th3 g2 th5 th6 th7} k {1 2 3 4 5 6 7} {
         lassign $branch sw nf rw rl
         lappend items [tap vss up] [nfet $sw $nf 0.15 [list sp sd$k $gate]] $space [resistor $rw $rl [list sd$k sn]] $space
     }
-    set dummy [resistor {*}$load {vdd vdd}]
-    lappend items $dummy $space [resistor {*}$load {vdd outp}] $space \
-        [resistor {*}$load {vdd outn}] $space $dummy $space [tap vss up]
+    lappend items [tap vss up]
     lappend rows [list branch branch.up branch.down [line $items]]
 
     # Place the logic as pfets over nfets, tapped every eight columns
@@ -310,6 +423,26 @@ proc vga::rows {name} {
         incr x $pitch
     }
     lappend rows [list pfets pfets.up gates $ptop] [list nfets gates nfets.down $pbottom]
+
+    # Align the bank and pair rows on the right edge, where the outputs leave
+    set ends {}
+    foreach row $rows {
+        set end 0
+        foreach entry [lindex $row 3] {
+            lassign $entry item x
+            set end [expr {max($end, $x + [lindex [dict get $item box] 2])}]
+        }
+        lappend ends $end
+    }
+    set edge [tcl::mathfunc::max {*}$ends]
+    foreach row $rows end $ends k [lsearch -all $rows *] {
+        if {[lindex $row 0] ni {bank pair}} continue
+        set shift [expr {$edge - $end}]
+        lset rows $k 3 [lmap entry [lindex $row 3] {
+            lassign $entry item x y
+            list $item [expr {$x + $shift}] $y
+        }]
+    }
     return $rows
 }
 
@@ -333,14 +466,14 @@ proc vga::pack {lanes} {
     }
     set ranked {}
     foreach track $tracks {
-        set order 2
+        set orders {}
         foreach lane [lindex $track 2] {
             set net [lindex $lane 0]
             if {[info exists vga::rank($net)]} {
-                set order [expr {min($order, $vga::rank($net))}]
+                lappend orders $vga::rank($net)
             }
         }
-        lappend ranked [list $order $track]
+        lappend ranked [list [expr {[llength $orders] ? [tcl::mathfunc::min {*}$orders] : 2}] $track]
     }
     return [lmap entry [lsort -integer -index 0 $ranked] {lindex $entry 1}]
 }
@@ -374,22 +507,32 @@ proc vga::tap_paint {net x y} {
 }
 
 # Centre of each lane from a base level up, and the level reached
-# Output tracks keep 1 um from their neighbours, because lane coupling is most of the wiring load on the outputs.
+# Signal tracks keep 0.8 um from their neighbours and 0.5 um from a supply, because lane coupling is
+# most of the wiring load on the stage inputs and outputs.
 proc vga::levels {tracks base} {
     set level $base
     set previous {}
     set found {}
     foreach track $tracks {
-        set outer [expr {[lsearch -regexp [lindex $track 2] {^out[pn] }] >= 0}]
+        set nets [lmap lane [lindex $track 2] {lindex $lane 0}]
+        if {[lsearch -regexp $nets {^(out|in)[pn]$}] >= 0} {
+            set kind signal
+        } elseif {[lsearch -regexp $nets {^v(dd|ss)$}] >= 0} {
+            set kind supply
+        } else {
+            set kind other
+        }
         if {$previous ne ""} {
-            incr level [expr {$outer || $previous ? 200 : $vga::gap}]
+            set space [dict create {other signal} 160 {signal signal} 200 {signal supply} 100]
+            set key [lsort [list $previous $kind]]
+            incr level [expr {[dict exists $space $key] ? [dict get $space $key] : $vga::gap}]
         }
         set size [lindex $track 1]
         foreach lane [lindex $track 2] {
             lappend found [lindex $lane 0] [expr {$level + $size / 2}]
         }
         incr level $size
-        set previous $outer
+        set previous $kind
     }
     return [list $found $level]
 }
@@ -413,7 +556,7 @@ proc vga::stage {name} {
     load $name
     set rows [rows $name]
     set bottom_pins {vbn g0 g1 g2 t0 t1 t2 t3 t4 ts}
-    set edge_pins {inp {pair.down left} inn {pair.down left} outp {branch.down right} outn {branch.down right}}
+    set edge_pins {inp {pair.down left} inn {pair.down left} outp {bank.down right} outn {bank.down right}}
 
     # Collect the terminals and the channels that they reach
     set pins {}
@@ -434,6 +577,11 @@ proc vga::stage {name} {
     }
 
     # Give a metal3 column to each net that joins channels, a rail or the bottom edge
+    set bank_left $right
+    foreach entry [lindex [lsearch -index 0 -inline $rows bank] 3] {
+        lassign $entry item x
+        set bank_left [expr {min($bank_left, $x + [lindex [dict get $item box] 0])}]
+    }
     set slots [expr {$right / 200 + 2}]
     set W [expr {max($right + 400, $slots * 200 + 200)}]
     set taken {}
@@ -451,6 +599,17 @@ proc vga::stage {name} {
             }
         }
         set want [expr {int(round(double($sum) / $n / 200))}]
+
+        # Keep the columns that cross the bank row off the bank and its loads
+        if {[regexp {^(vdd|b[np][0-4])$} $net]} {
+            set want [expr {min($want, $bank_left / 200 - 1)}]
+            for {set d 0} {$want - $d >= 1} {incr d} {
+                if {($want - $d) ni $taken} {
+                    set want [expr {$want - $d}]
+                    break
+                }
+            }
+        }
         for {set d 0} {1} {incr d} {
             if {$want + $d <= $slots && ($want + $d) >= 1 && ($want + $d) ni $taken} {
                 set slot [expr {$want + $d}]
@@ -530,7 +689,7 @@ proc vga::stage {name} {
     }
     set H [expr {$y + 280}]
 
-    # Fit the lanes in the body of a row between its stripes
+    # Centre the lanes in the body of a row between its stripes
     foreach row $rows {
         lassign $row rname
         set channel $rname.body
@@ -544,11 +703,13 @@ proc vga::stage {name} {
                 set top [expr {min($top, $y2)}]
             }
         }
-        lassign [levels [dict get $tracks $channel] [expr {$centre($rname) + $low + 20}]] found level
+        set height [lindex [levels [dict get $tracks $channel] 0] 1]
+        set base [expr {$centre($rname) + ($low + $top - $height) / 2}]
+        lassign [levels [dict get $tracks $channel] $base] found level
         foreach {net ly} $found {
             dict set laney $channel,$net $ly
         }
-        if {$level > $centre($rname) + $top - 20} {
+        if {$base < $centre($rname) + $low + 20 || $level > $centre($rname) + $top - 20} {
             error "$name: the lanes of row $rname do not fit between its stripes"
         }
     }

@@ -14,7 +14,7 @@ aegtrimchain is a DC-coupled differential receive gain chain for the impulse-UWB
                                         | PADBUF +--> obsp/obsn --> tester comparator --> cmp
                                         +--------+
  ibias 100 uA --> BIAS (start-up, constant-gm reference) --> every gain-stage tail; PADBUF from ibias
- tclk, rst_n, test_en, cmp, load, stored codes, gain pins --> trim_ctrl --> gains, trim codes, taps, obs_en, done
+ tclk, rst_n, test_en, cmp, load, stored codes, gain pins --> trim_ctrl --> gains, trim codes, taps, obs_en, swap, done
 ```
 
 ## Results
@@ -44,7 +44,7 @@ Rows that are not met or not built yet are listed, with their reasons, in `signo
 
 ## Use
 
-You need the EDA tools of this machine on PATH (ngspice 45 with d_cosim, Verilator, GNU make), the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command that this project is judged by. Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the EDA tools of this machine on PATH (ngspice 45 with d_cosim, Verilator, Magic, GNU make), the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command that this project is judged by. Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run every bench at the typical corner and print its figures:
 
@@ -58,17 +58,18 @@ Run the tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, runs the pytest suite, then `signoff run` on every configuration in `signoff/`, and last the trim bench's mismatch seeds at ss_cold and ff_hot (`make trim-corners`).
+`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, and `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. `make picture` renders `doc/core_layout.png` from the drawn core.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written subcircuit a file (`tia`, `vga1`, `vga2`, `buf`, `tap`, `padbuf`, `bias`, `slicer`) and the parents `core.spice` and `chain.spice` |
+| `layout/` | `core.tcl` and `vga.tcl`, which draw the core in Magic from the PDK's device generators, and `render.py`, which draws its picture |
 | `rtl/` | `trim_ctrl.sv`, the test-mode logic |
 | `benches/` | ngspice decks, the shared bench fixture, the cosim wrapper and `measure.py`, which turns each deck's data into figures |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `tests/` | pytest for the measurements, own test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | The two configurations, the locked limits and the pending list |
+| `tests/` | pytest for the measurements, own test inputs in `tests/cases/`, planted circuit and layout faults in `tests/faults/` |
 | `doc/` | Design review and design notes |
 
 ## Pins
@@ -84,9 +85,27 @@ make check
 | test_en, tclk, rst_n | digital in | test mode, 50 MHz test clock, reset (active low) |
 | cmp | digital in | tester decision, 1 when obsp is above obsn |
 | load, code1_in[5:0], code2_in[5:0] | digital in | restore stored codes after reset, sampled on tclk while test_en is low |
+| swap | digital out | crosses the trace at the pad buffer input during the second stage-2 search |
 | done | digital out | both trim codes are found and held |
 | code1[5:0], code2[5:0] | digital out | trim codes, bit 5 is the sign (1 selects the bank on the n side) |
 
 ## Trim in production
 
-When test_en is asserted the logic forces both gain codes to 7, enables the pad buffer and selects the tap after VGA1. It sets the sign of code1 from the first comparator decision, so that the bank goes on the low side, and then tries each magnitude bit from 4 to 0, clearing a bit if the decision changes. It repeats the search for code2 at the BUF output and asserts done, about 81 test clocks after test_en. Read code1 and code2 after done and restore them through load, code1_in and code2_in after every reset. Trim the part with the antenna's own DC resistance at the inputs (100 ohm for a balanced antenna, a short for a balun), because the trimmed offset depends on it. The tester's comparator must have no more than 1 mV of offset, which the search adds to the residual.
+When test_en is asserted the logic forces both gain codes to 7, enables the pad buffer and selects the tap after VGA1. It sets the sign of code1 from the first comparator decision, so that the bank goes on the low side, and then tries each magnitude bit from 4 to 0, clearing a bit if the decision changes. Each stage-1 decision is one read of cmp.
+
+Stage 2 is then searched twice at the BUF output. Each of its decisions is the majority of 15 reads of cmp on successive test clocks, which takes the receiver noise at the comparator (about 0.8 mV rms at tt) down to about a third. The first search runs with the trace straight into the pad buffer. The logic then asserts swap, the pad buffer crosses the trace, and the second search reads cmp inverted. The two codes null the tap voltage against the pad buffer and comparator offsets with opposite signs, so their mean in signed code (rounded, halves up) nulls the tap voltage itself. code2 takes that mean, swap falls and done is asserted 290 test clocks (5.8 us at 50 MHz) after test_en rises.
+
+| Condition | Result |
+|---|---|
+| test_en falls before done | the trial bit is cleared, the decided bits are kept, swap falls, done stays low |
+| test_en falls during the swapped search | code2 keeps the straight code |
+| test_en falls after done | both codes are held, the gains follow the pins and the trace is grounded |
+| rst_n low | codes, done, swap, obs_en and both tap enables clear |
+
+Read code1 and code2 after done and restore them through load, code1_in and code2_in after every reset. Trim the part with the antenna's own DC resistance at the inputs (100 ohm for a balanced antenna, a short for a balun), because the trimmed offset depends on it. The tester's comparator may have up to 1 mV of offset, which the swapped search cancels.
+
+## Layout
+
+The core (both gain stages, both taps and BUF) is drawn by `layout/core.tcl` from the PDK's device generators and signed off extracted, with capacitance only. The TIA, the pad buffer and the bias block are still schematics with estimated wire loads.
+
+![Drawn core](doc/core_layout.png)
