@@ -352,7 +352,7 @@ def measure_pulse(folder):
 
 # Trim search
 
-TRIM_COLUMNS = ["time", "supply", "test", "done", "swapped", "out", "obs", "trace"]
+TRIM_COLUMNS = ["time", "supply", "test", "done", "swapped", "out", "obs", "trace", "stage1"]
 
 
 def window_mean(time, wave, start, stop):
@@ -396,6 +396,18 @@ def trim_figures(table, supply):
     return before, after, pad, done_edges[0]
 
 
+def stage1_offsets(table, supply):
+    """VGA1 output offset before test_en and after done."""
+    time = table["time"]
+    test_edges = rising_edges(time, table["test"], supply / 2)
+    done_edges = rising_edges(time, table["done"], supply / 2)
+    if test_edges.size == 0 or done_edges.size == 0:
+        raise MeasureError("no search to read the VGA1 output around")
+    before = window_mean(time, table["stage1"], test_edges[0] - 20e-9, test_edges[0])
+    after = window_mean(time, table["stage1"], done_edges[0] + 20e-9, time[-1])
+    return before, after
+
+
 def search_codes(table, supply):
     """Stage-2 codes of the straight and the swapped search, read just before swap rises and falls."""
     rises = rising_edges(table["time"], table["swapped"], supply / 2)
@@ -420,6 +432,9 @@ def measure_trim(folder):
     emit("code2_swapped", swapped)
     emit("code2", signed_code(code_value(table, "c2_", supply)))
     emit("search_us", done * 1e6)
+    stage1_before, stage1_after = stage1_offsets(table, supply)
+    emit("stage1_before_mv", stage1_before * 1e3)
+    emit("stage1_after_mv", stage1_after * 1e3)
     emit("offset_before_mv", before * 1e3)
     emit("padbuf_offset_mv", pad * 1e3)
     emit("residual_signed_mv", after * 1e3)

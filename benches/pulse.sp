@@ -41,7 +41,8 @@ foreach code 7 0
   let clk = v(clk)
   let dp = v(dp)
   let dn = v(dn)
-  wrdata pulse_g{$code}.txt pat clk dp dn supply
+  let out = v(outp) - v(outn)
+  wrdata pulse_g{$code}.txt pat clk dp dn supply out
 end
 .endc
 .end

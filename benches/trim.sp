@@ -57,14 +57,15 @@ alterparam noise_rms = $&rms
 alterparam testmode = 0
 reset
 
-tran 0.2n 6.1u 0 1n
+tran 0.2n 5.15u 0 1n
 let supply = v(vdd)
 let test = v(test_en)
 let done = v(done)
 let out = v(outp) - v(outn)
 let obs = v(obsp) - v(obsn)
 let trace = v(xrx.xchain.xloop.tracep) - v(xrx.xchain.xloop.tracen)
+let stage1 = v(xrx.xchain.xloop.xcore.v1p) - v(xrx.xchain.xloop.xcore.v1n)
 let swapped = v(swap)
-wrdata trim.txt supply test done swapped out obs trace c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5
+wrdata trim.txt supply test done swapped out obs trace stage1 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5
 .endc
 .end

@@ -92,3 +92,30 @@ Stage-2 codes not visible
 The trim bench read the straight and swapped codes just before swap rose and fell, but the logic replaced the trial word with the next word on the same clock edge on which it decided bit 0, so the bench saw the trial word with bit 0 still set.
 
 Fix: the logic holds each decided stage-2 code on code2 for one test clock (state RESULT) before it clears it for the swapped search or replaces it with the mean. The search now takes 290 test clocks.
+
+Layout of the gain stages
+-------------------------
+
+Each failure below was met while layout/vga.tcl was written, with its fix.
+
+- LVS gave widths ten times too large on every multi-finger device, because the device generator takes w per finger. The script passes w/nf.
+- DRC (nwell.1, in both decks) flagged the n-tap well patch, 0.8 um wide, where it stuck out of the row's well. The patch is 1.0 um and counted in the tap's box.
+- Magic's latch-up rules (LU.3 and LU.2) flagged pdiff in the bank rows and ndiff in the branch row and the pair more than 15 um from a tap. The bank has an n-tap every two fingers, and a p-tap sits beside each switch and between the two B units of the pair.
+- The extracted outputs coupled 27 fF to each other where their lanes ran side by side. They now run at opposite sides of each channel with 1 um of space.
+- The first drawing left 92 to 120 fF of wiring on each stage output, most of it in output lanes that crossed four rows of trim fingers and their wells. It cut the extracted core's bandwidth to 519 MHz at tt and 474 MHz at ss_cold (893 MHz on the schematic) and the chain's to 424 MHz at tt. The trim bank is now its own cell beside the loads, two columns of 33 stacked fingers whose drains face one 2 um channel with a single metal2 spine per side, and the pair sits under the outputs. The outputs now carry 60 to 62 fF (vga1) and 34 fF (vga2), with under 2 fF between the p and n side, and the chain's bandwidth is 530 MHz at tt.
+- LVS shorted outp to outn where the drain stubs of the two bank columns met in the spine channel. The right column sits half a row higher.
+- DRC (licon.7) flagged the end contacts of the bank's n-tap column. They start 0.3 um in from the tap ends.
+
+Layout of the core
+------------------
+
+Each failure below was met while layout/core.tcl was written, with its fix.
+
+- LVS read every resistor as a generic poly resistor, because a Magic DRC check in the same session switched the GDS output style and dropped the resistor marker layer. The script writes the GDS before any DRC check.
+- DRC (met1.6) flagged the generator's unused gate-contact pads as under minimum area. Each is grown 0.07 um away from its device.
+- Turning off a generator's top or bottom gate contacts shifted the device by 0.18 um and shorted metal1. Both contacts are kept.
+- DRC (li.5) flagged one local-interconnect square per contact in a tap column. The column has one continuous strip.
+- DRC (met3.6) flagged the trace via stacks at the taps. The pins are 0.5 by 0.5 um.
+- Magic's latch-up rule LU.2 flagged the BUF pair more than 15 um from a p-tap. p-tap columns sit under the vss straps beside it.
+- Magic's findlabel silently kept a stale box after a load into another cell, which painted wires in the wrong places and shorted every port to a supply. The script selects the top cell before each findlabel.
+- port make refused a label whose box touched a neighbouring label. The core's labels are 0.1 um boxes at the centre of their shapes.

@@ -24,7 +24,7 @@ module trim_ctrl (
   localparam int SETTLE_CYCLES = 8;
   // Four cycles for the chain and pad buffer, two more for the cmp synchroniser
   localparam int TRIAL_CYCLES  = 6;
-  localparam int READ_COUNT    = 15;
+  localparam int READ_COUNT    = 11;
 
   typedef enum logic [2:0] {IDLE, SETTLE, SIGN, TRIAL, RESULT, FINISHED} state_t;
 
@@ -54,7 +54,7 @@ module trim_ctrl (
     end
   end
 
-  // Take one read in stage 1 and the majority of 15 in stage 2
+  // Take one read in stage 1 and the majority of 11 in stage 2
   logic [3:0] ones_total;
   logic       last_read;
   logic       decision;
@@ -62,7 +62,7 @@ module trim_ctrl (
   always_comb begin
     ones_total = ones_count + 4'(cmp_level);
     last_read  = !stage || reads_left == 0;
-    decision   = stage ? ones_total[3] : cmp_level;
+    decision   = stage ? ones_total > 4'(READ_COUNT / 2) : cmp_level;
   end
 
   // Resolve the trial bit of the code under search
@@ -229,8 +229,9 @@ module trim_ctrl (
     end
   end
 
-  // Force maximum gain in test mode
-  assign g1 = obs_en ? 3'd7 : gain1;
-  assign g2 = obs_en ? 3'd7 : gain2;
+  // Force maximum gain in test mode and in reset
+  // Reset takes the gains too, so that no output is unknown while rst_n is low.
+  assign g1 = (obs_en || !rst_n) ? 3'd7 : gain1;
+  assign g2 = (obs_en || !rst_n) ? 3'd7 : gain2;
 
 endmodule

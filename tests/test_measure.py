@@ -319,8 +319,9 @@ def trim_table(before, after, pad, done_at=1.8e-6, stop=1.92e-6):
     done = np.where(time > done_at, 1.8, 0.0)
     out = np.where(time < 200e-9, before, after)
     trace = np.full_like(time, 0.010)
+    stage1 = np.where(time < 200e-9, before / 3, after / 3)
     table = {"time": time, "supply": np.full_like(time, 1.8), "test": test, "done": done,
-             "out": out, "obs": trace + pad, "trace": trace}
+             "out": out, "obs": trace + pad, "trace": trace, "stage1": stage1}
     return table
 
 
@@ -363,6 +364,12 @@ def test_trim_figures_keep_sign_and_window(before, after):
     assert values[0] == pytest.approx(before)
     assert values[1] == pytest.approx(after)
     assert values[2] == pytest.approx(0.0004)
+
+
+@pytest.mark.parametrize("before, after", [(0.040, -0.0012), (-0.030, 0.0025)])
+def test_stage1_offsets_read_around_the_search(before, after):
+    values = measure.stage1_offsets(trim_table(before, after, 0.0), 1.8)
+    assert values == pytest.approx((before / 3, after / 3))
 
 
 def test_trim_without_done_fails():
