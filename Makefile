@@ -6,7 +6,7 @@ BENCHES := ac s11 noise stb startup power pulse trim system
 COSIM := build/cosim/trim_cosim.so
 LAYOUT := build/layout/core.gds
 
-.PHONY: all cosim layout picture lint test signoff typical check clean
+.PHONY: all cosim layout picture lint test flow logic signoff typical check clean
 
 all: cosim
 
@@ -36,6 +36,14 @@ lint:
 
 test:
 	python3 -m pytest -q tests
+
+# Logic through the stock OpenROAD flow, with its figures
+flow:
+	bash flow/run.sh
+
+# Logic bench and reset test in Icarus
+logic:
+	bash tb/run.sh
 
 signoff: cosim layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -119,3 +119,22 @@ Each failure below was met while layout/core.tcl was written, with its fix.
 - Magic's latch-up rule LU.2 flagged the BUF pair more than 15 um from a p-tap. p-tap columns sit under the vss straps beside it.
 - Magic's findlabel silently kept a stale box after a load into another cell, which painted wires in the wrong places and shorted every port to a supply. The script selects the top cell before each findlabel.
 - port make refused a label whose box touched a neighbouring label. The core's labels are 0.1 um boxes at the centre of their shapes.
+
+Gain outputs unknown in reset
+-----------------------------
+
+The reset test drove every input of the logic unknown and found all six gain outputs unknown with rst_n low, because g1 and g2 passed the gain pins straight through while obs_en was low.
+
+Fix: the logic forces both gain outputs to 7 while rst_n is low, as it does in test mode. The reset test now counts no unknown output.
+
+Stage-2 read count
+------------------
+
+With 15 reads a decision the search took 290 test clocks and a 6.1 us trim run took 123 s of one core with the extracted core, alone on the machine, and about 200 s each when eight ran together. The residual rows take 120 such runs (10 seeds, plain, through a balun and with both comparator offsets, at three corners), about 50 minutes of CI on 8 cores against the 30 minutes aimed at. Neither the solver (KLU), device bypass, a larger XSPICE time-step tolerance, slower test-clock edges nor a larger maximum step took more than 10% off a run, because every test clock forces a breakpoint and about 25 extra time points.
+
+Fix: each stage-2 decision is the majority of 11 reads, which the plan allows before anything else is cut. The search takes 242 test clocks and a trim run 5.15 us. The remaining noise after the majority grows from 0.32 to 0.38 of the rms at the comparator, about 0.3 mV, which the residual budget holds.
+
+Trim range left to stage 2
+--------------------------
+
+The logic bench showed two limits of the plan's budget, kept as listed misses of the bench. Stage 1 nulls the tap1 voltage plus the pad buffer and comparator offsets, so up to 2.7 mV can stay at tap1, or about 7.6 mV at tap2, and stage 2 must take it on top of its own offset. With the smallest mean step of 0.5 mV at ss_cold the tap2 range is 15.5 mV, not the 20 mV of the plan, so a plant offset of 6 mV at tap2 with 7 mV left from tap1 saturates the swapped search and leaves 1.8 mV. The rounding of the mean of two searches, each within one step, also takes up to 1.5 steps rather than half a step. Both stay inside the 3 mV row in the bench, and no transistor sample came near the range (largest stage-2 code 18 of 31 at ss_cold).

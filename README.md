@@ -93,7 +93,7 @@ make check
 
 When test_en is asserted the logic forces both gain codes to 7, enables the pad buffer and selects the tap after VGA1. It sets the sign of code1 from the first comparator decision, so that the bank goes on the low side, and then tries each magnitude bit from 4 to 0, clearing a bit if the decision changes. Each stage-1 decision is one read of cmp.
 
-Stage 2 is then searched twice at the BUF output. Each of its decisions is the majority of 15 reads of cmp on successive test clocks, which takes the receiver noise at the comparator (about 0.8 mV rms at tt) down to about a third. The first search runs with the trace straight into the pad buffer. The logic then asserts swap, the pad buffer crosses the trace, and the second search reads cmp inverted. The two codes null the tap voltage against the pad buffer and comparator offsets with opposite signs, so their mean in signed code (rounded, halves up) nulls the tap voltage itself. code2 takes that mean, swap falls and done is asserted 290 test clocks (5.8 us at 50 MHz) after test_en rises.
+Stage 2 is then searched twice at the BUF output. Each of its decisions is the majority of 11 reads of cmp on successive test clocks, which takes the receiver noise at the comparator (about 0.8 mV rms at tt) down to about 0.4 of its rms. The first search runs with the trace straight into the pad buffer. The logic then asserts swap, the pad buffer crosses the trace, and the second search reads cmp inverted. The two codes null the tap voltage against the pad buffer and comparator offsets with opposite signs, so their mean in signed code (rounded, halves up) nulls the tap voltage itself. code2 takes that mean, swap falls and done is asserted 242 test clocks (4.84 us at 50 MHz) after test_en rises.
 
 | Condition | Result |
 |---|---|
