@@ -6,7 +6,7 @@ BENCHES := ac s11 noise stb startup power pulse trim system
 COSIM := build/cosim/trim_cosim.so
 LAYOUT := build/layout/core.gds
 
-.PHONY: all cosim layout picture lint test flow logic signoff typical check clean
+.PHONY: all cosim layout picture lint test flow logic power-corners signoff typical check clean
 
 all: cosim
 
@@ -51,6 +51,10 @@ signoff: cosim layout
 # Run every bench at the typical corner and print its figures
 typical: cosim layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# Power at every corner, which sign-off holds at tt only
+power-corners: cosim layout
+	@for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) power --corner $$corner | grep "^power" || exit 1; done
 
 check: lint cosim test signoff
 

@@ -1,0 +1,132 @@
+aegtrimchain datasheet
+======================
+
+aegtrimchain is the DC-coupled differential receive gain chain of an impulse-UWB ranging receiver on SKY130. It takes the 100 ohm differential antenna straight onto its pins, gives 27 to 29 dB of gain over 470 MHz or more at maximum gain, and drives the input pair of the slicer bank. There are no coupling capacitors. Each of the two gain stages carries a PMOS triode trim bank across its load resistors, and a test mode lets a production tester trim the chain's offset to within 3 mV at the slicer inputs through a pad buffer and its own comparator.
+
+The chain contains a shunt-feedback TIA that matches the antenna, two resistor-loaded variable-gain stages (VGA1, VGA2) with seven equal steps of about 1.4 dB each, a unity-gain buffer (BUF) to the slicers, pass-gate taps after VGA1 and BUF with a source-follower pad buffer, a constant-gm bias reference, and the test-mode logic. The core (VGA1, VGA2, both taps and BUF) is drawn and every figure below that involves it comes from its extracted layout. The TIA, pad buffer and bias block are schematics with estimated wire loads, and the logic is synthesisable SystemVerilog.
+
+.. image:: core_layout.png
+   :alt: Drawn core, VGA1 on the left, then tap1, VGA2, BUF and tap2
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - inp, inn
+     - analog in
+     - antenna, 100 ohm differential, DC-coupled, floating
+   * - outp, outn
+     - analog out
+     - to the slicer bank
+   * - ibias
+     - analog in
+     - 100 uA reference current, sunk by a diode-connected nfet
+   * - obsp, obsn
+     - analog out
+     - pad buffer outputs to the tester, 5 pF of pad and probe each
+   * - gain1[2:0], gain2[2:0]
+     - digital in
+     - static gain codes, 7 is maximum gain
+   * - test_en, tclk, rst_n
+     - digital in
+     - test mode, 50 MHz test clock, reset (active low)
+   * - cmp
+     - digital in
+     - tester decision, 1 when obsp is above obsn
+   * - load, code1_in[5:0], code2_in[5:0]
+     - digital in
+     - restore stored codes after reset, sampled on tclk while test_en is low
+   * - done
+     - digital out
+     - both trim codes are found and held
+   * - code1[5:0], code2[5:0]
+     - digital out
+     - trim codes, bit 5 is the sign (1 selects the bank on the n side)
+
+Normal operation
+----------------
+
+Supply the chain from 1.71 to 1.89 V and sink 100 uA into ibias. The bias block starts from that current and holds a constant-gm reference on res_high_po, so every stage's gain is a resistor ratio and holds over process, supply and temperature. Every tail has settled within 2% by the end of a supply and bias ramp of 1 us or 100 us.
+
+Hold test_en low in use. The gain of each stage then follows its three gain pins. Code 7 is maximum gain, and each code below it takes about 1.45 dB (VGA1) or 1.35 dB (VGA2) off, with every step between 1.3 and 1.6 dB at every corner. Code 0 on both stages gives about 20 dB less than code 7. The observation trace is grounded, the pad buffer draws no current, and the chain draws 11.1 mW at tt with the 100 uA of ibias counted.
+
+The input common mode is set by the TIA's feedback resistors at about 1.3 V, so the antenna must float (a balun or a balanced antenna) with no DC path of its own to ground. The input pins present 100 ohm differentially with S11 below -19 dB from 10 to 300 MHz at every corner.
+
+.. image:: gain.png
+   :alt: Chain gain at each code and the frequency response at codes 7 and 0
+
+The figure shows the chain gain from the antenna pins to the BUF output, loaded by the slicer's input pair and 10 fF of wire, at each code with both stages at the same code, and the frequency response at codes 7 and 0. The bandwidth row takes the worst of trim code 0 and both full trim banks, because a full bank adds channel capacitance at a stage output. With trim code 0 the bandwidth at maximum gain is about 40% higher than the row's figure.
+
+The next figure carries the specification's pulse (2 ns at half height, 750 ps edges, 4 mV of antenna EMF) through the chain at code 7 and tt, once through the model and once through the transistors with the extracted core.
+
+.. image:: pulse.png
+   :alt: Pulse at the chain output, model and transistors
+
+Offset trim in production
+-------------------------
+
+The chain has no coupling capacitors, so its own offset reaches the slicers. Before trim it is about 30 mV rms at the BUF output over mismatch, well above a 4 mV pulse. The test mode trims it once in production, and you store the two codes and restore them after every reset.
+
+Hold the gain pins at any code, apply tclk at 50 MHz and raise test_en. The logic then works as follows.
+
+#. Both gains are forced to 7, the pad buffer is enabled and the tap after VGA1 is selected.
+#. The sign of code1 is taken from one read of cmp, so that the bank goes on the low side (cmp = 1 selects the n-side bank). Each magnitude bit from 4 to 0 is set, the chain is allowed to settle, and the bit is cleared again if cmp now differs from the sign decision.
+#. The tap after BUF is selected and code2 is searched the same way, with every decision the majority of 11 reads of cmp on successive clocks. This is the straight code.
+#. swap is raised, the pad buffer crosses the trace, code2 is cleared and searched again with cmp read inverted. This is the swapped code.
+#. code2 is set to the mean of the two codes in signed form, rounded to the nearest code with halves up. swap falls, done rises and tap2 stays selected while test_en stays high.
+
+done rises 242 test clocks (4.84 us) after test_en. Read code1 and code2, lower test_en, and store both codes. After every reset, restore them by holding load high for one tclk edge with the codes on code1_in and code2_in while test_en is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Result
+   * - test_en falls before done
+     - the trial bit is cleared, the decided bits are kept, swap falls, done stays low
+   * - test_en falls during the swapped search
+     - code2 keeps the straight code
+   * - test_en falls after done
+     - both codes are held, the gains follow the pins and the trace is grounded
+   * - rst_n low
+     - codes, done, swap, obs_en and both tap enables clear, and the gains are forced to 7
+
+Tester requirements
+-------------------
+
+The tester must meet these conditions, which the residual rows below are run with.
+
+- Trim the part with the antenna's own DC resistance at the inputs (100 ohm for a balanced antenna, a short for a balun). A TIA offset reaches the output about 2 times with 100 ohm and about 7.5 times with the inputs shorted, so a part trimmed on one source and used on the other is off by up to 25 mV.
+- The comparator may have up to 1 mV of offset. The swapped search cancels it together with the pad buffer's own offset.
+- The comparator's decision must be settled by the rising tclk edge that follows it, and cmp must be 1 when obsp is above obsn.
+- obsp and obsn carry up to 5 pF each. Each decision allows 4 test clocks for the chain and the pad buffer to settle before cmp is read through a two-flop synchroniser.
+- Receiver noise of about 0.8 mV rms reaches the comparator at tt. The majority of 11 reads takes it to about 0.3 mV.
+
+.. image:: offset_trim.png
+   :alt: Offset before and after trim over the mismatch seeds
+
+The figure shows the offset at the VGA1 output and at the BUF output before and after trim, over 10 fixed mismatch seeds at each corner, with receiver noise added at the tester comparator. The VGA1 output keeps up to about one stage-1 step after trim, because stage 1 nulls the pad buffer and comparator offsets too and stage 2 then removes what is left.
+
+Figures
+-------
+
+Every figure below comes from one run, named at the top of the included table. Rows marked extracted ran on the chain with the extracted core and the TIA, pad buffer and bias block as schematics. The model rows come from the Python model, whose parameters are fitted from block runs on the same netlist at the same corner.
+
+.. include:: results.rst
+
+Power, test mode off, at every corner (``make power-corners``, on the commit that added this datasheet): 11.09 mW at tt, 7.26 mW at ss_cold and 16.44 mW at ff_hot. The power row holds at tt. The spread follows the constant-gm bias, whose currents scale with the inverse of the sheet resistance and with gm/Id.
+
+Model
+-----
+
+The model describes each stage (TIA, VGA1, VGA2, BUF) by its gain at each code, two real poles, an input-referred offset sigma from the PDK's matching constants and the stage's device areas, and an input-referred noise density. Each stage's gain and poles are fitted from its own transfer in place in the chain, probed at the TIA outputs and at the stage outputs v1p, v1n, v2p and v2n of the extracted core, and the chain is their cascade. The model's maximum gain is within 0.05 dB of the transistors at every corner, and its bandwidth is a few percent high because two real poles cannot follow the slight peaking of VGA2 at low codes.
+
+The model's untrimmed offset sigma at tap2 is 5.3 to 5.7 mV, most of it from the BUF input pair (1.8 um2), above the 3.6 mV of the plan's budget. Four sigma of tap2 then exceeds the 20 mV trim range, so a part several sigma out can saturate code2. No seed came near it (see the code ranges above). A larger BUF pair is the remedy, at some cost in bandwidth.
