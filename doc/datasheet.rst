@@ -56,7 +56,7 @@ Normal operation
 
 Supply the chain from 1.71 to 1.89 V and sink 100 uA into ibias. The bias block starts from that current and holds a constant-gm reference on res_high_po, so every stage's gain is a resistor ratio and holds over process, supply and temperature. Every tail has settled within 2% by the end of a supply and bias ramp of 1 us or 100 us.
 
-Hold test_en low in use. The gain of each stage then follows its three gain pins. Code 7 is maximum gain, and each code below it takes about 1.45 dB (VGA1) or 1.35 dB (VGA2) off, with every step between 1.3 and 1.6 dB at every corner. Code 0 on both stages gives about 20 dB less than code 7. The observation trace is grounded, the pad buffer draws no current, and the chain draws 11.1 mW at tt with the 100 uA of ibias counted.
+Hold test_en low in use. The gain of each stage then follows its three gain pins. Code 7 is maximum gain, and each code below it takes about 1.45 dB (VGA1) or 1.35 dB (VGA2) off, with every step between 1.29 and 1.57 dB at every corner. Code 0 on both stages gives about 20 dB less than code 7. The observation trace is grounded, the pad buffer draws no current, and the chain draws 11.1 mW at tt with the 100 uA of ibias counted.
 
 The input common mode is set by the TIA's feedback resistors at about 1.3 V, so the antenna must float (a balun or a balanced antenna) with no DC path of its own to ground. The input pins present 100 ohm differentially with S11 below -19 dB from 10 to 300 MHz at every corner.
 
@@ -73,7 +73,7 @@ The next figure carries the specification's pulse (2 ns at half height, 750 ps e
 Offset trim in production
 -------------------------
 
-The chain has no coupling capacitors, so its own offset reaches the slicers. Before trim it is about 30 mV rms at the BUF output over mismatch, well above a 4 mV pulse. The test mode trims it once in production, and you store the two codes and restore them after every reset.
+The chain has no coupling capacitors, so its own offset reaches the slicers. Before trim it is 22 to 28 mV rms at the BUF output over the mismatch seeds, so at three sigma it is larger than the 54 mV peak that a 4 mV pulse gives at code 7. The test mode trims it once in production, and you store the two codes and restore them after every reset.
 
 Hold the gain pins at any code, apply tclk at 50 MHz and raise test_en. The logic then works as follows.
 
@@ -122,11 +122,11 @@ Every figure below comes from one run, named at the top of the included table. R
 
 .. include:: results.rst
 
-Power, test mode off, at every corner (``make power-corners``, on the commit that added this datasheet): 11.09 mW at tt, 7.26 mW at ss_cold and 16.44 mW at ff_hot. The power row holds at tt. The spread follows the constant-gm bias, whose currents scale with the inverse of the sheet resistance and with gm/Id.
+Power, test mode off, at every corner (``make power-corners`` on commit c49a31a): 11.09 mW at tt, 7.26 mW at ss_cold and 16.44 mW at ff_hot. The power row holds at tt. The spread follows the constant-gm bias, whose currents scale with the inverse of the sheet resistance and with gm/Id.
 
 Model
 -----
 
 The model describes each stage (TIA, VGA1, VGA2, BUF) by its gain at each code, two real poles, an input-referred offset sigma from the PDK's matching constants and the stage's device areas, and an input-referred noise density. Each stage's gain and poles are fitted from its own transfer in place in the chain, probed at the TIA outputs and at the stage outputs v1p, v1n, v2p and v2n of the extracted core, and the chain is their cascade. The model's maximum gain is within 0.05 dB of the transistors at every corner, and its bandwidth is a few percent high because two real poles cannot follow the slight peaking of VGA2 at low codes.
 
-The model's untrimmed offset sigma at tap2 is 5.3 to 5.7 mV, most of it from the BUF input pair (1.8 um2), above the 3.6 mV of the plan's budget. Four sigma of tap2 then exceeds the 20 mV trim range, so a part several sigma out can saturate code2. No seed came near it (see the code ranges above). A larger BUF pair is the remedy, at some cost in bandwidth.
+The model's untrimmed offset sigma at tap1 (TIA and VGA1, at the VGA1 output) is 8.4, 7.0 and 9.8 mV at tt, ss_cold and ff_hot, against 8.6, 7.8 and 9.2 mV measured over the 10 seeds of the trim runs at the same corners (the table above). Its sigma at tap2 from VGA2 and BUF alone is 5.3 to 5.7 mV, most of it from the BUF input pair (1.8 um2 a device), above the 3.6 mV of the plan's budget. The trim runs do not separate that part, because the BUF output before trim carries the whole chain's offset. Four sigma of tap2 then exceeds the 20 mV trim range, so a part several sigma out can saturate code2. No seed came near it (see the code ranges above). A larger BUF pair is the remedy, at some cost in bandwidth.

@@ -129,7 +129,9 @@ PATTERN_START = 18.625e-9
 def plot_pulse(spec, run, out):
     chain = chain_model.load(spec / "model" / "tt" / "model.json")
     time, emf, output = chain.pulse()
-    lead = 2 * chain_model.PULSE_EDGE
+
+    # Align the transistor run on the EMF's half-height crossing
+    lead = time[np.argmax(emf >= emf.max() / 2)] - chain_model.PULSE_EDGE / 2
 
     data = table(spec / "pulse" / "tt" / "pulse_g7.txt", ["time", "out"])
     before = (data["time"] > PATTERN_START - 3e-9) & (data["time"] < PATTERN_START)
@@ -189,17 +191,23 @@ def worst(row, values):
     return min(values) if "min" in row else max(values)
 
 
+# Where each bench's figures come from
+SOURCES = {"model": "model, fitted on the extracted core", "logic": "RTL in Icarus", "flow": "routed logic"}
+
+
 def rows_table(spec, run):
     rows = limits()
     values = row_values(spec)
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Unit"]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Unit", "     - From"]
     lines += [f"     - {corner}" for corner in CORNERS]
     for name, row in rows.items():
         if name not in values:
             continue
-        lines.append(f"   * - {row.get('about', name)}{' (stretch)' if row.get('stretch') else ''}")
+        about = row.get("about", name)
+        lines.append(f"   * - {about}{' (stretch)' if row.get('stretch') and 'stretch' not in about else ''}")
         lines.append(f"     - {limit_text(row)}")
         lines.append(f"     - {row.get('unit', '')}")
+        lines.append(f"     - {SOURCES.get(row['figure'].split('.')[0], 'extracted core')}")
         for corner in CORNERS:
             found = values[name].get(corner)
             lines.append(f"     - {worst(row, found):.4g}" if found else "     -")
@@ -226,7 +234,7 @@ def offsets_table(spec):
 def model_table(spec):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
     lines += [f"     - {corner}" for corner in CORNERS]
-    found = {corner: figures(spec / "model" / corner / "log") for corner in CORNERS}
+    found = {corner: figures(spec / "model" / corner / "command.log") for corner in CORNERS}
     names = [name for name in found["tt"] if all(name in found[corner] for corner in CORNERS)]
     for name in names:
         lines.append(f"   * - ``{name}``")

@@ -1,6 +1,6 @@
 # aegtrimchain
 
-aegtrimchain is a DC-coupled differential receive gain chain for the impulse-UWB receiver of a low-rate ranging radio, on SKY130 (nfet_01v8, pfet_01v8 and res_high_po, 1.71 to 1.89 V, -40 to 85 C). A shunt-feedback TIA matches the 100 ohm differential antenna, two resistor-loaded variable-gain stages set their gain from static pins through switched source degeneration, and a resistor-loaded unity-gain pair drives the slicers. There are no coupling capacitors. Each gain stage instead carries a PMOS triode trim bank across its load resistors, and a test mode trims both stages in production by successive approximation through pass-gate taps, a source-follower pad buffer and the tester's comparator.
+aegtrimchain is a DC-coupled differential receive gain chain for the impulse-UWB receiver of a low-rate ranging radio, on SKY130 (nfet_01v8, pfet_01v8 and res_high_po, 1.71 to 1.89 V, -40 to 85 C). A shunt-feedback TIA matches the 100 ohm differential antenna, two resistor-loaded variable-gain stages set their gain from static pins through seven thermometer-decoded degeneration branches in equal steps of about 1.4 dB, and a resistor-loaded unity-gain pair drives the slicers. There are no coupling capacitors. Each gain stage instead carries a PMOS triode trim bank across its load resistors, and a test mode trims both stages in production by successive approximation through pass-gate taps, a source-follower pad buffer and the tester's comparator.
 
 ```
             pad 1.1 pF each
@@ -19,32 +19,37 @@ aegtrimchain is a DC-coupled differential receive gain chain for the impulse-UWB
 
 ## Results
 
-Release 0.1 is the whole chain as schematic transistors with estimated wire and pad loads, and the trim logic co-simulated in ngspice through d_cosim and Verilator. The figures below come from the `signoff run signoff/aegtrimchain.toml` run of the commit that added this table, on the schematic (no layout is drawn yet), except the residual offsets at ss_cold and ff_hot, which come from `make trim-corners` on the same commit because `signoff run` draws the mismatch seeds at tt only. The residual offset is the worst of 10 fixed mismatch seeds at each corner. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended.
+Release 0.3 is the whole chain at transistor level with the core (both gain stages, both taps and BUF) drawn in Magic and simulated extracted with capacitance only, the TIA, pad buffer and bias block as schematics with estimated wire and pad loads, the trim logic co-simulated in ngspice through d_cosim and Verilator, the logic's own bench, reset test and OpenROAD flow, and a Python model of the stages fitted at each corner. Every figure below comes from the `.ci/run` of commit c49a31a on a clean clone (`signoff run` of both configurations, which ended SIGNOFF PASS on both). "Extracted" marks figures of the chain with the extracted core, "model" the Python model. The residual offsets are the worst of 10 fixed mismatch seeds at each corner (20 runs for the two comparator offsets), with receiver noise added at the tester comparator. The full tables, plots and the model's figures are in the [datasheet](doc/datasheet.rst).
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Maximum gain (dB) | at least 23 | 28.9 | 27.3 | 29.4 |
-| Gain span (dB) | at least 14 | 20.1 | 19.4 | 20.3 |
-| Bandwidth at maximum gain (MHz) | at least 350 (stretch 500 at tt) | 647 | 575 | 745 |
-| S11, 10 to 300 MHz (dB) | at most -9 | -24.0 | -20.7 | -19.6 |
-| S11, 10 to 600 MHz (dB), stretch | at most -10 at tt | -18.1 | | |
-| Noise figure at 100 MHz (dB) | at most 12 | 10.7 | 10.2 | 11.3 |
-| Residual offset after trim, worst of 10 seeds (mV) | at most 3 | 1.64 | 1.78 | 1.61 |
-| Residual offset through a balun, worst of 10 seeds (mV), project row | at most 3 | 1.34 | 1.31 | 1.93 |
-| Residual offset with 1 mV of comparator offset either way, worst of 20 runs (mV), project row | at most 3 | 2.79 | 2.76 | 2.78 |
-| Power, test mode off (mW) | at most 13 | 11.1 | | |
-| Pulse reception errors | 0 | 0 | 0 | 0 |
-| Whole circuit with logic, errors | 0 at tt | 0 | | |
-| TIA loop phase margin (deg) | at least 45 | 84.1 | 84.3 | 84.2 |
-| Bias start-up, settled within 2% after the ramp (us) | at most 2 | 0 | 0 | 0 |
-| Model gain error (dB) | at most 1 | not built | | |
-| Logic bench and reset test, flow slack and violations | | not built | | |
+| Row | Limit | From | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Maximum gain (dB) | at least 23 | extracted | 28.9 | 27.2 | 29.4 |
+| Gain span (dB) | at least 14 | extracted | 20.0 | 19.4 | 20.3 |
+| Largest and smallest gain step (dB), project rows | at most 2.0, at least 1.0 | extracted | 1.52, 1.34 | 1.47, 1.29 | 1.57, 1.36 |
+| Bandwidth at maximum gain (MHz) | at least 350 (stretch 500 at tt) | extracted | 530 | 473 | 606 |
+| S11, 10 to 300 MHz (dB) | at most -9 | extracted | -24.3 | -20.8 | -19.6 |
+| S11, 10 to 600 MHz (dB), stretch | at most -10 at tt | extracted | -18.4 | | |
+| Noise figure at 100 MHz (dB) | at most 12 | extracted | 10.8 | 10.2 | 11.3 |
+| Residual offset after trim (mV) | at most 3 | extracted | 1.15 | 0.89 | 1.23 |
+| Residual offset through a balun (mV), project row | at most 3 | extracted | 1.05 | 0.75 | 1.27 |
+| Residual offset with 1 mV of comparator offset either way (mV), project row | at most 3 | extracted | 1.15 | 0.82 | 1.24 |
+| Power, test mode off (mW) | at most 13 at tt | extracted | 11.1 | 7.3 | 16.4 |
+| Pulse reception errors | 0 | extracted | 0 | 0 | 0 |
+| Whole circuit with logic, errors | 0 at tt | extracted | 0 | | |
+| TIA loop phase margin (deg) | at least 45 | extracted | 83.6 | 83.8 | 83.6 |
+| Bias start-up, settled within 2% after the ramp (us) | at most 2 | extracted | 0 | 0 | 0 |
+| Model gain error (dB) | at most 1 | model | 0.03 | 0.02 | 0.04 |
+| Model bandwidth (MHz), project row | at least 350 | model | 765 | 679 | 884 |
+| Core gain at code 7 (dB), core row | at least 16 | extracted core alone | 20.7 | 19.6 | 20.9 |
+| Core bandwidth (MHz), core row | at least 500 | extracted core alone | 695 | 638 | 771 |
+| Logic bench failures, unknown outputs after reset | 0, 0 | RTL in Icarus | 0, 0 | | |
+| Routing violations, setup and hold slack (ns), slow and fast with 5% derate | 0, at least 0 | routed logic | 0, 9.82, 0.16 | | |
 
-Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
+Power at ss_cold and ff_hot comes from `make power-corners` on the same commit, because the power row holds at tt only. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended. The receiver noise at the tester comparator is 0.80, 0.67 and 0.84 mV rms at tt, ss_cold and ff_hot. All four planted faults (the TIA feedback resistors drawn ten times long, a TIA wire load with the wrong unit prefix, two trim bits with swapped labels in the layout, and the swapped search reading cmp straight) are caught. Nothing of the specification is listed in `signoff/pending`.
 
 ## Use
 
-You need the EDA tools of this machine on PATH (ngspice 45 with d_cosim, Verilator, Magic, GNU make), the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command that this project is judged by. Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the EDA tools of this machine on PATH (ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Yosys, OpenROAD with OpenSTA, GNU make), the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy and pytest (and matplotlib for the datasheet plots), and `signoff`, the sign-off command that this project is judged by. Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run every bench at the typical corner and print its figures:
 
@@ -58,7 +63,16 @@ Run the tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, and `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. `make picture` renders `doc/core_layout.png` from the drawn core.
+`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, the model bench, the logic bench and reset test, and the OpenROAD flow of the logic. `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. A whole `make check` takes about an hour on 8 cores.
+
+| Target | Does |
+|---|---|
+| `make logic` | the logic's self-checking bench and reset test in Icarus |
+| `make flow` | the stock OpenROAD flow of the logic on sky130hd into `build/flow` |
+| `make power-corners` | power with the test mode off at every corner (the power row holds at tt) |
+| `make picture` | renders `doc/core_layout.png` from the drawn core |
+
+`python3 doc/plots.py build/signoff/aegtrimchain NAME` draws the datasheet's plots and writes `doc/results.rst` from the run folders of a `signoff run`, naming the run NAME.
 
 ## Files
 
@@ -67,10 +81,13 @@ make check
 | `cells/` | One hand-written subcircuit a file (`tia`, `vga1`, `vga2`, `buf`, `tap`, `padbuf`, `bias`, `slicer`) and the parents `core.spice` and `chain.spice` |
 | `layout/` | `core.tcl` and `vga.tcl`, which draw the core in Magic from the PDK's device generators, and `render.py`, which draws its picture |
 | `rtl/` | `trim_ctrl.sv`, the test-mode logic |
+| `tb/` | the logic's self-checking bench around a plant of the chain, its list of known misses, and the reset test |
+| `flow/` | the OpenROAD flow configuration, constraints and script for the logic |
+| `model/` | `chain_model.py`, the stage model, and `fit.py`, which fits it from block runs at each corner |
 | `benches/` | ngspice decks, the shared bench fixture, the cosim wrapper and `measure.py`, which turns each deck's data into figures |
 | `signoff/` | The two configurations, the locked limits and the pending list |
-| `tests/` | pytest for the measurements, own test inputs in `tests/cases/`, planted circuit and layout faults in `tests/faults/` |
-| `doc/` | Design review and design notes |
+| `tests/` | pytest for the measurements and the model, own test inputs in `tests/cases/`, planted circuit, layout and logic faults in `tests/faults/` |
+| `doc/` | Datasheet, design review, design notes, the plots and their generator `plots.py` |
 
 ## Pins
 
