@@ -137,7 +137,7 @@ Fix: each stage-2 decision is the majority of 11 reads, which the plan allows be
 Trim range left to stage 2
 --------------------------
 
-The logic bench showed two limits of the plan's budget, kept as listed misses of the bench. Stage 1 nulls the tap1 voltage plus the pad buffer and comparator offsets, so up to 2.7 mV can stay at tap1, or about 7.6 mV at tap2, and stage 2 must take it on top of its own offset. With the smallest mean step of 0.5 mV at ss_cold the tap2 range is 15.5 mV, not the 20 mV of the plan, so a plant offset of 6 mV at tap2 with 7 mV left from tap1 saturates the swapped search and leaves 1.8 mV. The rounding of the mean of two searches, each within one step, also takes up to 1.5 steps rather than half a step. Both stay inside the 3 mV row in the bench, and no transistor sample came near the range (largest stage-2 code 18 of 31 at ss_cold).
+The logic bench showed two limits of the plan's budget, kept as listed misses of the bench. Stage 1 nulls the tap1 voltage plus the pad buffer and comparator offsets, so up to 2.7 mV can stay at tap1, or about 7.6 mV at tap2, and stage 2 must take it on top of its own offset. With the smallest mean step of 0.5 mV at ss_cold the tap2 range is 15.5 mV, not the 20 mV of the plan, so a plant offset of 6 mV at tap2 with 7 mV left from tap1 saturates the swapped search and leaves 1.8 mV. The rounding of the mean of two searches, each within one step, also takes up to 1.5 steps rather than half a step. Both stay inside the 3 mV row in the bench. In the 120 trim runs of the sign-off run of commit c49a31a the largest stage-2 code was 25 of 31 (ss_cold, with the comparator offset), so the range is not exhausted on the transistors, but its margin is small.
 
 Logic through the OpenROAD flow
 -------------------------------
@@ -150,12 +150,12 @@ Logic through the OpenROAD flow
 Untrimmed offset at tap2
 ------------------------
 
-The model's offset sigma at tap2, from the PDK's matching constants and the drawn device areas, is 5.3 to 5.7 mV over the corners, against 3.6 mV in the plan's budget. Most of it is the BUF input pair (w = 12, l = 0.15, 1.8 um2 a device), which alone gives about 3.6 mV. Four sigma of tap2 then exceeds the 20 mV trim range. No transistor seed came near the range, but this is a yield risk that the rows with 10 seeds cannot show. A larger BUF pair is the fix. It was not made in this release, because a pair of four times the area, for half the offset, adds its gate capacitance at the VGA2 output, where the chain's bandwidth has only about 6% of margin to the stretch row at tt on the extracted core. It was not simulated.
+The model's offset sigma at tap2, from the PDK's matching constants and the drawn device areas, is 5.3 to 5.7 mV over the corners, against 3.6 mV in the plan's budget. Most of it is the BUF input pair (w = 12, l = 0.15, 1.8 um2 a device), which alone gives about 3.6 mV. Four sigma of tap2 then exceeds the 20 mV trim range. The largest stage-2 code over the 120 trim runs of commit c49a31a was 25 of 31, so this is a yield risk that the rows with 10 seeds cannot fully show. A larger BUF pair is the fix. It was not made in this release, because a pair of four times the area, for half the offset, adds its gate capacitance at the VGA2 output, where the chain's bandwidth has only about 6% of margin to the stretch row at tt on the extracted core. It was not simulated.
 
 Trim operating point
 --------------------
 
-Sign-off noted that the trim bench's operating point converged only through ngspice's transient fallback in some balun runs of the first release, which can leave latches and high-gain bench elements in an arbitrary state. At the operating point the trace is grounded, obsp and obsn are equal, and the bench's tester comparator (a tanh of 2e4 per volt) sat in the middle of its steepest slope.
+The design review reported that sign-off had noted the trim bench's operating point converging only through ngspice's transient fallback in the balun runs of the first release, which can leave latches and high-gain bench elements in an arbitrary state. At the operating point the trace is grounded, obsp and obsn are equal, and the bench's tester comparator (a tanh of 2e4 per volt) sat in the middle of its steepest slope.
 
 Fix: the comparator's gain ramps up from zero over the first 50 ns of the run, so the operating point holds no high-gain element, and it is at full gain long before test_en rises at 100 ns. In the 120 trim runs of the sign-off run of commit c49a31a, 53 runs converged directly at both operating points (the noise run's and the transient's), 51 needed ngspice's dynamic gmin stepping for the noise run's operating point only and 16 for the transient's, and none used source stepping or the transient fallback.
 
