@@ -130,7 +130,7 @@ Fix: the logic forces both gain outputs to 7 while rst_n is low, as it does in t
 Stage-2 read count
 ------------------
 
-With 15 reads a decision the search took 290 test clocks and a 6.1 us trim run took 123 s of one core with the extracted core, alone on the machine, and about 200 s each when eight ran together. The residual rows take 120 such runs (10 seeds, plain, through a balun and with both comparator offsets, at three corners), about 50 minutes of CI on 8 cores against the 30 minutes aimed at. Neither the solver (KLU), device bypass, a larger XSPICE time-step tolerance, slower test-clock edges nor a larger maximum step took more than 10% off a run, because every test clock forces a breakpoint and about 25 extra time points.
+With 15 reads a decision the search took 290 test clocks and a 6.1 us trim run took 123 s of one core with the extracted core, alone on the machine, and about 200 s each when eight ran together. The residual rows take 120 such runs (10 seeds, plain, through a balun and with both comparator offsets, at three corners), about 50 minutes of CI on 8 cores against the 30 minutes aimed at. Neither the solver (KLU), device bypass, a larger XSPICE time-step tolerance, slower test-clock edges nor a larger maximum step took more than 10% off a run, because every test clock forces a breakpoint and about 25 extra time points. A test clock made as a digital ring of one XSPICE gate, with no analog edges, made the run more than twice as long.
 
 Fix: each stage-2 decision is the majority of 11 reads, which the plan allows before anything else is cut. The search takes 242 test clocks and a trim run 5.15 us. The remaining noise after the majority grows from 0.32 to 0.38 of the rms at the comparator, about 0.3 mV, which the residual budget holds.
 
@@ -163,3 +163,8 @@ Trim run time and CI time
 -------------------------
 
 With the extracted core and 11 reads a decision, one trim run at tt (5.15 us) takes 109 s of one core alone and 150 to 164 s when eight run together, in the sign-off run of commit c49a31a. That whole `.ci/run`, on a clean clone with an empty HOME, took 2494 s (42 minutes) on 8 cores, of which the specification rows took 2345 s. This is 12 minutes over the 30 minutes aimed at. The 120 trim runs take most of it, and the read count was already cut to 11 (see stage-2 read count).
+
+Stage bandwidths in place
+-------------------------
+
+The model's fits, each stage probed in place in the chain with the extracted core, show VGA1 at code 7 with its own -3 dB corner near 1.06 GHz at tt, below the 1.5 GHz of the plan's stage budget, and VGA2 at codes 0 and 1 peaking by about 2.3 dB near 1.5 GHz. The chain's bandwidth rows are met (473 MHz at ss_cold against 350, 530 MHz at tt against the 500 MHz stretch row), so nothing was changed. Two real poles cannot follow the VGA2 peaking, so the model's fit allows a log error of 0.35 (about 3 dB or 20 degrees), and its bandwidth reads 2 to 5% above the transistors'.
