@@ -5,8 +5,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac s11 noise stb startup power pulse trim system
 COSIM := build/cosim/trim_cosim.so
 LAYOUT := build/layout/core.gds
+CROSSED := $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('corners/crossed.toml', 'rb'))['corner']))")
+BLOCK_BENCHES := s11 stb ac startup power pulse noise
+# Crossing with the largest trim codes in the two-sample run
+CROSSED_TRIM := ss_cold_rlow
 
-.PHONY: all cosim layout picture lint test flow logic power-corners signoff typical check clean
+.PHONY: all cosim layout picture lint test flow logic power-corners crossed signoff typical check clean
 
 all: cosim
 
@@ -55,6 +59,15 @@ typical: cosim layout
 # Power at every corner, which sign-off holds at tt only
 power-corners: cosim layout
 	@for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) power --corner $$corner | grep "^power" || exit 1; done
+
+# Each block's shortest bench at the crossed corners, outside sign-off, into
+# doc/crossed.rst. A missed row must reach the table, so make goes on past
+# signoff's exit status; a run that printed nothing fails the table.
+crossed: cosim layout
+	-signoff sim corners/crossed.toml $(BLOCK_BENCHES) --corner $(CROSSED) --out build/crossed/blocks
+	-signoff sim corners/crossed.toml trim --corner $(CROSSED) --samples 2 --out build/crossed/trim
+	-signoff sim corners/crossed.toml trim --corner $(CROSSED_TRIM) --samples 10 --out build/crossed/samples
+	python3 doc/crossed.py build/crossed "make crossed on commit $$(git rev-parse --short HEAD)"
 
 check: lint cosim test signoff
 

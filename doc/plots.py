@@ -195,11 +195,10 @@ def worst(row, values):
 SOURCES = {"model": "model, fitted on the extracted core", "logic": "RTL in Icarus", "flow": "routed logic"}
 
 
-def rows_table(spec, run):
+def rows_table(values, corners):
     rows = limits()
-    values = row_values(spec)
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Unit", "     - From"]
-    lines += [f"     - {corner}" for corner in CORNERS]
+    lines += [f"     - {corner}" for corner in corners]
     for name, row in rows.items():
         if name not in values:
             continue
@@ -208,17 +207,17 @@ def rows_table(spec, run):
         lines.append(f"     - {limit_text(row)}")
         lines.append(f"     - {row.get('unit', '')}")
         lines.append(f"     - {SOURCES.get(row['figure'].split('.')[0], 'extracted core')}")
-        for corner in CORNERS:
+        for corner in corners:
             found = values[name].get(corner)
             lines.append(f"     - {worst(row, found):.4g}" if found else "     -")
     return lines
 
 
-def offsets_table(spec):
+def offsets_table(spec, corners):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner",
              "     - VGA1 before, sigma (mV)", "     - VGA1 after, worst (mV)",
              "     - BUF before, sigma (mV)", "     - BUF after, worst (mV)", "     - code1 range", "     - code2 range"]
-    for corner in CORNERS:
+    for corner in corners:
         samples = trim_samples(spec, corner)
         column = lambda name: np.array([sample[name] for sample in samples])  # noqa: E731
         lines += [f"   * - {corner}",
@@ -245,9 +244,9 @@ def model_table(spec):
 def write_results(spec, run, out):
     text = [f".. This file is {STAMP} from {run}. Do not edit it by hand.", "",
             "Rows at every corner", "~~~~~~~~~~~~~~~~~~~~", ""]
-    text += rows_table(spec, run)
+    text += rows_table(row_values(spec), CORNERS)
     text += ["", "Offset before and after trim", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
-    text += offsets_table(spec)
+    text += offsets_table(spec, CORNERS)
     text += ["", "Model against transistors", "~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
     text += model_table(spec)
     (out / "results.rst").write_text("\n".join(text) + "\n")
