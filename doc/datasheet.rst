@@ -124,9 +124,18 @@ Every figure below comes from one run, named at the top of the included table. R
 
 Power, test mode off, at every corner (``make power-corners`` on commit c49a31a): 11.09 mW at tt, 7.26 mW at ss_cold and 16.44 mW at ff_hot. The power row holds at tt. The spread follows the constant-gm bias, whose currents scale with the inverse of the sheet resistance and with gm/Id.
 
+Crossed corners
+---------------
+
+The sign-off corners pair slow transistors with low supply, cold and high passives, and fast transistors with high supply, heat and low passives. ``make crossed`` runs each block's shortest bench once more at eight other combinations that the supply and temperature ranges and the PDK's corners allow, outside sign-off. These are slow transistors hot, slow and cold at high supply, slow and cold with low passives, fast and hot at low supply, fast and cold, fast and hot with high passives, and the two skewed corners. The S11, TIA loop, gain, start-up, power, pulse and noise benches run once at each, and the trim bench runs two mismatch seeds at each and all 10 seeds at ss_cold_rlow, where its codes came out largest.
+
+In the run of ``make crossed`` on commit 500d1f9, every row that holds at every corner held at every crossing, and so did the three residual offset rows, which hold at tt, ss_cold and ff_hot. The tightest figures are the noise figure (11.73 dB at ff_hot_low, against 12 dB), the bandwidth (449 MHz at ss_hot) and the stage-2 trim code (-26 of 31 at ss_cold_rlow). Low passives with a slow, cold pfet give the trim banks the least range, because each triode device then shunts a smaller share of its load resistor. At ff_hot_low the chain draws 13.8 mW, which the power row does not judge because it holds at tt.
+
+.. include:: crossed.rst
+
 Model
 -----
 
 The model describes each stage (TIA, VGA1, VGA2, BUF) by its gain at each code, two real poles, an input-referred offset sigma from the PDK's matching constants and the stage's device areas, and an input-referred noise density. Each stage's gain and poles are fitted from its own transfer in place in the chain, probed at the TIA outputs and at the stage outputs v1p, v1n, v2p and v2n of the extracted core, and the chain is their cascade. The model's maximum gain is within 0.05 dB of the transistors at every corner, and its bandwidth is a few percent high because two real poles cannot follow the slight peaking of VGA2 at low codes.
 
-The model's untrimmed offset sigma at tap1 (TIA and VGA1, at the VGA1 output) is 8.4, 7.0 and 9.8 mV at tt, ss_cold and ff_hot, against 8.6, 7.8 and 9.2 mV measured over the 10 seeds of the trim runs at the same corners (the table above). Its sigma at tap2 from VGA2 and BUF alone is 5.3 to 5.7 mV, most of it from the BUF input pair (1.8 um2 a device), above the 3.6 mV of the plan's budget. The trim runs do not separate that part, because the BUF output before trim carries the whole chain's offset. Four sigma of tap2 then exceeds the 20 mV trim range, so a part several sigma out can saturate code2. The largest stage-2 code over the 120 trim runs was 25 of 31, at ss_cold with the comparator offset. A larger BUF pair is the remedy, at some cost in bandwidth.
+The model's untrimmed offset sigma at tap1 (TIA and VGA1, at the VGA1 output) is 8.4, 7.0 and 9.8 mV at tt, ss_cold and ff_hot, against 8.6, 7.8 and 9.2 mV measured over the 10 seeds of the trim runs at the same corners (the table above). Its sigma at tap2 from VGA2 and BUF alone is 5.3 to 5.7 mV, most of it from the BUF input pair (1.8 um2 a device), above the 3.6 mV of the plan's budget. The trim runs do not separate that part, because the BUF output before trim carries the whole chain's offset. Four sigma of tap2 then exceeds the 20 mV trim range, so a part several sigma out can saturate code2. The largest stage-2 code over the 120 trim runs was 25 of 31, at ss_cold with the comparator offset, and -26 of 31 at the crossed corner ss_cold_rlow. A larger BUF pair is the remedy, at some cost in bandwidth.

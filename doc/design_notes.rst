@@ -150,7 +150,7 @@ Logic through the OpenROAD flow
 Untrimmed offset at tap2
 ------------------------
 
-The model's offset sigma at tap2, from the PDK's matching constants and the drawn device areas, is 5.3 to 5.7 mV over the corners, against 3.6 mV in the plan's budget. Most of it is the BUF input pair (w = 12, l = 0.15, 1.8 um2 a device), which alone gives about 3.6 mV. Four sigma of tap2 then exceeds the 20 mV trim range. The largest stage-2 code over the 120 trim runs of commit c49a31a was 25 of 31, so this is a yield risk that the rows with 10 seeds cannot fully show. A larger BUF pair is the fix. It was not made in this release, because a pair of four times the area, for half the offset, adds its gate capacitance at the VGA2 output, where the chain's bandwidth has only about 6% of margin to the stretch row at tt on the extracted core. It was not simulated.
+The model's offset sigma at tap2, from the PDK's matching constants and the drawn device areas, is 5.3 to 5.7 mV over the corners, against 3.6 mV in the plan's budget. Most of it is the BUF input pair (w = 12, l = 0.15, 1.8 um2 a device), which alone gives about 3.6 mV. Four sigma of tap2 then exceeds the 20 mV trim range. The largest stage-2 code over the 120 trim runs of commit c49a31a was 25 of 31, so this is a yield risk that the rows with 10 seeds cannot fully show. At the crossed corner ss_cold_rlow (slow and cold with low passives, ``make crossed`` on commit 500d1f9), where each triode device shunts the smallest share of its load, the largest stage-2 code over 40 runs was -26 of 31 and the worst residual 0.74 mV. A larger BUF pair is the fix. It was not made in this release, because a pair of four times the area, for half the offset, adds its gate capacitance at the VGA2 output, where the chain's bandwidth has only about 6% of margin to the stretch row at tt on the extracted core. It was not simulated.
 
 Trim operating point
 --------------------

@@ -70,6 +70,7 @@ make check
 | `make logic` | the logic's self-checking bench and reset test in Icarus |
 | `make flow` | the stock OpenROAD flow of the logic on sky130hd into `build/flow` |
 | `make power-corners` | power with the test mode off at every corner (the power row holds at tt) |
+| `make crossed` | each block's shortest bench at eight crossed corners outside sign-off, into `doc/crossed.rst` (about 30 minutes on 8 cores) |
 | `make picture` | renders `doc/core_layout.png` from the drawn core |
 
 `python3 doc/plots.py build/signoff/aegtrimchain NAME` draws the datasheet's plots and writes `doc/results.rst` from the run folders of a `signoff run`, naming the run NAME.
@@ -86,8 +87,9 @@ make check
 | `model/` | `chain_model.py`, the stage model, and `fit.py`, which fits it from block runs at each corner |
 | `benches/` | ngspice decks, the shared bench fixture, the cosim wrapper and `measure.py`, which turns each deck's data into figures |
 | `signoff/` | The two configurations, the locked limits and the pending list |
+| `corners/` | `crossed.toml`, the sign-off configuration with eight crossed corners added, for `make crossed` |
 | `tests/` | pytest for the measurements and the model, own test inputs in `tests/cases/`, planted circuit, layout and logic faults in `tests/faults/` |
-| `doc/` | Datasheet, design review, design notes, the plots and their generator `plots.py` |
+| `doc/` | Datasheet, design review, design notes, the plots and their generator `plots.py`, and `crossed.py`, which writes the crossed-corner tables |
 
 ## Pins
 
