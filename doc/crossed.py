@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Crossed-corner tables
-
-Writes doc/crossed.rst from the run folders that `make crossed` leaves in
-build/crossed. Every file written here says that it is generated.
-"""
+"""Crossed-corner tables"""
 
 import sys
 import tomllib
