@@ -75,6 +75,13 @@ def trim_runs(spec, names):
     return runs
 
 
+def finite(corner, figure, values):
+    values = np.array(values)
+    if not np.all(np.isfinite(values)):
+        raise plots.PlotError(f"trim figure {figure} at {corner} is not a number in every run")
+    return values
+
+
 def trim_table(spec, names):
     runs = trim_runs(spec, names)
     names = [name for name in names if name in runs]
@@ -82,7 +89,7 @@ def trim_table(spec, names):
              "     - BUF before, largest (mV)", "     - code1 range", "     - code2 range",
              "     - Residual, worst (mV)", "     - Noise at cmp (mV rms)"]
     for name in names:
-        column = lambda figure: np.array([run[figure] for run in runs[name]])  # noqa: E731
+        column = lambda figure: finite(name, figure, [run[figure] for run in runs[name]])  # noqa: E731
         lines += [f"   * - {name}", f"     - {len(runs[name])}",
                   f"     - {np.max(np.abs(column('offset_before_mv'))):.1f}",
                   f"     - {column('code1').min():+.0f} to {column('code1').max():+.0f}",

@@ -74,6 +74,14 @@ def test_trim_run_without_figures_fails(tmp_path):
         crossed.trim_table(spec, NAMES)
 
 
+def test_trim_figure_not_a_number_fails(tmp_path):
+    spec = tmp_path / "spec"
+    write_run(spec / "trim" / "ss_cold_sample_1", **trim_figures(5, 3, 0.4))
+    write_run(spec / "trim" / "ss_cold_sample_2", **trim_figures(6, 4, "nan"))
+    with pytest.raises(plots.PlotError, match="residual_offset_mv"):
+        crossed.trim_table(spec, NAMES)
+
+
 # Every row at every corner
 
 def crossed_folder(tmp_path, startup_corners):
