@@ -162,7 +162,7 @@ Fix: the comparator's gain ramps up from zero over the first 50 ns of the run, s
 Trim run time and CI time
 -------------------------
 
-With the extracted core and 11 reads a decision, one trim run at tt (5.15 us) takes 109 s of one core alone and 150 to 164 s when eight run together, in the sign-off run of commit c49a31a. That whole `.ci/run`, on a clean clone with an empty HOME, took 2494 s (42 minutes) on 8 cores, of which the specification rows took 2345 s. A second `.ci/run` on a clean clone, of commit 63f1d55 (documents and one measurement refactor later), took 2727 s (45 minutes) and gave identical figures. A third, of commit 449300d (the crossed-corner target and its tables, with no circuit change), took 2024 s (34 minutes) and gave identical tables, so the time varies with the machine more than with the project. This is 4 to 15 minutes over the 30 minutes aimed at. The 120 trim runs take most of it, and the read count was already cut to 11 (see stage-2 read count).
+With the extracted core and 11 reads a decision, one trim run at tt (5.15 us) takes 109 s of one core alone and 150 to 164 s when eight run together, in the sign-off run of commit c49a31a. That whole `.ci/run`, on a clean clone with an empty HOME, took 2494 s (42 minutes) on 8 cores, of which the specification rows took 2345 s. A second `.ci/run` on a clean clone, of commit 63f1d55 (documents and one measurement refactor later), took 2727 s (45 minutes) and gave identical figures. A third, of commit 449300d (the crossed-corner target and its tables, with no circuit change), took 2024 s (34 minutes) and gave identical tables, so the time varies with the machine more than with the project. The landing CI of commit 26c53c3 (one table check later, again with no circuit change) passed in 2803 s (47 minutes). This is 4 to 17 minutes over the 30 minutes aimed at. The 120 trim runs take most of it, and the read count was already cut to 11 (see stage-2 read count).
 
 Stage bandwidths in place
 -------------------------

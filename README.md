@@ -63,7 +63,7 @@ Run the tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, the model bench, the logic bench and reset test, and the OpenROAD flow of the logic. `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. A whole `make check` takes 35 to 45 minutes on 8 cores.
+`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, the model bench, the logic bench and reset test, and the OpenROAD flow of the logic. `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. A whole `make check` takes 35 to 47 minutes on 8 cores.
 
 | Target | Does |
 |---|---|
