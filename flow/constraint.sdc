@@ -24,8 +24,9 @@ set_load 0.02 [all_outputs]
 # no hold beyond the edge. The delays count from the mean clock arrival at the
 # registers once the tree is built. rst_n has no synchroniser, so the tester must
 # release it on its clock like the other inputs, and recovery and removal are timed.
+# en reaches stage_en through gates only and takes the same timing as the gain pins.
 set tester [at_mean_arrival tclk]
-set tester_inputs [get_ports {rst_n load code1_in[*] code2_in[*] gain1[*] gain2[*]}]
+set tester_inputs [get_ports {rst_n en load code1_in[*] code2_in[*] gain1[*] gain2[*]}]
 set_input_delay {*}$tester -max 4.0 $tester_inputs
 set_input_delay {*}$tester -min 1.0 $tester_inputs
 set_output_delay {*}$tester -max 4.0 [all_outputs]

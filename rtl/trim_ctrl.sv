@@ -5,6 +5,7 @@ module trim_ctrl (
   input  logic       rst_n,
   input  logic       test_en,
   input  logic       cmp,
+  input  logic       en,
   input  logic       load,
   input  logic [5:0] code1_in,
   input  logic [5:0] code2_in,
@@ -18,24 +19,25 @@ module trim_ctrl (
   output logic       tap2_en,
   output logic       obs_en,
   output logic       swap,
-  output logic       done
+  output logic       done,
+  output logic       stage_en
 );
 
-  localparam int SETTLE_CYCLES = 8;
-  // Four cycles for the chain and pad buffer, two more for the cmp synchroniser
-  localparam int TRIAL_CYCLES  = 6;
-  localparam int READ_COUNT    = 11;
+  // One cycle for the trace and pad buffer to settle, two for the cmp synchroniser
+  localparam int WAIT_CYCLES = 3;
+  localparam int READ_COUNT  = 11;
+  localparam int MAJORITY    = READ_COUNT / 2 + 1;
 
-  typedef enum logic [2:0] {IDLE, SETTLE, SIGN, TRIAL, RESULT, FINISHED} state_t;
+  typedef enum logic [2:0] {IDLE, SIGN, TRIAL, RESULT, FINISHED} state_t;
 
   state_t     state;
   logic [1:0] test_sync;
   logic [1:0] cmp_sync;
   logic       stage;
   logic [2:0] bit_index;
-  logic [2:0] wait_count;
-  logic [3:0] reads_left;
-  logic [3:0] ones_count;
+  logic [1:0] wait_count;
+  logic [2:0] ones_count;
+  logic [2:0] zeros_count;
   logic [5:0] straight_code;
 
   wire test_on = test_sync[1];
@@ -54,15 +56,17 @@ module trim_ctrl (
     end
   end
 
-  // Take one read in stage 1 and the majority of 11 in stage 2
-  logic [3:0] ones_total;
-  logic       last_read;
+  // Take one read in stage 1, and in stage 2 stop once either level holds a majority of 11
+  logic [2:0] ones_total;
+  logic [2:0] zeros_total;
+  logic       decided;
   logic       decision;
 
   always_comb begin
-    ones_total = ones_count + 4'(cmp_level);
-    last_read  = !stage || reads_left == 0;
-    decision   = stage ? ones_total > 4'(READ_COUNT / 2) : cmp_level;
+    ones_total  = ones_count + 3'(cmp_level);
+    zeros_total = zeros_count + 3'(!cmp_level);
+    decided     = !stage || ones_total == 3'(MAJORITY) || zeros_total == 3'(MAJORITY);
+    decision    = stage ? ones_total == 3'(MAJORITY) : cmp_level;
   end
 
   // Resolve the trial bit of the code under search
@@ -104,8 +108,8 @@ module trim_ctrl (
       stage         <= 1'b0;
       bit_index     <= 3'd4;
       wait_count    <= '0;
-      reads_left    <= '0;
       ones_count    <= '0;
+      zeros_count   <= '0;
       straight_code <= '0;
       code1         <= '0;
       code2         <= '0;
@@ -122,7 +126,10 @@ module trim_ctrl (
       end
 
       // Fall back to the straight code if the swapped search is cut short
-      if (swap) code2 <= straight_code;
+      if (swap) begin
+        if (stage) code2 <= straight_code;
+        else       code1 <= straight_code;
+      end
 
       state   <= IDLE;
       tap1_en <= 1'b0;
@@ -136,85 +143,69 @@ module trim_ctrl (
     end else begin
       case (state)
         IDLE: begin
-          state      <= SETTLE;
-          stage      <= 1'b0;
-          code1      <= '0;
-          code2      <= '0;
-          done       <= 1'b0;
-          obs_en     <= 1'b1;
-          tap1_en    <= 1'b1;
-          tap2_en    <= 1'b0;
-          swap       <= 1'b0;
-          wait_count <= 3'(SETTLE_CYCLES - 1);
+          state       <= SIGN;
+          stage       <= 1'b0;
+          code1       <= '0;
+          code2       <= '0;
+          done        <= 1'b0;
+          obs_en      <= 1'b1;
+          tap1_en     <= 1'b1;
+          tap2_en     <= 1'b0;
+          swap        <= 1'b0;
+          wait_count  <= 2'(WAIT_CYCLES - 1);
+          ones_count  <= '0;
+          zeros_count <= '0;
         end
 
-        SETTLE: begin
-          if (wait_count == 0) begin
-            state      <= SIGN;
-            reads_left <= 4'(READ_COUNT - 1);
-            ones_count <= '0;
-          end else begin
-            wait_count <= wait_count - 1'b1;
-          end
-        end
-
-        // Set the sign from cmp, because outp high (cmp = 1) calls for the n-side bank
-        SIGN: begin
-          if (!last_read) begin
-            reads_left <= reads_left - 1'b1;
-            ones_count <= ones_total;
-          end else begin
-            bit_index  <= 3'd4;
-            wait_count <= 3'(TRIAL_CYCLES - 1);
-            reads_left <= 4'(READ_COUNT - 1);
-            ones_count <= '0;
-            state      <= TRIAL;
-            if (stage) code2 <= {decision, 5'b10000};
-            else       code1 <= {decision, 5'b10000};
-          end
-        end
-
-        TRIAL: begin
+        // Wait for the chain and the synchroniser, then read until a decision
+        SIGN, TRIAL: begin
           if (wait_count != 0) begin
             wait_count <= wait_count - 1'b1;
-          end else if (!last_read) begin
-            reads_left <= reads_left - 1'b1;
-            ones_count <= ones_total;
+          end else if (!decided) begin
+            ones_count  <= ones_total;
+            zeros_count <= zeros_total;
           end else begin
-            wait_count <= 3'(TRIAL_CYCLES - 1);
-            reads_left <= 4'(READ_COUNT - 1);
-            ones_count <= '0;
+            wait_count  <= 2'(WAIT_CYCLES - 1);
+            ones_count  <= '0;
+            zeros_count <= '0;
 
-            if (bit_index != 0) begin
+            if (state == SIGN) begin
+              // Put the bank on the low side, because outp high (cmp = 1) calls for the n-side bank
+              bit_index <= 3'd4;
+              state     <= TRIAL;
+              if (stage) code2 <= {decision, 5'b10000};
+              else       code1 <= {decision, 5'b10000};
+            end else if (bit_index != 0) begin
               bit_index <= bit_index - 1'b1;
               if (stage) code2 <= next_trial;
               else       code1 <= next_trial;
-            end else if (!stage) begin
-              // Hold code1 and move to the BUF output
-              code1      <= decided_code;
-              stage      <= 1'b1;
-              tap1_en    <= 1'b0;
-              tap2_en    <= 1'b1;
-              wait_count <= 3'(SETTLE_CYCLES - 1);
-              state      <= SETTLE;
             end else begin
-              // Show the decided stage-2 code for one cycle before it is used
-              code2 <= decided_code;
+              // Show the decided code for one cycle before it is used
+              if (stage) code2 <= decided_code;
+              else       code1 <= decided_code;
               state <= RESULT;
             end
           end
         end
 
         RESULT: begin
+          wait_count <= 2'(WAIT_CYCLES - 1);
+          state      <= SIGN;
           if (!swap) begin
             // Keep the straight code and search again through the crossed trace
-            straight_code <= code2;
-            code2         <= '0;
+            straight_code <= search_code;
             swap          <= 1'b1;
-            wait_count    <= 3'(SETTLE_CYCLES - 1);
-            state         <= SETTLE;
+            if (stage) code2 <= '0;
+            else       code1 <= '0;
+          end else if (!stage) begin
+            // Keep the stage-1 mean and move to the BUF output
+            code1   <= code_mean(straight_code, code1);
+            swap    <= 1'b0;
+            stage   <= 1'b1;
+            tap1_en <= 1'b0;
+            tap2_en <= 1'b1;
           end else begin
-            // Keep the rounded mean and finish
+            // Keep the stage-2 mean and finish
             code2 <= code_mean(straight_code, code2);
             swap  <= 1'b0;
             done  <= 1'b1;
@@ -229,9 +220,10 @@ module trim_ctrl (
     end
   end
 
-  // Force maximum gain in test mode and in reset
-  // Reset takes the gains too, so that no output is unknown while rst_n is low.
-  assign g1 = (obs_en || !rst_n) ? 3'd7 : gain1;
-  assign g2 = (obs_en || !rst_n) ? 3'd7 : gain2;
+  // Force maximum gain and running stages in test mode and in reset
+  // Reset takes these outputs too, so that none is unknown while rst_n is low.
+  assign g1       = (obs_en || !rst_n) ? 3'd7 : gain1;
+  assign g2       = (obs_en || !rst_n) ? 3'd7 : gain2;
+  assign stage_en = en || obs_en || !rst_n;
 
 endmodule

@@ -4,18 +4,18 @@
 
 module reset_tb;
 
-  logic       tclk, rst_n, test_en, cmp, load;
+  logic       tclk, rst_n, test_en, cmp, en, load;
   logic [5:0] code1_in, code2_in;
   logic [2:0] gain1, gain2;
   wire  [2:0] g1, g2;
   wire  [5:0] code1, code2;
-  wire        tap1_en, tap2_en, obs_en, swap, done;
+  wire        tap1_en, tap2_en, obs_en, swap, done, stage_en;
 
   trim_ctrl dut (
-    .tclk(tclk), .rst_n(rst_n), .test_en(test_en), .cmp(cmp), .load(load),
+    .tclk(tclk), .rst_n(rst_n), .test_en(test_en), .cmp(cmp), .en(en), .load(load),
     .code1_in(code1_in), .code2_in(code2_in), .gain1(gain1), .gain2(gain2),
-    .g1(g1), .g2(g2), .code1(code1), .code2(code2),
-    .tap1_en(tap1_en), .tap2_en(tap2_en), .obs_en(obs_en), .swap(swap), .done(done)
+    .g1(g1), .g2(g2), .code1(code1), .code2(code2), .tap1_en(tap1_en), .tap2_en(tap2_en),
+    .obs_en(obs_en), .swap(swap), .done(done), .stage_en(stage_en)
   );
 
   int unknowns = 0;
@@ -38,7 +38,7 @@ module reset_tb;
   initial begin
     // Drive every input unknown, the clock too
     $display("driving every input of trim_ctrl to x");
-    {tclk, rst_n, test_en, cmp, load, code1_in, code2_in, gain1, gain2} = 'x;
+    {tclk, rst_n, test_en, cmp, en, load, code1_in, code2_in, gain1, gain2} = 'x;
     #10;
 
     $display("asserting rst_n");
@@ -64,6 +64,7 @@ module reset_tb;
     count_output("obs_en", obs_en, 1);
     count_output("swap", swap, 1);
     count_output("done", done, 1);
+    count_output("stage_en", stage_en, 1);
 
     $display("reset_unknowns = %0d", unknowns);
     $display("reset test finished");
