@@ -18,9 +18,9 @@ edn cm sn drive 0 0.5
 rsp sp inp 200
 rsn sn inn 200
 
-* set both stages to code 7, both trim codes to 0 and the taps off
+* set both stages to code 7, both trim codes to 0, the taps off and the stages on
 xcore vdd 0 inp inn outp outn vbn vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tracep tracen core
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tracep tracen vdd core
 
 * load the outputs with the slicer, its clock low, and 100 um of wire
 vclk clk 0 0

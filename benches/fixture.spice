@@ -1,8 +1,8 @@
 * bench fixture
 .subckt rx vdd vss vslicer ibias inp inn outp outn obsp obsn clk dp dn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap en
 xchain vdd vss inp inn outp outn ibias obsp obsn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap chain
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap en chain
 
 * slicer load on its own supply, and 100 um of wire
 xslicer vslicer vss outp outn clk dp dn slicer
@@ -15,7 +15,8 @@ cobsn obsn vss 5p
 .ends rx
 
 * Test mode off unless a bench sets testmode, which selects tap2 as the logic does
-.param testmode=0
+* Stages run unless a bench clears enable
+.param testmode=0 enable=1
 
 * Drive the static pins from the global parameters gain1, gain2, code1, code2 and testmode
 .subckt levels vdd vss g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
@@ -56,7 +57,8 @@ rmid mid vss 1g
 * Chain, loads and static pins for the benches without logic
 .subckt statics vdd vss vslicer ibias inp inn outp outn obsp obsn clk dp dn
 xrx vdd vss vslicer ibias inp inn outp outn obsp obsn clk dp dn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap rx
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap en rx
+ven en vss {vdd*enable}
 xlevels vdd vss g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
 + c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap levels
 .ends statics
@@ -71,3 +73,16 @@ vpattern out vss pwl(
 + 121.375n 0 138.625n 0 139.375n 1 140.625n 1 141.375n 0 158.625n 0
 + 159.375n -1 160.625n -1 161.375n 0) td={delay}
 .ends pattern
+
+* Unit PAM pattern in en windows, eight pulses 100 ns apart, 2 ns at half height with 750 ps edges.
+* Each leading edge is at half height 15 ns after its window opens, the first window at delay.
+.subckt window_pattern out vss delay=0
+vpattern out vss pwl(
++ 0 0 14.625n 0 15.375n 1 16.625n 1 17.375n 0 114.625n 0
++ 115.375n -1 116.625n -1 117.375n 0 214.625n 0 215.375n -1 216.625n -1
++ 217.375n 0 314.625n 0 315.375n 1 316.625n 1 317.375n 0 414.625n 0
++ 415.375n -1 416.625n -1 417.375n 0 514.625n 0 515.375n 1 516.625n 1
++ 517.375n 0 614.625n 0 615.375n 1 616.625n 1 617.375n 0 714.625n 0
++ 715.375n -1 716.625n -1 717.375n 0) td={delay}
+.ends window_pattern
+

@@ -285,12 +285,24 @@ def measure_startup(folder):
 
 # Power
 
-def measure_power(folder):
-    table = read_table(folder / "power.txt", ["time", "supply", "current"])
+def mean_power(path):
+    """Supply power averaged over the last 200 ns of a run."""
+    table = read_table(path, ["time", "supply", "current"])
     keep = table["time"] >= table["time"][-1] - 200e-9
+    if table["time"][-1] - table["time"][0] < 250e-9:
+        raise MeasureError(f"{path}: run shorter than 250 ns")
     power = np.trapezoid(table["supply"][keep] * -table["current"][keep], table["time"][keep])
     span = table["time"][keep][-1] - table["time"][keep][0]
-    emit("power_mw", power / span * 1e3)
+    return power / span
+
+
+def measure_power(folder):
+    on = mean_power(folder / "power_en1.txt")
+    off = mean_power(folder / "power_en0.txt")
+    if not off < on:
+        raise MeasureError(f"power with the stages off ({off:g} W) is not below power with them on ({on:g} W)")
+    emit("power_mw", on * 1e3)
+    emit("power_off_mw", off * 1e3)
 
 
 # Slicer decisions
@@ -352,6 +364,9 @@ def measure_pulse(folder):
 
 # Trim search
 
+# The pad buffer alone gives about 0.05 mV at obsp - obsn, the chain in test mode 0.6 to 0.9 mV
+TRIM_NOISE_LEAST = 0.3e-3
+
 TRIM_COLUMNS = ["time", "supply", "test", "done", "swapped", "out", "obs", "trace", "stage1"]
 
 
@@ -409,14 +424,29 @@ def stage1_offsets(table, supply):
 
 
 def search_codes(table, supply):
-    """Stage-2 codes of the straight and the swapped search, read just before swap rises and falls."""
+    """Straight and swapped codes of each stage, read just before swap rises and falls.
+
+    Stage 1 is searched first, so its search owns the first swap pulse and stage 2 the second.
+    """
     rises = rising_edges(table["time"], table["swapped"], supply / 2)
     falls = rising_edges(table["time"], -table["swapped"], -supply / 2)
-    if rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
-        raise MeasureError("swap does not rise and fall once")
-    straight = code_value(table, "c2_", supply, at=rises[0] - 5e-9)
-    swapped = code_value(table, "c2_", supply, at=falls[0] - 5e-9)
-    return signed_code(straight), signed_code(swapped)
+    if rises.size != 2 or falls.size != 2 or not rises[0] < falls[0] < rises[1] < falls[1]:
+        raise MeasureError("swap does not rise and fall once for each stage")
+    codes = []
+    for stage, (rise, fall) in enumerate(zip(rises, falls), start=1):
+        straight = code_value(table, f"c{stage}_", supply, at=rise - 5e-9)
+        swapped = code_value(table, f"c{stage}_", supply, at=fall - 5e-9)
+        codes.append((signed_code(straight), signed_code(swapped)))
+    return codes
+
+
+def trim_noise(path):
+    """Comparator noise from the trim deck's own noise run, which must have seen the chain in test mode."""
+    noise = observed_noise(path)
+    if noise < TRIM_NOISE_LEAST:
+        raise MeasureError(f"comparator noise of {noise * 1e3:.3g} mV rms is below {TRIM_NOISE_LEAST * 1e3:g} mV, "
+                           "so the noise run did not see the chain in test mode")
+    return noise
 
 
 def measure_trim(folder):
@@ -424,8 +454,10 @@ def measure_trim(folder):
     table = read_table(folder / "trim.txt", columns)
     supply = float(table["supply"][-1])
     before, after, pad, done = trim_figures(table, supply)
-    straight, swapped = search_codes(table, supply)
-    emit("noise_rms_mv", observed_noise(folder / "trim_noise.txt") * 1e3)
+    (code1_straight, code1_swapped), (straight, swapped) = search_codes(table, supply)
+    emit("noise_rms_mv", trim_noise(folder / "trim_noise.txt") * 1e3)
+    emit("code1_straight", code1_straight)
+    emit("code1_swapped", code1_swapped)
     emit("code1", signed_code(code_value(table, "c1_", supply)))
     emit("code2_straight", straight)
     emit("code2_swapped", swapped)
@@ -440,14 +472,137 @@ def measure_trim(folder):
     emit("residual_offset_mv", abs(after) * 1e3)
 
 
+def nulling_share(levels):
+    """Untrimmed offset over the full-bank swing on the side that nulls it.
+
+    levels holds the offset at code 0, with the n-side bank full (63) and with the
+    p-side bank full (31). A positive offset needs the n-side bank, which must pull
+    the offset down.
+    """
+    untrimmed, n_full, p_full = (float(level) for level in levels)
+    swing = untrimmed - n_full if untrimmed > 0 else p_full - untrimmed
+    if not swing > 0:
+        raise MeasureError(f"the bank on the nulling side moves the offset the wrong way ({swing:g} V)")
+    return untrimmed / swing, swing
+
+
+def measure_mismatch(folder):
+    table = read_table(folder / "mismatch.txt", ["word", "stage1", "stage2", "searched"], least_rows=3)
+    if len(table["word"]) != 3:
+        raise MeasureError("expected three rows: code 0, n-side bank full, p-side bank full")
+    code = int(round(table["searched"][0]))
+    share1, range1 = nulling_share(table["stage1"])
+    share2, range2 = nulling_share(table["stage2"])
+    emit("stage1_offset_mv", table["stage1"][0] * 1e3)
+    emit("stage1_range_mv", range1 * 1e3)
+    emit("stage1_code", signed_code(code))
+    emit("stage2_offset_mv", table["stage2"][0] * 1e3)
+    emit("stage2_range_mv", range2 * 1e3)
+    emit("stage1_share", share1)
+    emit("stage2_share", share2)
+
+
+# Wake from power-down
+
+WAKE_BAND = 1e-3
+FINAL_SPAN = 10e-9
+FALL_GUARD = 0.5e-9
+
+
+def enable_windows(time, enable, supply, guard=FALL_GUARD):
+    """Whole windows with en high, from the rising edge at half supply to guard before the falling one.
+
+    The gate charge of the tail switches reaches the output as soon as en starts to fall,
+    so the window closes before the 200 ps edge begins.
+    """
+    rises = rising_edges(time, enable, supply / 2)
+    falls = rising_edges(time, -enable, -supply / 2)
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            windows.append((float(rise), float(later[0]) - guard))
+    return windows
+
+
+def wake_settling(time, out, rise, stop, band=WAKE_BAND, span=FINAL_SPAN):
+    """Time from rise to the last instant out lies more than band from its mean over the last span."""
+    if stop - rise <= span:
+        raise MeasureError(f"window at {rise * 1e9:.1f} ns is not longer than {span * 1e9:g} ns")
+    final = window_mean(time, out, stop - span, stop)
+    keep = (time >= rise) & (time <= stop)
+    window_time = time[keep]
+    excess = np.abs(out[keep] - final) - band
+    outside = np.nonzero(excess > 0)[0]
+    if outside.size == 0:
+        raise MeasureError(f"output never leaves the band after en rises at {rise * 1e9:.1f} ns")
+    last = outside[-1]
+    if last == window_time.size - 1:
+        raise MeasureError(f"output never enters the band in the window at {rise * 1e9:.1f} ns")
+    share = excess[last] / (excess[last] - excess[last + 1])
+    crossing = window_time[last] + share * (window_time[last + 1] - window_time[last])
+    return float(crossing - rise), final
+
+
+def pulse_windows(table, supply):
+    """Check that every en window holds exactly one pulse."""
+    time = table["time"]
+    rises = rising_edges(time, table["enable"], supply / 2)
+    falls = rising_edges(time, -table["enable"], -supply / 2)
+    owners = []
+    for centre, _ in pulse_centres(time, table["pat"]):
+        before = rises[rises < centre]
+        if before.size == 0 or np.any((falls > before[-1]) & (falls < centre)):
+            raise MeasureError(f"pulse at {centre * 1e9:.1f} ns lies outside the en windows")
+        owners.append(before.size - 1)
+    if sorted(owners) != list(range(rises.size)):
+        raise MeasureError(f"{len(owners)} pulses in {rises.size} en windows, one a window expected")
+    return len(owners)
+
+
+def measure_wake(folder):
+    table = read_table(folder / "wake_settle.txt", ["time", "supply", "enable", "out"])
+    supply = float(table["supply"][-1])
+    windows = enable_windows(table["time"], table["enable"], supply)
+    if len(windows) < 3:
+        raise MeasureError(f"{len(windows)} whole en windows, at least 3 expected")
+    results = [wake_settling(table["time"], table["out"], rise, stop) for rise, stop in windows]
+
+    pulses = read_table(folder / "wake_pulse.txt", ["time", "supply", "enable", "pat", "clk", "dp", "dn"])
+    supply = float(pulses["supply"][-1])
+    count = pulse_windows(pulses, supply)
+    if count < 4:
+        raise MeasureError(f"{count} pulse windows, at least 4 expected")
+    errors, _ = count_errors(pulses, supply)
+
+    emit("windows", len(windows))
+    emit("final_mv", min(abs(final) for _, final in results) * 1e3)
+    emit("pulses", count)
+    emit("settle_ns", max(delay for delay, _ in results) * 1e9)
+    emit("errors", errors)
+
+
+def check_windows(table, supply, after, opening=20e-9):
+    """Every pulse after a time must fall in an en window that opened at most opening before it."""
+    openings = rising_edges(table["time"], table["enable"], supply / 2)
+    for centre, _ in pulse_centres(table["time"], table["pat"]):
+        if centre <= after:
+            continue
+        earlier = openings[openings < centre]
+        inside = np.interp(centre, table["time"], table["enable"]) > supply / 2
+        if earlier.size == 0 or not inside or centre - earlier[-1] > opening:
+            raise MeasureError(f"pulse at {centre * 1e9:.1f} ns is not in a fresh en window")
+
+
 def measure_system(folder):
-    columns = ["time", "supply", "test", "done", "pat", "clk", "dp", "dn"]
+    columns = ["time", "supply", "test", "done", "enable", "pat", "clk", "dp", "dn"]
     table = read_table(folder / "system_search1.txt", columns)
     supply = float(table["supply"][-1])
     done = rising_edges(table["time"], table["done"], supply / 2)
     exits = rising_edges(table["time"], -table["test"], -supply / 2)
     if exits.size == 0:
         raise MeasureError("test_en never falls")
+    check_windows(table, supply, exits[-1])
     errors, count = count_errors(table, supply, after=exits[-1])
     # A search that never finished counts as one more error
     missed = 0 if done.size else 1
@@ -472,8 +627,10 @@ MEASURES = {
     "startup": measure_startup,
     "power": measure_power,
     "pulse": measure_pulse,
+    "mismatch": measure_mismatch,
     "trim": measure_trim,
     "system": measure_system,
+    "wake": measure_wake,
 }
 
 

@@ -19,9 +19,14 @@ set wr_singlescale
 set wr_vecnames
 
 * The operating point is not trusted for idle current, so run a transient.
-tran 0.1n 300n
-let supply = v(vdd)
-let current = i(vdd)
-wrdata power.txt supply current
+* Run the stages on, then powered down.
+foreach enable 1 0
+  alterparam enable = $enable
+  reset
+  tran 0.1n 300n
+  let supply = v(vdd)
+  let current = i(vdd)
+  wrdata power_en{$enable}.txt supply current
+end
 .endc
 .end

@@ -17,7 +17,7 @@ iinjectp 0 inp dc 0 ac {ip}
 iinjectn 0 inn dc 0 ac {in}
 
 xchain vdd 0 inp inn outp outn ibias obsp obsn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap fbp fbn chain_open
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap vdd fbp fbn chain_open
 xlevels vdd 0 g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
 + c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap levels
 

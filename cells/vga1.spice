@@ -1,13 +1,15 @@
 * vga1
-.subckt vga1 vdd vss inp inn outp outn vbn g0 g1 g2 t0 t1 t2 t3 t4 ts
+.subckt vga1 vdd vss inp inn outp outn vbn g0 g1 g2 t0 t1 t2 t3 t4 ts en
 
 * input pair
 xinp outn inp sp vss sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=20 ad=19.1 as=19.1 pd=138 ps=138 ; wide for gm/Id near 18, VGA1 sets the noise after the TIA
 xinn outp inn sn vss sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=20 ad=19.1 as=19.1 pd=138 ps=138
 
-* split tails
-xtailp sp vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=49.7 ps=49.7 ; 20 units, 0.5 mA a side
-xtailn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=49.7 ps=49.7
+* split tails and their enables
+xtailp tp vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=49.7 ps=49.7 ; 20 units, 0.5 mA a side
+xtailn tn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=49.7 ps=49.7
+xenp sp en tp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 ; about 50 ohm, 25 mV at 0.5 mA with sp near 0.75 V
+xenn sn en tn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 
 * loads
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=4.2 ; one piece, so one head a side, RL about 620 ohm for a 0.3 V drop

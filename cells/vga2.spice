@@ -1,17 +1,19 @@
 * vga2
-.subckt vga2 vdd vss inp inn outp outn vbn g0 g1 g2 t0 t1 t2 t3 t4 ts
+.subckt vga2 vdd vss inp inn outp outn vbn g0 g1 g2 t0 t1 t2 t3 t4 ts en
 
 * input pair
-xinp outn inp sp vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=8 ad=8.7 as=8.7 pd=62.9 ps=62.9 ; gm about 3.5 mS at 0.2 mA, loads vga1 output
-xinn outp inn sn vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=8 ad=8.7 as=8.7 pd=62.9 ps=62.9
+xinp outn inp sp vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=8.7 as=8.7 pd=62.9 ps=62.9 ; l=0.5 doubles the area for offset at tap2, loads vga1 output
+xinn outp inn sn vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=8.7 as=8.7 pd=62.9 ps=62.9
 
-* split tails
-xtailp sp vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 ; 8 units, 0.2 mA a side
-xtailn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+* split tails and their enables
+xtailp tp vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.5 ps=41.5 ; 12 units, 0.3 mA a side, so a lower load keeps the drop and the bank's fingers shorten
+xtailn tn vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.5 ps=41.5
+xenp sp en tp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; about 100 ohm, 30 mV at 0.3 mA with sp near 0.75 V
+xenn sn en tn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * loads
-xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=8.39 ; one piece, so one head a side, RL about 1.1 kohm for a 0.22 V drop
-xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=8.39
+xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=5.16 ; one piece, so one head a side, RL about 730 ohm for a 0.22 V drop
+xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=5.16
 
 * degeneration
 xrsfix sp sn vss sky130_fd_pr__res_high_po w=2.85 l=10.18 ; sets code 0 gain
@@ -125,67 +127,67 @@ xndp4nb xp4 tsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0
 * trim banks
 * Bank spans the whole load because one res_high_po head alone exceeds RL/8 at w=2.85.
 * Fingers are single instances because ngspice bins a multi-finger pfet by total width and then fails its model check.
-xbankn0f0 outn bn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit finger about 7*31 RL at tt, full bank lowers RL by 1/8
-xbankn1f0 outn bn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn1f1 outn bn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn2f0 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn2f1 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn2f2 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn2f3 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f0 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f1 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f2 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f3 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f4 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f5 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f6 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn3f7 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f0 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f1 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f2 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f3 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f4 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f5 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f6 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f7 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f8 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f9 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f10 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f11 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f12 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f13 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f14 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankn4f15 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp0f0 outp bp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp1f0 outp bp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp1f1 outp bp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp2f0 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp2f1 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp2f2 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp2f3 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f0 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f1 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f2 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f3 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f4 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f5 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f6 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp3f7 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f0 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f1 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f2 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f3 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f4 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f5 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f6 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f7 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f8 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f9 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f10 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f11 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f12 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f13 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f14 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbankp4f15 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.68 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn0f0 outn bn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit finger about 7*31 RL at tt, full bank lowers RL by 1/8
+xbankn1f0 outn bn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn1f1 outn bn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn2f0 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn2f1 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn2f2 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn2f3 outn bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f0 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f1 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f2 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f3 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f4 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f5 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f6 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn3f7 outn bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f0 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f1 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f2 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f3 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f4 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f5 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f6 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f7 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f8 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f9 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f10 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f11 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f12 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f13 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f14 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankn4f15 outn bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp0f0 outp bp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp1f0 outp bp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp1f1 outp bp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp2f0 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp2f1 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp2f2 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp2f3 outp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f0 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f1 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f2 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f3 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f4 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f5 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f6 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp3f7 outp bp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f0 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f1 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f2 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f3 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f4 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f5 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f6 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f7 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f8 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f9 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f10 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f11 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f12 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f13 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f14 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbankp4f15 outp bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.79 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends

@@ -99,6 +99,18 @@ def trim_table(spec, names):
     return lines
 
 
+# Trim range against mismatch at one crossing
+
+def coverage_table(spec, names):
+    runs = {}
+    for folder in sorted((spec / "mismatch").iterdir()):
+        if folder.is_dir():
+            runs.setdefault(corner_of(folder.name, names), []).append(plots.figures(folder / "post.log"))
+    if not runs:
+        raise plots.PlotError(f"{spec}: no mismatch runs")
+    return plots.coverage_table(runs, [name for name in names if name in runs])
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: crossed.py RUN_FOLDER RUN_NAME", file=sys.stderr)
@@ -121,6 +133,11 @@ def main(argv):
         text += trim_table(folder / "trim" / "spec", names)
         text += ["", "Trim over every mismatch seed", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
         text += trim_table(folder / "samples" / "spec", names)
+        text += ["", "Trim range against mismatch", "~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
+                 "Each sample's share is its untrimmed offset over the full-bank swing on the side that "
+                 "nulls it, so the range in sigma is one over the shares' sigma. Stage 2's offset is taken "
+                 "after a search of stage 1 at DC.", ""]
+        text += coverage_table(folder / "mismatch" / "spec", names)
         print("writing doc/crossed.rst")
         (ROOT / "doc" / "crossed.rst").write_text("\n".join(text) + "\n")
     except (plots.PlotError, KeyError, OSError) as error:

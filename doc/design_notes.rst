@@ -137,7 +137,9 @@ Fix: each stage-2 decision is the majority of 11 reads, which the plan allows be
 Trim range left to stage 2
 --------------------------
 
-The logic bench showed two limits of the plan's budget, kept as listed misses of the bench. Stage 1 nulls the tap1 voltage plus the pad buffer and comparator offsets, so up to 2.7 mV can stay at tap1, or about 7.6 mV at tap2, and stage 2 must take it on top of its own offset. With the smallest mean step of 0.5 mV at ss_cold the tap2 range is 15.5 mV, not the 20 mV of the plan, so a plant offset of 6 mV at tap2 with 7 mV left from tap1 saturates the swapped search and leaves 1.8 mV. The rounding of the mean of two searches, each within one step, also takes up to 1.5 steps rather than half a step. Both stay inside the 3 mV row in the bench. In the 120 trim runs of the sign-off run of commit c49a31a the largest stage-2 code was 25 of 31 (ss_cold, with the comparator offset), so the range is not exhausted on the transistors, but its margin is small.
+The logic bench showed two limits of the plan's budget, kept as listed misses of the bench. Stage 1 nulled the tap1 voltage plus the pad buffer and comparator offsets, so up to 2.7 mV could stay at tap1, or about 7.6 mV at tap2, and stage 2 had to take it on top of its own offset. A plant offset of 6 mV at tap2 with 7 mV left from tap1 saturated the swapped search at ss_cold and left 1.8 mV.
+
+Fix: stage 1 is searched straight and swapped as well, with single reads, and code1 takes the rounded mean, so the pad buffer and comparator offsets never reach tap2. The two cases now end at codes 7 and 17 (mean 12) and -12 and -24 (mean -18) with residuals of 0.06 and 0.14 mV, and the logic bench lists no misses.
 
 Logic through the OpenROAD flow
 -------------------------------
@@ -150,7 +152,7 @@ Logic through the OpenROAD flow
 Untrimmed offset at tap2
 ------------------------
 
-The model's offset sigma at tap2, from the PDK's matching constants and the drawn device areas, is 5.3 to 5.7 mV over the corners, against 3.6 mV in the plan's budget. Most of it is the BUF input pair (w = 12, l = 0.15, 1.8 um2 a device), which alone gives about 3.6 mV. Four sigma of tap2 then exceeds the 20 mV trim range. The largest stage-2 code over the 120 trim runs of commit c49a31a was 25 of 31, so this is a yield risk that the rows with 10 seeds cannot fully show. At the crossed corner ss_cold_rlow (slow and cold with low passives, ``make crossed`` on commit 500d1f9), where each triode device shunts the smallest share of its load, the largest stage-2 code over 40 runs was -26 of 31 and the worst residual 0.74 mV. A larger BUF pair is the fix. It was not made in this release, because a pair of four times the area, for half the offset, adds its gate capacitance at the VGA2 output, where the chain's bandwidth has only about 6% of margin to the stretch row at tt on the extracted core. It was not simulated.
+The model's offset sigma at tap2, from the PDK's matching constants and the drawn device areas, is 5.3 to 5.7 mV over the corners, against 3.6 mV in the plan's budget. Most of it is the BUF input pair (w = 12, l = 0.15, 1.8 um2 a device), which alone gives about 3.6 mV. Four sigma of tap2 then exceeds the 20 mV trim range. The largest stage-2 code over the 120 trim runs of commit c49a31a was 25 of 31, so this is a yield risk that the rows with 10 seeds cannot fully show. At the crossed corner ss_cold_rlow (slow and cold with low passives, ``make crossed`` on commit 500d1f9), where each triode device shunts the smallest share of its load, the largest stage-2 code over 40 runs was -26 of 31 and the worst residual 0.74 mV. A larger BUF pair was the fix, held back in release 0.3 because its gate capacitance at the VGA2 output would have cost the bandwidth stretch row. Release 0.4 makes it, and pays for it with a lower VGA2 load (see trim range against mismatch).
 
 Trim operating point
 --------------------
@@ -168,3 +170,26 @@ Stage bandwidths in place
 -------------------------
 
 The model's fits, each stage probed in place in the chain with the extracted core, show VGA1 at code 7 with its own -3 dB corner near 1.06 GHz at tt, below the 1.5 GHz of the plan's stage budget, and VGA2 at codes 0 and 1 peaking by about 2.3 dB near 1.5 GHz. The chain's bandwidth rows are met (473 MHz at ss_cold against 350, 530 MHz at tt against the 500 MHz stretch row), so nothing was changed. Two real poles cannot follow the VGA2 peaking, so the model's fit allows a log error of 0.35 (about 3 dB or 20 degrees), and its bandwidth reads 2 to 5% above the transistors'.
+
+Trim range against mismatch
+---------------------------
+
+A DC mismatch bench (``mismatch``) prints, for each sample, the untrimmed tap1 offset over stage 1's full-bank swing on the side that must null it, and the offset left at the BUF output after a search of stage 1 at DC over stage 2's swing. The sigma of these shares must be at most 0.25, which is a range of 4 sigma. On the release 0.3 cells, with 30 samples on the schematic, the shares' sigma was 0.236, 0.264 and 0.218 for stage 1 and 0.259, 0.354 and 0.246 for stage 2 at tt, ss_cold and ff_hot. Stage 2 covered only 2.8 sigma at ss_cold.
+
+Each attempt below was run at ss_cold with the same 30 seeds, with the chain's bandwidth at tt from the ac bench on the schematic (683 MHz before any change).
+
+1. TIA loads at w = 5.7 (four times the area) and the BUF pair at w = 24, l = 0.3 (four times). Stage 1 went to 0.242 and stage 2 to 0.274, and the bandwidth fell to 612 MHz, because the larger BUF pair loads the VGA2 output.
+2. As 1, with 0.6 mA in VGA2 through the same 1.1 kohm loads, for a 1.5 times larger drop and range. Stage 2 went to 0.249, and the maximum gain rose by 1.9 dB.
+3. As 2, with the VGA2 pair at l = 0.5 (twice the area). Stage 2 went to 0.161, but the bandwidth fell to 554 MHz, about 400 MHz once drawn.
+4. As 1, with 0.6 mA in VGA2 into about 730 ohm, which keeps the 0.22 V drop, the VGA2 pair at l = 0.5, and the bank's unit fingers shortened from l = 5.68 to 3.79 to keep the one-eighth rule. A unit finger's gate area grows as the square of its length, and so as the square of the load, so the full bank's capacitance at the VGA2 output fell to about 0.44 of its value. Stage 2 went to 0.173, and the bandwidth rose to 705 MHz.
+5. As 4, with the TIA pair at w = 800. Its offset reaches tap1 about 14 times. Stage 1 went to 0.206, stage 2 to 0.176, and the bandwidth was 680 MHz.
+
+Attempt 5 is the design. On the schematic it gives 0.181, 0.206 and 0.164 for stage 1 and 0.150, 0.176 and 0.142 for stage 2 at tt, ss_cold and ff_hot, or 4.9 to 7.0 sigma of range. S11 is -20.3 dB and the noise figure 9.9 dB at tt. No drop was raised, so the largest trim step at ff_hot is unchanged.
+
+Missing term of the offset model
+--------------------------------
+
+The model took each device's mismatch from the PDK's matching constants (3.4 mV um for nfet_01v8, 2.1 % um for res_high_po), and gave 5.3 to 5.7 mV at tap2 where the transistors gave 7.0 to 7.5 mV. Pairs of devices run with 30 fixed seeds under the PDK's statistical models show where it differs. At l = 0.15 to 0.25 the nfet pairs vary 15 to 33% more than the constant gives (w = 12, l = 0.15: 4.8 mV against 3.6 mV), while l = 0.5 agrees. The w = 2.85 res_high_po loads vary 55 to 70% more (w = 2.85, l = 4.2: 1.45% against 0.86%), while w = 5.7 agrees.
+
+Fix: the model bench runs that probe itself at each corner, two copies of each pair, tail and load at the stage's current over 30 fixed seeds, and takes each stage's offset from the measured sigmas. It prints the offsets from the constants too, for comparison.
+

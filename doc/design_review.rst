@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a case that fails in the plan as first written, with the fix that the design now carries and the bench or test that covers it. A second reading of the revised plan gave findings 10 to 13. The plan was revised again for the second release and read once more with the first release's netlists, waveforms and figures, which gave findings 14 to 20.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a case that fails in the plan as first written, with the fix that the design now carries and the bench or test that covers it. A second reading of the revised plan gave findings 10 to 13. The plan was revised again for the second release and read once more with the first release's netlists, waveforms and figures, which gave findings 14 to 20. The plan for release 0.4 (power-down, the trim range against mismatch and a faster search) was read with the release 0.3 netlists and figures, and a 100-sample mismatch run of release 0.3 gave finding 26.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,33 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Minor
      - See the design notes, trim operating point.
      - ``trim`` with ``balun = 1``
+   * - 21
+     - The untrimmed sigma at tap2 was 5.3 to 5.7 mV by the model, and stage 2 must also remove up to one stage-1 step plus the pad buffer and comparator offsets, times 2.8. Four sigma of that is about 24 mV against a 15.5 mV range at ss_cold.
+     - residual_offset at ss_cold on a few percent of parts
+     - The offset to be removed was lowered first. The BUF pair has four times its area (w = 24, l = 0.3), the VGA2 pair twice (l = 0.5), the TIA pair twice (w = 800) and the TIA loads four times (w = 5.7). Stage 1 is searched straight and swapped as well, so the pad buffer and comparator offsets stay out of tap2. The VGA2 drop is kept at 0.22 V with 0.6 mA into about 730 ohm, which shortens its bank fingers and pays for the larger pairs' capacitance.
+     - ``mismatch``, 30 samples at every corner, project rows trim_coverage_stage1 and trim_coverage_stage2; ``make crossed`` at ss_cold_rlow
+   * - 22
+     - At ss_cold_rlow a triode finger does not follow the low resistor corner, so both ranges shrink to about three quarters. Widening a range through the drop alone takes the ff_hot step to about 2 mV, and a truncating search keeps almost a whole step.
+     - Puts residual_offset and bandwidth at risk
+     - No drop was raised, so the largest step stays as it was. The residual is budgeted with a whole stage-2 step.
+     - ``trim`` at every corner; ``make crossed``
+   * - 23
+     - A wake bench with a pulse in every window measures the pulse, not the wake. On untrimmed mismatch seeds a 4 mV pulse is misread on a few seeds in a hundred for reasons unrelated to wake.
+     - wake_settle could not fail, wake_errors would fail spuriously
+     - Settling is measured in windows with no pulse and the slicer idle, against the mean of the window's last 10 ns, with 2 mV of planted EMF and mismatch seeds. Pulse decisions are judged on the matched chain, and the system bench takes its trimmed pulses in en windows at tt.
+     - ``wake`` at every corner (project rows wake_settle with 10 samples, wake_errors), ``system``
+   * - 24
+     - The 120 trim runs took 110 to 160 s each, most of a 34 to 47 minute CI.
+     - CI over its 30-minute aim
+     - A stage-2 decision ends as soon as 6 of its 11 reads agree, every settling wait is 3 test clocks, and the trim transient stops at the search's worst-case length. No row lost seeds or corners.
+     - Logic bench (early decisions, waits); CI time in the design notes
+   * - 25
+     - The trim deck sizes its comparator noise from a ``.noise`` run in which the co-simulated logic is not evaluated, so a new stage enable would sit at 0 V, every tail would be off and only the pad buffer's noise (about 0.05 mV) would reach the comparator.
+     - False pass of every residual row
+     - The noise run holds the stage enable high with the other test-mode levels, and the trim measurement fails on a noise figure under 0.3 mV rms.
+     - ``trim`` (``noise_rms_mv``); ``tests/test_measure.py``
+   * - 26
+     - A 100-sample mismatch run of release 0.3 gave a tap2 sigma after an ideal stage 1 of 7.0 to 7.5 mV against the model's 5.3 to 5.7 mV, and ranges of 2.0 to 3.2 sigma.
+     - The model's offset would pass a range that the transistors fail
+     - Coverage is measured on mismatch samples of the transistors. The model takes each device's mismatch from the PDK's statistical models at the drawn size and current, over 30 fixed seeds. This found the missing term: short-channel nfets and the w = 2.85 res_high_po loads vary 30 to 70% more than the matching constants give.
+     - ``mismatch``; ``model`` (device sigmas); datasheet comparison

@@ -125,6 +125,9 @@ def plot_offsets(spec, run, out):
 
 PATTERN_START = 18.625e-9
 
+# test_en rises at 100 ns in the trim bench
+TEST_EN_RISE = 100e-9
+
 
 def plot_pulse(spec, run, out):
     chain = chain_model.load(spec / "model" / "tt" / "model.json")
@@ -153,6 +156,26 @@ def plot_pulse(spec, run, out):
     stamp(figure, run)
     figure.tight_layout()
     figure.savefig(out / "pulse.png", dpi=90)
+    plt.close(figure)
+
+
+# Wake from power-down
+
+def plot_wake(spec, run, out):
+    data = table(spec / "wake" / "tt" / "wake_settle.txt", ["time", "enable", "out"])
+    figure, (enable_axis, out_axis) = plt.subplots(2, 1, figsize=(6, 3.8), sharex=True,
+                                                   gridspec_kw={"height_ratios": [1, 3]})
+    enable_axis.plot(data["time"] * 1e9, data["enable"], color="grey")
+    enable_axis.set_ylabel("en (V)", fontsize=8)
+    out_axis.plot(data["time"] * 1e9, data["out"] * 1e3, color="tab:blue")
+    out_axis.set_xlabel("time (ns)")
+    out_axis.set_ylabel("outp - outn (mV)")
+    for axis in (enable_axis, out_axis):
+        axis.grid(True, alpha=0.3)
+    figure.suptitle("Wake in 40 ns windows with 2 mV of DC EMF, tt, extracted core", fontsize=10)
+    stamp(figure, run)
+    figure.tight_layout()
+    figure.savefig(out / "wake.png", dpi=90)
     plt.close(figure)
 
 
@@ -230,6 +253,37 @@ def offsets_table(spec, corners):
     return lines
 
 
+def coverage_table(runs, corners, model=None):
+    """Each stage's range in sigma of its samples' shares, with the offsets that set it.
+
+    A share is one sample's untrimmed offset over its full-bank swing on the nulling side,
+    so the range in sigma is one over the shares' sigma. model, where given, holds the
+    model's sigma at tap1 and tap2 for each corner.
+    """
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Samples",
+             "     - Stage 1 range (sigma)", "     - Stage 1 largest share", "     - Stage 2 range (sigma)",
+             "     - Stage 2 largest share", "     - Tap1 sigma (mV)", "     - Offset after stage 1, sigma (mV)"]
+    if model is not None:
+        lines += ["     - Model tap1 sigma (mV)", "     - Model tap2 sigma (mV)"]
+    for corner in corners:
+        samples = runs.get(corner, [])
+        if len(samples) < 2:
+            raise PlotError(f"mismatch at {corner}: {len(samples)} samples give no sigma")
+        column = lambda name: np.array([sample[name] for sample in samples])  # noqa: E731
+        if not all(np.all(np.isfinite(column(name))) for name in ("stage1_share", "stage2_share")):
+            raise PlotError(f"mismatch at {corner}: a share is not a number")
+        lines += [f"   * - {corner}", f"     - {len(samples)}",
+                  f"     - {1 / np.std(column('stage1_share')):.2f}",
+                  f"     - {np.max(np.abs(column('stage1_share'))):.2f}",
+                  f"     - {1 / np.std(column('stage2_share')):.2f}",
+                  f"     - {np.max(np.abs(column('stage2_share'))):.2f}",
+                  f"     - {np.std(column('stage1_offset_mv')):.2f}",
+                  f"     - {np.std(column('stage2_offset_mv')):.2f}"]
+        if model is not None:
+            lines += [f"     - {model[corner]['tap1_offset_mv']:.2f}", f"     - {model[corner]['tap2_offset_mv']:.2f}"]
+    return lines
+
+
 def model_table(spec):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
     lines += [f"     - {corner}" for corner in CORNERS]
@@ -241,10 +295,45 @@ def model_table(spec):
     return lines
 
 
+# Reception at 1 Mpulse/s in 40 ns windows
+DUTY = 40e-9 / 1e-6
+
+
+def power_table(spec):
+    values = figures(spec / "power" / "tt" / "post.log")
+    on = values["power_mw"]
+    off = values["power_off_mw"]
+    average = off + DUTY * (on - off)
+    return [".. list-table::", "   :header-rows: 1", "", "   * - en high (mW)", "     - en low (mW)",
+            "     - 40 ns a microsecond (mW)", f"   * - {on:.2f}", f"     - {off:.3f}", f"     - {average:.2f}"]
+
+
+def mismatch_runs(spec, corners):
+    runs = {}
+    for corner in corners:
+        runs[corner] = [figures(folder / "post.log")
+                        for folder in sorted((spec / "mismatch").glob(f"{corner}_sample_*"))]
+    return runs
+
+
+def search_cycles(spec, corners, period=20e-9):
+    """Test clocks from test_en rising to done, shortest and longest over every trim run."""
+    lengths = [sample["search_us"] * 1e-6 for corner in corners for sample in trim_samples(spec, corner)]
+    start = TEST_EN_RISE
+    return round((min(lengths) - start) / period), round((max(lengths) - start) / period)
+
+
 def write_results(spec, run, out):
     text = [f".. This file is {STAMP} from {run}. Do not edit it by hand.", "",
             "Rows at every corner", "~~~~~~~~~~~~~~~~~~~~", ""]
     text += rows_table(row_values(spec), CORNERS)
+    text += ["", "Power-down", "~~~~~~~~~~", ""]
+    text += power_table(spec)
+    text += ["", "Trim range against mismatch", "~~~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
+    model = {corner: figures(spec / "model" / corner / "command.log") for corner in CORNERS}
+    text += coverage_table(mismatch_runs(spec, CORNERS), CORNERS, model)
+    shortest, longest = search_cycles(spec, CORNERS)
+    text += ["", f"The searches of the trim runs took {shortest} to {longest} test clocks from test_en to done.", ""]
     text += ["", "Offset before and after trim", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
     text += offsets_table(spec, CORNERS)
     text += ["", "Model against transistors", "~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
@@ -266,6 +355,8 @@ def main(argv):
         plot_offsets(spec, run, out)
         print("plotting pulse")
         plot_pulse(spec, run, out)
+        print("plotting wake")
+        plot_wake(spec, run, out)
         print("writing tables")
         write_results(spec, run, out)
     except (PlotError, chain_model.ModelError, KeyError) as error:

@@ -1,113 +1,10 @@
 # Core layout
 
+source [file join [file dirname [info script]] draw.tcl]
+
 namespace eval core {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-}
-
-# Paint a rectangle given in um
-proc core::rect {layer x1 y1 x2 y2} {
-    set corners {}
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend corners [format %.3fum [expr {round($value * 200) / 200.0}]]
-    }
-    box values {*}$corners
-    paint $layer
-}
-
-# Draw a via centred on a point, with its metal pads
-# Pads are stretched along the wire direction (v or h) for the directional enclosure rules.
-proc core::via {kind x y {along v}} {
-    set cut [dict get {1 0.13 2 0.14 3 0.16} $kind]
-    set lower [dict get {1 m1 2 m2 3 m3} $kind]
-    set upper [dict get {1 m2 2 m3 3 m4} $kind]
-    set long [dict get {1 0.16 2 0.185 3 0.2} $kind]
-    set wide [dict get {1 0.13 2 0.14 3 0.2} $kind]
-    if {$along eq "v"} {
-        rect $lower [expr {$x - $wide}] [expr {$y - $long}] [expr {$x + $wide}] [expr {$y + $long}]
-    } else {
-        rect $lower [expr {$x - $long}] [expr {$y - $wide}] [expr {$x + $long}] [expr {$y + $wide}]
-    }
-    set pad [expr {$kind == 1 ? 0.16 : 0.2}]
-    rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect via$kind [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
-}
-
-# Stack vias from one metal up to another
-proc core::stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $level $x $y
-    }
-}
-
-# Draw a wire of the given width between two points on one axis
-proc core::wire {layer x1 y1 x2 y2 {width 0.26}} {
-    set half [expr {$width / 2.0}]
-    if {$x1 == $x2} {
-        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2)}] [expr {$x1 + $half}] [expr {max($y1, $y2)}]
-    } else {
-        rect $layer [expr {min($x1, $x2)}] [expr {$y1 - $half}] [expr {max($x1, $x2)}] [expr {$y1 + $half}]
-    }
-}
-
-# Place a kit device with its centre at a point
-proc core::device {name model x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name {*}$args guard 0
-    set definition [instance list celldef $name]
-    select cell $name
-    delete
-    getcell $definition child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    identify $name
-    select clear
-}
-
-# Finger pitch of the kit's MOS generator
-# Short gates take their poly contacts on alternate sides, which widens the pitch.
-proc core::pitch {l fingers} {
-    if {$fingers > 1 && $l < 0.26} {
-        return 0.48
-    }
-    return [expr {$l + 0.29}]
-}
-
-# Centre of source or drain stripe index of a device at x
-proc core::sd {x l fingers index} {
-    return [expr {$x + ($index - $fingers / 2.0) * [pitch $l $fingers]}]
-}
-
-# Grow an unused poly contact pad away from its device to the least metal area
-proc core::pad_fill {x y side} {
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115 * $side}] [expr {$x + 0.145}] [expr {$y + 0.185 * $side}]
-}
-
-# Substrate tap row under a vss rail
-proc core::substrate_taps {x1 x2 y} {
-    rect psd $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect li $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
-    for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.3} {set x [expr {$x + 0.6}]} {
-        rect psc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    }
-}
-
-# Tap column under a supply strap, n+ in a well or p+ in the substrate
-proc core::tap_column {kind x y1 y2} {
-    set implant [dict get {n nsd p psd} $kind]
-    set contact [dict get {n nsc p psc} $kind]
-    rect $implant [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-    rect li [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-    for {set y [expr {$y1 + 0.3}]} {$y < $y2 - 0.3} {set y [expr {$y + 0.6}]} {
-        rect $contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    }
-}
-
-# Label a port on a metal rectangle
-proc core::pin {name layer x1 y1 x2 y2 {use signal}} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-    port use $use
+    namespace import ::draw::*
 }
 
 # Tap: a transmission gate from each stage output to the trace
@@ -177,23 +74,29 @@ proc core::tap_cell {} {
     pin vss m1 2.65 -4.6 3.15 -4.2 ground
 }
 
-# Buffer: resistor-loaded pair, loads above, tail below
-# The pair is one ABBA strip (drains outn, outp, outn), with a shorted dummy at each end.
+# Buffer: resistor-loaded pair, loads above, tail and its enable switch below
+# The pair is one strip of eight fingers in ABBA order, two fingers a letter (drains outn, outp, outp,
+# outn), with a shorted dummy at each end. The tail sits left of centre to make room for the switch.
 proc core::buf_cell {} {
     load buf
     drc off
 
+    # centres of the tail and its switch
+    set tail -1.05
+    set switch 2.94
+
     # place the devices
-    device xpair nfet_01v8 0 0 w 6 l 0.15 nf 4
-    device xdummyl nfet_01v8 -3.2 0 w 6 l 0.15 nf 1
-    device xdummyr nfet_01v8 3.2 0 w 6 l 0.15 nf 1
-    device xtail nfet_01v8 0 -9 w 8 l 0.5 nf 6
+    device xpair nfet_01v8 0 0 w 6 l 0.3 nf 8
+    device xdummyl nfet_01v8 -3.3 0 w 6 l 0.3 nf 1
+    device xdummyr nfet_01v8 3.3 0 w 6 l 0.3 nf 1
+    device xtail nfet_01v8 $tail -9 w 8 l 0.5 nf 6
+    device xen nfet_01v8 $switch -9 w 8 l 0.15 nf 2
     device xload res_high_po_2p85 0 7.5 l 1.67 nx 4
 
     # draw the rails and a substrate tap row
     rect m1 -7 11 7 12
     rect m1 -7 -15 7 -14
-    substrate_taps -6.8 6.8 -14.5
+    tap_row p -6.8 6.8 -14.5
 
     # tie the loads to vdd and the end dummies to vss
     rect m1 -3.07 10 -0.26 11
@@ -203,71 +106,86 @@ proc core::buf_cell {} {
         tap_column p $x -13.6 3.6
     }
 
-    # tie the pair dummies to vss
-    foreach x {-3.2 3.2} {
+    # tie the pair dummies to the vss straps beside them
+    foreach x {-3.3 3.3} side {-1 1} {
         rect m1 [expr {$x - 0.335}] -3.39 [expr {$x + 0.335}] 3.39
-        rect m1 [expr {$x - 0.25}] -14 [expr {$x + 0.25}] -3.39
+        rect m1 [expr {$x + 0.335 * $side}] -0.25 [expr {4.745 * $side}] 0.25
+    }
+
+    # join the gate pads of each letter on both sides of the strip
+    foreach y {3.16 -3.39} {
+        rect m1 -2.21 $y -1.33 [expr {$y + 0.23}]
+        rect m1 -1.03 $y 1.03 [expr {$y + 0.23}]
+        rect m1 1.33 $y 2.21 [expr {$y + 0.23}]
     }
 
     # take the drains to the loads and out to the right edge
-    foreach x {-0.96 0.96} {
+    foreach x {-1.77 1.77} {
         via 1 $x 2.3
     }
-    wire m2 -1.665 2.3 0.96 2.3
+    wire m2 -1.77 2.3 1.77 2.3
     via 2 -1.665 2.3
     wire m3 -1.665 2.3 -1.665 5.2 0.3
     stack -1.665 5.2 1 3
     wire m2 -1.665 5.2 7 5.2
-    via 1 0 1.5
-    wire m2 0 1.5 1.665 1.5
+    foreach x {-0.59 0.59} {
+        via 1 $x 1.5
+    }
+    wire m2 -0.59 1.5 1.665 1.5
     via 2 1.665 1.5
     wire m3 1.665 1.5 1.665 6.1 0.3
     stack 1.665 6.1 1 3
     wire m2 1.665 6.1 7 6.1
 
-    # take the common source down to the tail
-    foreach x {-0.48 0.48} {
-        via 1 $x -1.5
+    # bring inp to both outer letters from above and inn to the inner one from below
+    # The vias sit over source stripes, where they couple to no output.
+    foreach x {-2.36 2.36} {
+        via 1 $x 3.275 h
+        wire m2 $x 3.275 $x 3.85
     }
-    wire m2 -0.48 -1.5 0.48 -1.5
-    via 2 0 -1.5
-    wire m3 0 -1.5 0 -6 0.3
-    via 2 0 -6
-    foreach index {1 3 5} {
-        via 1 [sd 0 0.5 6 $index] -6
-    }
-    wire m2 -1.58 -6 1.58 -6
+    wire m2 -7 3.85 2.36 3.85
+    via 1 0 -3.275 h
+    wire m2 0 -3.275 0 -3.85
+    wire m2 -7 -3.85 0 -3.85
 
-    # return the tail sources to vss through the dummy straps
-    foreach index {0 2 4 6} {
-        via 1 [sd 0 0.5 6 $index] -12
+    # take the common source down to the switch
+    foreach index {0 2 4 6 8} {
+        via 1 [stripe 0 0.3 8 $index] -1.5
     }
-    wire m2 -3.2 -12 3.2 -12
-    via 1 -3.2 -12
-    via 1 3.2 -12
+    wire m2 -2.36 -1.5 $switch -1.5
+    via 2 $switch -1.5
+    wire m3 $switch -1.5 $switch -8 0.3
+    stack $switch -8 1 3
+
+    # join the tail drains to the outer stripes of the switch
+    foreach index {1 3 5} {
+        via 1 [stripe $tail 0.5 6 $index] -6
+    }
+    foreach index {0 2} {
+        via 1 [stripe $switch 0.15 2 $index] -6
+    }
+    wire m2 [stripe $tail 0.5 6 1] -6 [stripe $switch 0.15 2 2] -6
+
+    # return the tail sources to the left vss strap on a wide line
+    foreach index {0 2 4 6} {
+        via 1 [stripe $tail 0.5 6 $index] -12
+    }
+    wire m2 -4.995 -12 [stripe $tail 0.5 6 6] -12 0.8
+    via_bar 1 -4.995 -12 0.26 0.74
 
     # strap the tail gates
-    rect m1 -2.205 -4.84 2.205 -4.61
-    via 1 -2 -4.725 h
-    wire m2 -7 -4.725 -2 -4.725
+    rect m1 [expr {$tail - 2.205}] -4.84 [expr {$tail + 2.205}] -4.61
+    via 1 [expr {$tail - 1.55}] -4.725 h
+    wire m2 -7 -4.725 [expr {$tail - 1.55}] -4.725
 
-    # cross the input gates over at the left on two risers
-    via 1 -0.72 -3.275 h
-    wire m2 -2.45 -3.275 -0.72 -3.275
-    via 1 0.72 3.275 h
-    wire m2 0.72 3.275 0.72 3.85
-    wire m2 -7 3.85 0.72 3.85
-    via 2 -2.45 -3.275
-    via 2 -2.45 3.85
-    wire m3 -2.45 -3.275 -2.45 3.85 0.3
-    via 1 -0.24 3.275 h
-    wire m2 -3.15 3.275 -0.24 3.275
-    via 1 0.24 -3.275 h
-    wire m2 0.24 -3.275 0.24 -3.85
-    wire m2 -7 -3.85 0.24 -3.85
-    via 2 -3.15 3.275
-    via 2 -3.15 -3.85
-    wire m3 -3.15 -3.85 -3.15 3.275 0.3
+    # join the switch gates, one contact a side, and take them down to the enable pin
+    set top [expr {$switch + 0.24}]
+    set low [expr {$switch - 0.24}]
+    via 1 $top -4.725 h
+    via 1 $low -13.275 h
+    wire m2 $top -4.725 4.2 -4.725
+    wire m2 4.2 -14 4.2 -4.725
+    wire m2 $low -13.275 4.2 -13.275
 
     # label the ports
     pin inp m2 -7 3.72 -6.6 3.98
@@ -275,6 +193,7 @@ proc core::buf_cell {} {
     pin vbn m2 -7 -4.855 -6.6 -4.595
     pin outp m2 6.6 5.97 7 6.23
     pin outn m2 6.6 5.07 7 5.33
+    pin en m2 4.07 -14 4.33 -13.6
     pin vdd m1 -7 11 7 12 power
     pin vss m1 -7 -15 7 -14 ground
 }
@@ -297,9 +216,7 @@ proc core::place {cell name x y {mirror 0}} {
     load core
     select top cell
     select clear
-    getcell $cell {*}[expr {$mirror ? "h" : ""}] child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    identify $name
-    select clear
+    subcell $cell $x $y $name $mirror
     set origin($name) [list $cell $x $y $mirror]
 }
 
@@ -347,26 +264,10 @@ proc core::riser {x from targets} {
     return [list $x $low $high]
 }
 
-# Label a core port on a shape of the top cell
-# The label takes a small box at the shape's centre, so that it never touches a neighbour's.
-proc core::core_pin {name layer box {use signal}} {
-    rect $layer {*}$box
-    set x [expr {round([centre_x $box] * 200) / 200.0}]
-    set y [expr {round([centre_y $box] * 200) / 200.0}]
-    box values [format %.3fum [expr {$x - 0.05}]] [format %.3fum [expr {$y - 0.05}]] \
-        [format %.3fum [expr {$x + 0.05}]] [format %.3fum [expr {$y + 0.05}]]
-    label $name c $layer
-    port make
-    port use $use
-}
-
 # Label a net on the middle of a riser, for probes
 proc core::riser_label {name riser} {
     lassign $riser x low high
-    set y [expr {round(($low + $high) * 100) / 200.0}]
-    box values [format %.3fum [expr {$x - 0.05}]] [format %.3fum [expr {$y - 0.05}]] \
-        [format %.3fum [expr {$x + 0.05}]] [format %.3fum [expr {$y + 0.05}]]
-    label $name c m3
+    mark $name m3 $x [expr {($low + $high) / 2.0}]
 }
 
 # Stop when two metal2 stubs that share a stretch of a gap come too close
@@ -431,7 +332,7 @@ proc core::core_cell {} {
         riser_label v1$side $riser1($side)
         riser_label v2$side $riser2($side)
         lassign $riser3($side) x low high
-        core_pin out$side m3 [list [expr {$x - 0.2}] [expr {$high - 0.4}] [expr {$x + 0.2}] $high]
+        pin_mark out$side m3 [expr {$x - 0.2}] [expr {$high - 0.4}] [expr {$x + 0.2}] $high
     }
 
     # run the bias line under the cells
@@ -449,7 +350,23 @@ proc core::core_cell {} {
     }
     set start [lindex [where xvga1 vbn] 0]
     wire m2 $start $bus $x $bus 0.4
-    core_pin vbn m2 [list $start [expr {$bus - 0.2}] [expr {$start + 0.4}] [expr {$bus + 0.2}]]
+    pin_mark vbn m2 $start [expr {$bus - 0.2}] [expr {$start + 0.4}] [expr {$bus + 0.2}]
+
+    # run the stage enable under the bias line, down from the buf and up to both gain stages
+    set bus [expr {$bottom - 3}]
+    set pin [where xbuf en]
+    set x [centre_x $pin]
+    via 2 $x [centre_y $pin]
+    wire m3 $x $bus $x [centre_y $pin] 0.4
+    via 2 $x $bus
+    foreach name {xvga1 xvga2} {
+        set pin [where $name en]
+        rect m3 [lindex $pin 0] [expr {$bus - 0.2}] [lindex $pin 2] [lindex $pin 3]
+        via 2 [centre_x $pin] $bus
+    }
+    set start [lindex [where xvga1 en] 0]
+    wire m2 $start $bus $x $bus 0.4
+    pin_mark en m2 $start [expr {$bus - 0.2}] [expr {$start + 0.4}] [expr {$bus + 0.2}]
 
     # bring the gain and trim pins down to one row under the gain stages
     set row [expr {$bottom - 4.5}]
@@ -457,7 +374,7 @@ proc core::core_cell {} {
         foreach {port bit} {g0 g_0 g1 g_1 g2 g_2 t0 c_0 t1 c_1 t2 c_2 t3 c_3 t4 c_4 ts c_5} {
             set pin [where $name $port]
             rect m3 [lindex $pin 0] $row [lindex $pin 2] [lindex $pin 3]
-            core_pin [string map [list _ ${stage}_] $bit] m3 [list [lindex $pin 0] $row [lindex $pin 2] [expr {$row + 0.5}]]
+            pin_mark [string map [list _ ${stage}_] $bit] m3 [lindex $pin 0] $row [lindex $pin 2] [expr {$row + 0.5}]
         }
     }
 
@@ -468,7 +385,7 @@ proc core::core_cell {} {
         set y [expr {[lindex $pin 1] + 0.25}]
         via 2 $x $y
         wire m3 $x $row $x $y 0.4
-        core_pin $port m3 [list [expr {$x - 0.2}] $row [expr {$x + 0.2}] [expr {$row + 0.5}]]
+        pin_mark $port m3 [expr {$x - 0.2}] $row [expr {$x + 0.2}] [expr {$row + 0.5}]
     }
 
     # run the trace pair from both taps to the right edge, both lines of one length
@@ -479,11 +396,11 @@ proc core::core_cell {} {
         }
         set start [expr {[centre_x [where xtap1 $port]] - 0.2}]
         wire m4 $start $y $right $y 0.4
-        core_pin $port m4 [list [expr {$right - 0.4}] [expr {$y - 0.2}] $right [expr {$y + 0.2}]]
+        pin_mark $port m4 [expr {$right - 0.4}] [expr {$y - 0.2}] $right [expr {$y + 0.2}]
     }
 
     # join every cell to a vss rail along the bottom
-    core_pin vss m2 [list 0 $bottom $right [expr {$bottom + 1.2}]] ground
+    pin_mark vss m2 0 $bottom $right [expr {$bottom + 1.2}] ground
     foreach name {xvga1 xvga2} {
         set pin [where $name vss]
         rect m2 [lindex $pin 0] $bottom [lindex $pin 2] [lindex $pin 3]
@@ -501,7 +418,7 @@ proc core::core_cell {} {
 
     # join every cell to a vdd bus along the top
     set top [expr {max([lindex [where xvga1 vdd] 3], [lindex [where xvga2 vdd] 3]) + 1.0}]
-    core_pin vdd m2 [list 0 $top $right [expr {$top + 1.2}]] power
+    pin_mark vdd m2 0 $top $right [expr {$top + 1.2}] power
     foreach name {xvga1 xvga2} {
         set pin [where $name vdd]
         rect m2 [lindex $pin 0] [lindex $pin 1] [lindex $pin 2] $top
@@ -520,7 +437,7 @@ proc core::core_cell {} {
     # extend the inputs to the left edge
     foreach port {inp inn} {
         set pin [where xvga1 $port]
-        core_pin $port m2 [list 0 [lindex $pin 1] [lindex $pin 2] [lindex $pin 3]]
+        pin_mark $port m2 0 [lindex $pin 1] [lindex $pin 2] [lindex $pin 3]
     }
 }
 

@@ -1,26 +1,30 @@
 # Variable-gain stages
 
+source [file join [file dirname [info script]] draw.tcl]
+
 namespace eval vga {
+    namespace import ::draw::u ::draw::um ::draw::rect ::draw::via_bar ::draw::tap_column ::draw::pin
     variable sizes
     variable defs
     array set defs {}
 }
 
 # Stage sizes
-# The pair and tail are {w nf l}, resistors {w l}, a branch is {switch w, switch nf, resistor w, resistor l}
+# The pair, tail and enable switch are {w nf l}, resistors {w l}, a branch is {switch w, switch nf,
+# resistor w, resistor l}
 set vga::sizes(vga1) {
-    pair {120 20 0.25} tail {40 5 0.5} load {2.85 4.2} fixed {2.85 5.39} bank 3.06
+    pair {120 20 0.25} tail {40 5 0.5} enable {16 2 0.15} load {2.85 4.2} fixed {2.85 5.39} bank 3.06
     branches {{8 1 1.41 10.67} {8 1 2.85 16.06} {16 2 2.85 11.42} {16 2 2.85 7.06}
               {24 3 2.85 3.92} {48 6 2.85 1.63} {96 12 5.73 1.19}}
 }
 set vga::sizes(vga2) {
-    pair {48 8 0.25} tail {16 2 0.5} load {2.85 8.39} fixed {2.85 10.18} bank 5.68
+    pair {48 8 0.5} tail {24 3 0.5} enable {8 1 0.15} load {2.85 5.16} fixed {2.85 10.18} bank 3.79
     branches {{4 1 1.41 18.90} {8 1 1.41 13.88} {8 1 1.41 8.97} {16 2 2.85 12.44}
               {16 2 2.85 6.34} {48 6 2.85 2.60} {128 16 5.73 1.14}}
 }
 
 # Lane widths in um for the nets that carry the stage current, the rest take the minimum
-array set vga::width {vdd 0.8 vss 0.8 sp 0.8 sn 0.8}
+array set vga::width {vdd 0.8 vss 0.8 sp 0.8 sn 0.8 tp 0.8 tn 0.8}
 
 # Track order in a channel, the rest in the middle
 # Over the pair the outputs take the middle, where the drains have metal1, with vss between them and
@@ -29,16 +33,6 @@ array set vga::rank {sn 0 inn 0 outp 1 outn 3 sp 4 inp 4}
 
 # Space between tracks, in internal units
 set vga::gap 60
-
-# Internal units (5 nm) from um
-proc vga::u {value} {
-    return [expr {int(round($value * 200))}]
-}
-
-proc vga::rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
 
 # Find the bounding box of one layer inside a box of the edit cell
 proc vga::probe {layer x1 y1 x2 y2} {
@@ -61,11 +55,7 @@ proc vga::device {model args} {
     if {[info exists defs($key)]} {
         return $defs($key)
     }
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model vga_probe {*}$args guard 0
-    set def [instance list celldef vga_probe]
-    select cell vga_probe
-    delete
+    set def [draw::generate $model {*}$args]
     load $def
     select top cell
     lassign [box values] x1 y1 x2 y2
@@ -113,6 +103,22 @@ proc vga::nfet {w nf l nets {stripes body} args} {
     return [mos nfet_01v8 $w $nf $l $nets $stripes topc 0 botc 1 {*}$args]
 }
 
+# Route the stripes of one net to another channel than the item's other stripes
+proc vga::lift {item net side} {
+    dict set item routes $net $side
+    return $item
+}
+
+# Nets of the n-side twin of a device, so that its stripes mirror the p side's
+# An odd finger count puts a source at one end and a drain at the other, so the twin swaps them.
+proc vga::twin {nets fingers} {
+    lassign $nets source drain gate
+    if {$fingers % 2} {
+        return [list $drain $source $gate]
+    }
+    return $nets
+}
+
 proc vga::resistor {w l nets} {
     set name [string map {. p} [format %.2f $w]]
     set info [device res_high_po_$name w $w l $l]
@@ -148,7 +154,8 @@ proc vga::pins {item x y} {
         set k 0
         foreach stripe [dict get $item stripes] {
             set net [expr {$k % 2 ? $second : $first}]
-            lappend found [list $net [expr {$x + $stripe}] [expr {$y + $y1}] [expr {$y + $y2}] [dict get $item route] 52]
+            set side [expr {[dict exists $item routes $net] ? [dict get $item routes $net] : [dict get $item route]}]
+            lappend found [list $net [expr {$x + $stripe}] [expr {$y + $y1}] [expr {$y + $y2}] $side 52]
             incr k
         }
         set gate $third
@@ -277,25 +284,24 @@ proc vga::bank {name length} {
             set flip [expr {$side eq "right"}]
             set y [expr {$row * $pitch + $flip * $pitch / 2}]
             set at [expr {$flip ? $right : 0}]
-            box values $at $y $at $y
-            getcell [dict get $finger def] child 0 0 parent $at $y
+            draw::subcell [dict get $finger def] {*}[um $at $y]
             set mirror [list apply {{flip right x} {expr {$flip ? $right - $x : $x}}} $flip $right]
-            rect metal1 [{*}$mirror $strap] [expr {$y + 30}] [{*}$mirror [expr {-$stripe}]] [expr {$y + 78}]
+            rect metal1 {*}[um [{*}$mirror $strap] [expr {$y + 30}] [{*}$mirror [expr {-$stripe}]] [expr {$y + 78}]]
             if {$drain eq "vdd"} {
-                rect metal1 [{*}$mirror $strap] [expr {$y - 93}] [{*}$mirror 0] [expr {$y - 47}]
-                rect metal1 [{*}$mirror [expr {-$stripe - 23}]] [expr {$y + 70}] [{*}$mirror [expr {$stripe + 23}]] [expr {$y + 118}]
+                rect metal1 {*}[um [{*}$mirror $strap] [expr {$y - 93}] [{*}$mirror 0] [expr {$y - 47}]]
+                rect metal1 {*}[um [{*}$mirror [expr {-$stripe - 23}]] [expr {$y + 70}] [{*}$mirror [expr {$stripe + 23}]] [expr {$y + 118}]]
                 continue
             }
             set x [{*}$mirror [expr {$first - [lsearch $lanes($side) $gate] * $lane}]]
             set reach [{*}$mirror [expr {-$pad}]]
-            rect metal1 [expr {min($x - 26, $reach)}] [expr {$y - 93}] [expr {max($x + 26, $reach)}] [expr {$y - 47}]
-            via1 $x [expr {$y - 70}] 52 64
+            rect metal1 {*}[um [expr {min($x - 26, $reach)}] [expr {$y - 93}] [expr {max($x + 26, $reach)}] [expr {$y - 47}]]
+            via_bar 1 {*}[um $x [expr {$y - 70}] 52 52]
             if {![dict exists $low $side,$gate]} {
                 dict set low $side,$gate [list $x [expr {$y - 102}]]
             }
             set target [dict get $spine $drain]
-            rect metal1 [{*}$mirror [expr {$stripe - 23}]] [expr {$y + 25}] $target [expr {$y + 53}]
-            via1 $target [expr {$y + 39}] 52 64
+            rect metal1 {*}[um [{*}$mirror [expr {$stripe - 23}]] [expr {$y + 25}] $target [expr {$y + 53}]]
+            via_bar 1 {*}[um $target [expr {$y + 39}] 52 52]
             set high $y
         }
     }
@@ -305,26 +311,21 @@ proc vga::bank {name length} {
     dict for {key start} $low {
         lassign [split $key ,] side gate
         lassign $start x y
-        rect metal2 [expr {$x - 26}] $y [expr {$x + 26}] $top
-        via1 $x $top 52 64
+        rect metal2 {*}[um [expr {$x - 26}] $y [expr {$x + 26}] $top]
+        via_bar 1 {*}[um $x $top 52 52]
         lappend pins [list $gate $x [expr {$top - 32}] [expr {$top + 32}] up 52]
     }
     dict for {net x} $spine {
-        rect metal2 [expr {$x - 26}] $foot [expr {$x + 26}] [expr {$high + 71}]
-        via1 $x $foot 52 64
+        rect metal2 {*}[um [expr {$x - 26}] $foot [expr {$x + 26}] [expr {$high + 71}]]
+        via_bar 1 {*}[um $x $foot 52 52]
         lappend pins [list $net $x [expr {$foot - 32}] [expr {$foot + 32}] down 52]
     }
 
     # Strap each column to vdd over a well tap, one well a column
     foreach x [list $strap [expr {$right - $strap}]] far [list $edge [expr {$right - $edge}]] {
-        rect nwell [expr {$x + ($far > $x ? -90 : 90)}] -140 $far [expr {$top - 40}]
-        rect nsd [expr {$x - 40}] -100 [expr {$x + 40}] [expr {$top - 80}]
-        rect locali [expr {$x - 20}] -100 [expr {$x + 20}] [expr {$top - 80}]
-        for {set y -40} {$y < $top - 140} {incr y 120} {
-            rect nsc [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
-            rect mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
-        }
-        rect metal1 [expr {$x - 50}] -140 [expr {$x + 50}] [expr {$top + 32}]
+        rect nwell {*}[um [expr {$x + ($far > $x ? -90 : 90)}] -140 $far [expr {$top - 40}]]
+        tap_column n {*}[um $x -100 [expr {$top - 80}]]
+        rect metal1 {*}[um [expr {$x - 50}] -140 [expr {$x + 50}] [expr {$top + 32}]]
         lappend pins [list vdd $x [expr {$top - 32}] [expr {$top + 32}] up 52]
     }
 
@@ -376,15 +377,21 @@ proc vga::rows {name} {
     }
     lappend rows [list bank bank.up bank.down $placed]
 
-    # Place both tails, then the input pair in ABBA with dummies under the outputs
+    # Place both tails between their enable switches, the n side mirroring the p side, then the input
+    # pair in ABBA with dummies under the outputs
+    # The tail sources and end dummies go up to the vss lane over the row, because the body has room for
+    # only one more track, which the tail drains share with the shield between the outputs.
     lassign $pair w nf l
     set unit [list [expr {$w / 2.0}] [expr {$nf / 2}] $l]
     set a [nfet {*}$unit {sp outn inp} body viasrc 50]
     set b [nfet {*}$unit {sn outp inn} body viasrc 50]
     set dummy [nfet [expr {2.0 * $w / $nf}] 2 $l {vss vss vss}]
     lassign $tail w nf l
-    set end [nfet [expr {2.0 * $w / $nf}] 2 $l {vss vss vss}]
-    set items [list [tap vss up] $end [nfet $w $nf $l {vss sp vbn}] [nfet $w $nf $l {vss sn vbn}] $end \
+    set end [nfet [expr {2.0 * $w / $nf}] 2 $l {vss vss vss} up]
+    set tails [list [lift [nfet $w $nf $l {tp vss vbn}] vss up] [lift [nfet $w $nf $l [twin {tn vss vbn} $nf]] vss up]]
+    lassign $enable w nf l
+    set switches [list [nfet $w $nf $l {sp tp en}] [nfet $w $nf $l [twin {sn tn en} $nf]]]
+    set items [list [tap vss up] $end [lindex $switches 0] {*}$tails [lindex $switches 1] $end \
         [tap vss up] $space [tap vss up] $dummy $a $b [tap vss up] $b $a $dummy [tap vss up]]
     lappend rows [list pair pair.up pair.down [line $items]]
 
@@ -478,34 +485,6 @@ proc vga::pack {lanes} {
     return [lmap entry [lsort -integer -index 0 $ranked] {lindex $entry 1}]
 }
 
-proc vga::via1 {x y width height} {
-    set w [expr {$width / 2}]
-    set h [expr {$height / 2}]
-    rect metal1 [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
-    rect metal2 [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
-    rect via1 [expr {$x - $w}] [expr {$y - $h + 6}] [expr {$x + $w}] [expr {$y + $h - 6}]
-}
-
-proc vga::via2 {x y height} {
-    set h [expr {$height / 2}]
-    rect metal3 [expr {$x - 50}] [expr {$y - $h - 5}] [expr {$x + 50}] [expr {$y + $h + 5}]
-    rect via2 [expr {$x - 40}] [expr {$y - $h + 4}] [expr {$x + 40}] [expr {$y + $h - 4}]
-}
-
-proc vga::tap_paint {net x y} {
-    set h [u 0.6]
-    set diffusion [expr {$net eq "vdd" ? "nsd" : "psd"}]
-    set contact [expr {$net eq "vdd" ? "nsc" : "psc"}]
-    rect $diffusion [expr {$x - 29}] [expr {$y - $h - 24}] [expr {$x + 29}] [expr {$y + $h + 24}]
-    rect $contact [expr {$x - 17}] [expr {$y - $h + 12}] [expr {$x + 17}] [expr {$y + $h - 12}]
-    rect locali [expr {$x - 17}] [expr {$y - $h - 4}] [expr {$x + 17}] [expr {$y + $h + 4}]
-    rect mcon [expr {$x - 17}] [expr {$y - $h + 12}] [expr {$x + 17}] [expr {$y + $h - 12}]
-    rect metal1 [expr {$x - 23}] [expr {$y - $h}] [expr {$x + 23}] [expr {$y + $h}]
-    if {$net eq "vdd"} {
-        rect nwell [expr {$x - 100}] [expr {$y - $h - 100}] [expr {$x + 100}] [expr {$y + $h + 100}]
-    }
-}
-
 # Centre of each lane from a base level up, and the level reached
 # Signal tracks keep 0.8 um from their neighbours and 0.5 um from a supply, because lane coupling is
 # most of the wiring load on the stage inputs and outputs.
@@ -555,7 +534,7 @@ proc vga::stage {name} {
     snap internal
     load $name
     set rows [rows $name]
-    set bottom_pins {vbn g0 g1 g2 t0 t1 t2 t3 t4 ts}
+    set bottom_pins {vbn g0 g1 g2 t0 t1 t2 t3 t4 ts en}
     set edge_pins {inp {pair.down left} inn {pair.down left} outp {bank.down right} outn {bank.down right}}
 
     # Collect the terminals and the channels that they reach
@@ -608,6 +587,17 @@ proc vga::stage {name} {
                     set want [expr {$want - $d}]
                     break
                 }
+            }
+        }
+        # Keep the vss column right of the tails, so that the body lane that shields the outputs from
+        # each other stays over the pair
+        if {$net eq "vss"} {
+            set floor [tcl::mathfunc::min {*}[lmap pin $pins {
+                expr {[lindex $pin 0] eq "vss" && [lindex $pin 7] eq "pair.body" ? [lindex $pin 1] : $right}
+            }]]
+            set want [expr {max($want, $floor / 200 + 1)}]
+            while {$want in $taken} {
+                incr want
             }
         }
         for {set d 0} {1} {incr d} {
@@ -723,14 +713,13 @@ proc vga::stage {name} {
             lassign $entry item x y
             lassign [dict get $item box] x1 y1 x2 y2
             if {[dict exists $item tap]} {
-                tap_paint [dict get $item tap] $x $yc
+                draw::tap [expr {[dict get $item tap] eq "vdd" ? "n" : "p"}] {*}[um $x $yc]
             } else {
-                box values $x [expr {$yc + $y}] $x [expr {$yc + $y}]
-                getcell [dict get $item def] child 0 0 parent $x [expr {$yc + $y}]
+                draw::subcell [dict get $item def] {*}[um $x [expr {$yc + $y}]]
                 foreach end {top bottom} {
                     if {[dict exists $item $end] && [dict get $item $end] ne "" && [dict exists $item stripes]} {
                         lassign [dict get $item $end] px1 py1 px2 py2
-                        rect metal1 [expr {$x + $px1}] [expr {$yc + $y + $py1}] [expr {$x + $px2}] [expr {$yc + $y + $py2}]
+                        rect metal1 {*}[um [expr {$x + $px1}] [expr {$yc + $y + $py1}] [expr {$x + $px2}] [expr {$yc + $y + $py2}]]
                     }
                 }
             }
@@ -741,8 +730,8 @@ proc vga::stage {name} {
         if {$well ne ""} {
             set xs [lmap {a b c d} $well {list $a $c}]
             set ys [lmap {a b c d} $well {list $b $d}]
-            rect nwell [tcl::mathfunc::min {*}[concat {*}$xs]] [tcl::mathfunc::min {*}[concat {*}$ys]] \
-                [tcl::mathfunc::max {*}[concat {*}$xs]] [tcl::mathfunc::max {*}[concat {*}$ys]]
+            rect nwell {*}[um [tcl::mathfunc::min {*}[concat {*}$xs]] [tcl::mathfunc::min {*}[concat {*}$ys]] \
+                [tcl::mathfunc::max {*}[concat {*}$xs]] [tcl::mathfunc::max {*}[concat {*}$ys]]]
         }
     }
 
@@ -755,11 +744,11 @@ proc vga::stage {name} {
         set y2 [expr {$y2 + $centre($rname)}]
         set half [expr {$size / 2}]
         if {$side eq "up"} {
-            rect metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] [expr {$ly + $lane / 2}]
+            rect metal1 {*}[um [expr {$x - $half}] $y1 [expr {$x + $half}] [expr {$ly + $lane / 2}]]
         } elseif {$side eq "down"} {
-            rect metal1 [expr {$x - $half}] [expr {$ly - $lane / 2}] [expr {$x + $half}] $y2
+            rect metal1 {*}[um [expr {$x - $half}] [expr {$ly - $lane / 2}] [expr {$x + $half}] $y2]
         }
-        via1 $x $ly $size $lane
+        via_bar 1 {*}[um $x $ly $size [expr {$lane - 12}]]
     }
 
     # Draw the lanes and rails
@@ -767,11 +756,11 @@ proc vga::stage {name} {
         foreach lane $list {
             lassign $lane net x1 x2 size
             set ly [dict get $laney $channel,$net]
-            rect metal2 $x1 [expr {$ly - $size / 2}] $x2 [expr {$ly + $size / 2}]
+            rect metal2 {*}[um $x1 [expr {$ly - $size / 2}] $x2 [expr {$ly + $size / 2}]]
         }
     }
-    rect metal2 0 0 $W 240
-    rect metal2 0 [expr {$H - 240}] $W $H
+    rect metal2 {*}[um 0 0 $W 240]
+    rect metal2 {*}[um 0 [expr {$H - 240}] $W $H]
 
     # Draw the metal3 columns
     dict for {net x} $column {
@@ -780,15 +769,15 @@ proc vga::stage {name} {
             lassign [split $key ,] channel lnet
             if {$lnet ne $net} continue
             set size [expr {[info exists width($net)] ? [u $width($net)] : 64}]
-            via2 $x $ly $size
+            via_bar 2 {*}[um $x $ly 80 [expr {$size - 8}]]
             lappend levels $ly
         }
         if {$net eq "vdd"} {
-            via2 $x [expr {$H - 120}] 200
+            via_bar 2 {*}[um $x [expr {$H - 120}] 80 192]
             lappend levels [expr {$H - 120}]
         }
         if {$net eq "vss"} {
-            via2 $x 120 200
+            via_bar 2 {*}[um $x 120 80 192]
             lappend levels 120
         }
         if {$net in $bottom_pins} {
@@ -796,32 +785,30 @@ proc vga::stage {name} {
         }
         set y1 [expr {max(0, [tcl::mathfunc::min {*}$levels] - 40)}]
         if {$net in $bottom_pins} {set y1 0}
-        rect metal3 [expr {$x - 50}] $y1 [expr {$x + 50}] [expr {[tcl::mathfunc::max {*}$levels] + 40}]
+        rect metal3 {*}[um [expr {$x - 50}] $y1 [expr {$x + 50}] [expr {[tcl::mathfunc::max {*}$levels] + 40}]]
     }
 
     # Label the ports in the order of the schematic
-    foreach net {vdd vss inp inn outp outn vbn g0 g1 g2 t0 t1 t2 t3 t4 ts} {
+    foreach net {vdd vss inp inn outp outn vbn g0 g1 g2 t0 t1 t2 t3 t4 ts en} {
         if {$net eq "vdd"} {
-            box values 0 [expr {$H - 240}] $W $H
+            set shape [list 0 [expr {$H - 240}] $W $H]
             set layer metal2
         } elseif {$net eq "vss"} {
-            box values 0 0 $W 240
+            set shape [list 0 0 $W 240]
             set layer metal2
         } elseif {[dict exists $edge_pins $net]} {
             lassign [dict get $edge_pins $net] channel edge
             set ly [dict get $laney $channel,$net]
             set size [expr {[info exists width($net)] ? [u $width($net)] : 64}]
             set x [expr {$edge eq "left" ? 0 : $W - 60}]
-            box values $x [expr {$ly - $size / 2}] [expr {$x + 60}] [expr {$ly + $size / 2}]
+            set shape [list $x [expr {$ly - $size / 2}] [expr {$x + 60}] [expr {$ly + $size / 2}]]
             set layer metal2
         } else {
             set x [dict get $column $net]
-            box values [expr {$x - 50}] 0 [expr {$x + 50}] 100
+            set shape [list [expr {$x - 50}] 0 [expr {$x + 50}] 100]
             set layer metal3
         }
-        label $net c $layer
-        port make
-        port use [expr {$net eq "vdd" ? "power" : $net eq "vss" ? "ground" : "signal"}]
+        pin $net $layer {*}[um {*}$shape] [expr {$net eq "vdd" ? "power" : $net eq "vss" ? "ground" : "signal"}]
     }
     select top cell
     puts "vga: $name is [format %.2f [expr {$W / 200.0}]] x [format %.2f [expr {$H / 200.0}]] um"

@@ -44,6 +44,11 @@ PULSE_START = 1e-9
 NOISE_HZ = 100e6
 REPLICA_VOLTS = 0.1
 
+# Mismatch probe: fixed seeds, each pair device at its stage's current per side, loads at 100 uA
+PROBE_SEEDS = range(1, 31)
+PAIR_AMPS = {"tia": 2e-3, "vga1": 0.5e-3, "vga2": 0.3e-3, "buf": 0.3e-3}
+PROBE_LOAD_AMPS = 100e-6
+
 # Fit band, as a multiple of the chain's bandwidth
 FIT_SPAN = 1.5
 POLE_RANGE_HZ = (1e6, 1e11)
@@ -86,13 +91,13 @@ def device(instances, name, cell):
         raise FitError(f"cells/{cell}.spice: {name} is no kit device with numeric w and l") from None
 
 
-def replica_line(instances, name, cell, nodes):
+def replica_line(instances, name, cell, nodes, suffix=""):
     """The instance line of cells/CELL.spice with its nodes replaced."""
     if name not in instances:
         raise FitError(f"cells/{cell}.spice: no instance {name}")
     line = instances[name]["line"]
     model_index = len(nodes) + 1
-    return " ".join([f"xrep{cell}{name}"] + nodes + line[model_index:])
+    return " ".join([f"xrep{cell}{name}{suffix}"] + nodes + line[model_index:])
 
 
 # Deck
@@ -364,10 +369,86 @@ def stage_noise(folder, kelvin):
     return densities
 
 
-# Offset of each stage from its drawn areas
+# Device mismatch from the kit's own statistical models
 
-def stage_offsets(levels, geometry, gains_db):
-    """Input-referred offset sigma of each stage (V) at its code-7 gain."""
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch switched on and the given seed."""
+    switched, count = re.subn(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", header, flags=re.M)
+    seeded, seeds = re.subn(r"^\.option seed=\d+", f".option seed={seed}", switched, flags=re.M)
+    if count != 1 or seeds != 1:
+        raise FitError("the corner header does not set MC_MM_SWITCH=0 and one seed, so mismatch can't be switched on")
+    return seeded
+
+
+def probe_deck(header, geometry):
+    """Two copies of each device that sets a stage's offset, side by side, at the stage's current."""
+    lines = [header]
+    prints = []
+    for stage, names in DEVICES.items():
+        cell = geometry[stage]
+        roles = [("pair", [names["pair"]], PAIR_AMPS[stage])]
+        if "tail" in names:
+            roles.append(("tail", [names["tail"]], PAIR_AMPS[stage]))
+        roles.append(("loads", names["loads"], PROBE_LOAD_AMPS))
+        for role, instances, amps in roles:
+            for side in ("a", "b"):
+                node = f"{stage}{role}{side}"
+                lines.append(f"i{node} 0 {node} {amps:g}")
+                for name in instances:
+                    if role == "loads":
+                        nodes = [node, "0", "0"]
+                    else:
+                        nodes = [node, node, "0", "0"]
+                    lines.append(replica_line(cell, name, stage, nodes, side))
+            if role == "loads":
+                prints.append(f"({stage}{role}a - {stage}{role}b) / {stage}{role}a")
+            else:
+                prints.append(f"{stage}{role}a - {stage}{role}b")
+    lets = "\n".join(f"let d{index} = {expression}" for index, expression in enumerate(prints))
+    return "\n".join(lines) + f"""
+.control
+op
+{lets}
+print {" ".join(f"d{index}" for index in range(len(prints)))}
+.endc
+.end
+""", [key for stage, names in DEVICES.items()
+      for key in [f"{stage}_pair"] + ([f"{stage}_tail"] if "tail" in names else []) + [f"{stage}_loads"]]
+
+
+def device_sigmas(folder, header_path, geometry):
+    """Sigma of each device pair's difference over the fixed probe seeds.
+
+    Pairs and tails give their gate-source voltage difference at equal currents (V),
+    loads their relative resistance difference.
+    """
+    header = Path(header_path).read_text()
+    samples = {}
+    for seed in PROBE_SEEDS:
+        text, keys = probe_deck(mismatch_header(header, seed), geometry)
+        path = folder / "probe.sp"
+        path.write_text("* device mismatch probe\n" + text)
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+        values = re.findall(r"^d(\d+)\s*=\s*(\S+)", result.stdout, re.M)
+        if result.returncode != 0 or len(values) != len(keys):
+            (folder / "probe.log").write_text(result.stdout + result.stderr)
+            raise FitError(f"mismatch probe, seed {seed}: {len(values)} of {len(keys)} values (see probe.log)")
+        for key, (_, value) in zip(keys, values):
+            samples.setdefault(key, []).append(float(value))
+    sigmas = {key: float(np.std(values)) for key, values in samples.items()}
+    if not all(math.isfinite(value) and value > 0 for value in sigmas.values()):
+        raise FitError("mismatch probe gave a zero or undefined sigma, so mismatch was not on")
+    return sigmas
+
+
+# Offset of each stage
+
+def stage_offsets(levels, geometry, gains_db, sigmas=None):
+    """Input-referred offset sigma of each stage (V) at its code-7 gain.
+
+    With sigmas from the mismatch probe the device terms are the kit's own, otherwise
+    they come from the matching constants and the drawn areas.
+    """
     offsets = {}
     supply = float(levels["supply"][0])
     for stage, names in DEVICES.items():
@@ -379,6 +460,9 @@ def stage_offsets(levels, geometry, gains_db):
             raise FitError(f"{stage}: unequal load devices")
         load_sigma = model.pair_offset(
             model.resistor_sigma(loads[0]["kind"], loads[0]["w"], loads[0]["l"], len(loads)))
+        if sigmas is not None:
+            pair_sigma = sigmas[f"{stage}_pair"]
+            load_sigma = sigmas[f"{stage}_loads"]
         gain = 10 ** (gains_db[stage] / 20)
         drop = supply - float(levels[f"level_{stage}"][0])
 
@@ -398,6 +482,8 @@ def stage_offsets(levels, geometry, gains_db):
             pair_id_over_gm = float(levels[f"{stage}_pair_id"][0] / levels[f"{stage}_pair_gm"][0])
             tail_sigma = tail_gm_over_id * model.pair_offset(
                 model.threshold_sigma(tail["kind"], tail["w"], tail["l"]))
+            if sigmas is not None:
+                tail_sigma = tail_gm_over_id * sigmas[f"{stage}_tail"]
             tail_share = id_over_gm - pair_id_over_gm
             if tail_share < 0:
                 raise FitError(f"{stage}: Id/Gm of the stage below that of its pair")
@@ -483,7 +569,10 @@ def main():
         fits = fit_stages(folder)
         noise = stage_noise(folder, kelvin)
         gains_db = {stage: fits[stage][-1][0] for stage in model.STAGES}
-        offsets = stage_offsets(levels, geometry, gains_db)
+        print("fit: probing device mismatch over the fixed seeds", file=sys.stderr, flush=True)
+        sigmas = device_sigmas(folder, header, geometry)
+        offsets = stage_offsets(levels, geometry, gains_db, sigmas)
+        constants = stage_offsets(levels, geometry, gains_db)
         parameters = folder / "model.json"
         model.save(parameters, build_chain(fits, noise, offsets, kelvin, corner))
 
@@ -513,6 +602,11 @@ def main():
             figures[f"{stage.name}_noise_nv"] = stage.noise_nv
         figures["tap1_offset_mv"] = chain.tap_offset_mv(["tia", "vga1"])
         figures["tap2_offset_mv"] = chain.tap_offset_mv(["vga2", "buf"])
+        for stage in model.STAGES:
+            figures[f"{stage}_offset_constants_mv"] = constants[stage] * 1e3
+        for key, value in sigmas.items():
+            scale = 1e2 if key.endswith("loads") else 1e3
+            figures[f"{key}_sigma_{'pct' if key.endswith('loads') else 'mv'}"] = value * scale
         figures["fit_error_max"] = max(entry[2] for entries in fits.values() for entry in entries)
         for name, value in figures.items():
             emit(name, value)

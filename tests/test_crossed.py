@@ -113,3 +113,24 @@ def test_missing_values_file_fails(tmp_path):
     (folder / "samples" / "spec" / "values.csv").unlink()
     with pytest.raises(plots.PlotError):
         crossed.merged_values(folder)
+
+
+# Trim range against mismatch
+
+def mismatch_runs(spec, shares):
+    for index, (first, second) in enumerate(shares, start=1):
+        write_run(spec / "mismatch" / f"ss_cold_high_sample_{index}", stage1_share=first, stage2_share=second,
+                  stage1_offset_mv=first * 30, stage2_offset_mv=second * 20)
+
+
+def test_coverage_is_one_over_share_sigma(tmp_path):
+    mismatch_runs(tmp_path, [(0.2, -0.1), (-0.2, 0.1), (0.2, 0.1), (-0.2, -0.1)])
+    lines = crossed.coverage_table(tmp_path, NAMES)
+    row = lines[lines.index("   * - ss_cold_high"):]
+    assert row[1:6] == ["     - 4", "     - 5.00", "     - 0.20", "     - 10.00", "     - 0.10"]
+
+
+def test_coverage_of_one_sample_fails(tmp_path):
+    mismatch_runs(tmp_path, [(0.2, -0.1)])
+    with pytest.raises(plots.PlotError, match="sigma"):
+        crossed.coverage_table(tmp_path, NAMES)

@@ -270,12 +270,54 @@ def test_startup_refuses_dead_operating_point(tmp_path):
 
 # Power
 
-def test_power_of_constant_draw(tmp_path, capsys):
+def power_files(folder, on_amps, off_amps):
     time = np.linspace(0, 300e-9, 301)
-    write_table(tmp_path / "power.txt",
-                {"time": time, "supply": np.full_like(time, 1.8), "current": np.full_like(time, -6.4e-3)})
+    for name, amps in (("power_en1.txt", on_amps), ("power_en0.txt", off_amps)):
+        write_table(folder / name,
+                    {"time": time, "supply": np.full_like(time, 1.8), "current": np.full_like(time, -amps)})
+
+
+def test_power_of_constant_draw(tmp_path, capsys):
+    power_files(tmp_path, 6.4e-3, 0.3e-3)
     measure.measure_power(tmp_path)
-    assert figures(capsys)["power_mw"] == pytest.approx(11.52, rel=1e-6)
+    values = figures(capsys)
+    assert values["power_mw"] == pytest.approx(11.52, rel=1e-6)
+    assert values["power_off_mw"] == pytest.approx(0.54, rel=1e-6)
+
+
+def test_power_with_stages_on_twice_fails(tmp_path):
+    power_files(tmp_path, 0.3e-3, 6.4e-3)
+    with pytest.raises(measure.MeasureError, match="not below"):
+        measure.measure_power(tmp_path)
+
+
+def test_power_missing_run_fails(tmp_path):
+    power_files(tmp_path, 6.4e-3, 0.3e-3)
+    (tmp_path / "power_en0.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.measure_power(tmp_path)
+
+
+# Trim range against mismatch
+
+@pytest.mark.parametrize("levels, share, swing", [
+    ((0.005, -0.033, 0.043), 0.005 / 0.038, 0.038),
+    ((-0.016, -0.051, 0.021), -0.016 / 0.037, 0.037),
+])
+def test_nulling_share_takes_the_side_that_nulls(levels, share, swing):
+    assert measure.nulling_share(levels) == pytest.approx((share, swing))
+
+
+def test_nulling_share_of_inverted_bank_fails():
+    with pytest.raises(measure.MeasureError, match="wrong way"):
+        measure.nulling_share((0.005, 0.030, -0.040))
+
+
+def test_mismatch_needs_three_rows(tmp_path):
+    write_table(tmp_path / "mismatch.txt", {"word": np.array([0.0, 1.0]), "stage1": np.array([0.005, -0.03]),
+                                            "stage2": np.array([0.001, -0.02]), "searched": np.array([35.0, 35.0])})
+    with pytest.raises(measure.MeasureError, match="rows"):
+        measure.measure_mismatch(tmp_path)
 
 
 # Slicer decisions
@@ -325,29 +367,56 @@ def trim_table(before, after, pad, done_at=1.8e-6, stop=1.92e-6):
     return table
 
 
-def code_bits(time, changes):
+def code_bits(time, changes, stage=2):
     """Six code bit waveforms that take each (time, code) of changes in turn."""
-    bits = {f"c2_{bit}": np.zeros_like(time) for bit in range(6)}
+    bits = {f"c{stage}_{bit}": np.zeros_like(time) for bit in range(6)}
     for start, code in changes:
         for bit in range(6):
-            bits[f"c2_{bit}"][time >= start] = 1.8 if code >> bit & 1 else 0.0
+            bits[f"c{stage}_{bit}"][time >= start] = 1.8 if code >> bit & 1 else 0.0
     return bits
+
+
+def two_searches(time, first, second):
+    """Swap pulses of the stage-1 and stage-2 searches, and both codes through them."""
+    swapped = ((time > 1.0e-6) & (time < 1.5e-6)) | ((time > 3e-6) & (time < 5.8e-6))
+    table = {"time": time, "swapped": np.where(swapped, 1.8, 0.0)}
+    table.update(code_bits(time, [(0.5e-6, first[0]), (1.0e-6, 0), (1.2e-6, first[1]), (1.5e-6, 0b000010)], 1))
+    table.update(code_bits(time, [(2e-6, second[0]), (3e-6, 0), (4e-6, second[1]), (5.8e-6, 0b000001)], 2))
+    return table
 
 
 @pytest.mark.parametrize("straight, swapped", [(0b100101, 0b000011), (0b000011, 0b100101)])
 def test_search_codes_read_before_swap_edges(straight, swapped):
     time = np.arange(0, 6e-6, 1e-9)
-    table = {"time": time, "swapped": np.where((time > 3e-6) & (time < 5.8e-6), 1.8, 0.0)}
-    table.update(code_bits(time, [(1e-6, straight), (3e-6, 0), (4e-6, swapped), (5.8e-6, 0b000001)]))
-    assert measure.search_codes(table, 1.8) == (measure.signed_code(straight), measure.signed_code(swapped))
+    table = two_searches(time, (swapped, straight), (straight, swapped))
+    first, second = measure.search_codes(table, 1.8)
+    assert first == (measure.signed_code(swapped), measure.signed_code(straight))
+    assert second == (measure.signed_code(straight), measure.signed_code(swapped))
 
 
 def test_search_without_swap_fails():
     time = np.arange(0, 6e-6, 1e-9)
     table = {"time": time, "swapped": np.zeros_like(time)}
+    table.update(code_bits(time, [(1e-6, 5)], 1))
     table.update(code_bits(time, [(1e-6, 5)]))
     with pytest.raises(measure.MeasureError, match="swap"):
         measure.search_codes(table, 1.8)
+
+
+def test_search_with_one_swap_pulse_fails():
+    time = np.arange(0, 6e-6, 1e-9)
+    table = two_searches(time, (1, 2), (3, 4))
+    table["swapped"] = np.where((time > 3e-6) & (time < 5.8e-6), 1.8, 0.0)
+    with pytest.raises(measure.MeasureError, match="each stage"):
+        measure.search_codes(table, 1.8)
+
+
+def test_trim_noise_below_test_mode_level_fails(tmp_path):
+    write_table(tmp_path / "trim_noise.txt", {"index": np.array([0.0]), "rms": np.array([0.7e-3])})
+    assert measure.trim_noise(tmp_path / "trim_noise.txt") == pytest.approx(0.7e-3)
+    write_table(tmp_path / "trim_noise.txt", {"index": np.array([0.0]), "rms": np.array([0.05e-3])})
+    with pytest.raises(measure.MeasureError, match="test mode"):
+        measure.trim_noise(tmp_path / "trim_noise.txt")
 
 
 def test_signed_code_counts_sign_bit_negative():
@@ -388,7 +457,7 @@ def test_command_line_rejects_unknown_measure():
 
 # Whole circuit
 
-def system_files(folder, decisions, untrimmed_decisions, test_rises=False):
+def system_files(folder, decisions, untrimmed_decisions, test_rises=False, opening=15e-9):
     signs = [1, -1, -1, 1]
     for name, chosen, with_search in (("system_search1", decisions, True),
                                       ("system_search0", untrimmed_decisions, test_rises)):
@@ -396,6 +465,11 @@ def system_files(folder, decisions, untrimmed_decisions, test_rises=False):
         time = table["time"]
         table["test"] = np.where((time > 0.2e-6) & (time < 1.9e-6) & with_search, 1.8, 0.0)
         table["done"] = np.where((time > 1.8e-6) & with_search, 1.8, 0.0)
+        centres = 2.0e-6 + 20e-9 + 40e-9 * np.arange(len(signs))
+        windows = np.zeros_like(time, dtype=bool)
+        for centre in centres:
+            windows |= (time > centre - opening) & (time < centre - opening + 40e-9)
+        table["enable"] = np.where(windows | (time < 1.9e-6), 1.8, 0.0)
         del table["supply"]
         write_table(folder / f"{name}.txt", {"supply": np.full_like(time, 1.8), **table})
 
@@ -409,7 +483,135 @@ def test_system_counts_errors_after_test_mode(tmp_path, capsys):
     assert values["pulses"] == 4
 
 
+def test_system_pulse_outside_en_window_fails(tmp_path):
+    system_files(tmp_path, [1, -1, -1, 1], [1, 1, 1, 1], opening=30e-9)
+    with pytest.raises(measure.MeasureError, match="en window"):
+        measure.measure_system(tmp_path)
+
+
 def test_system_refuses_search_in_untrimmed_run(tmp_path):
     system_files(tmp_path, [1, -1, -1, 1], [1, 1, 1, 1], test_rises=True)
     with pytest.raises(measure.MeasureError, match="without a search"):
         measure.measure_system(tmp_path)
+
+
+# Wake from power-down
+
+def wake_settle_table(constants, final=0.025, supply=1.8, step=20e-12):
+    """en windows of 60 ns low and 40 ns high, the output settling in each with its own time constant."""
+    time = np.arange(0, 100e-9 * len(constants) + 2e-9, step)
+    enable = np.zeros_like(time)
+    out = np.zeros_like(time)
+    for k, constant in enumerate(constants):
+        rise = 60e-9 + 100e-9 * k
+        high = (time >= rise) & (time < rise + 40e-9)
+        enable[high] = supply
+        if constant is not None:
+            out[high] = final * (1 - np.exp(-(time[high] - rise) / constant))
+    return {"time": time, "supply": np.full_like(time, supply), "enable": enable, "out": out}
+
+
+def wake_pulse_table(signs, decisions, supply=1.8):
+    table = pulse_table(signs, decisions, supply)
+    time = table["time"]
+    table["enable"] = np.zeros_like(time)
+    for k in range(len(signs)):
+        centre = 20e-9 + 40e-9 * k
+        table["enable"][(time > centre - 16e-9) & (time < centre + 14e-9)] = supply
+    return table
+
+
+def wake_files(folder, constants, signs=(1, -1, 1, -1), decisions=(1, -1, 1, -1)):
+    write_table(folder / "wake_settle.txt", wake_settle_table(constants))
+    write_table(folder / "wake_pulse.txt", wake_pulse_table(signs, decisions))
+
+
+def test_wake_settling_of_exponential():
+    table = wake_settle_table([2e-9])
+    (rise, stop), = measure.enable_windows(table["time"], table["enable"], 1.8)
+    delay, final = measure.wake_settling(table["time"], table["out"], rise, stop)
+    assert final == pytest.approx(0.025, rel=1e-6)
+    assert delay == pytest.approx(2e-9 * math.log(25), rel=0.01)
+
+
+def test_wake_settling_tracks_time_constant():
+    delays = []
+    for constant in (2e-9, 4e-9):
+        table = wake_settle_table([constant])
+        (rise, stop), = measure.enable_windows(table["time"], table["enable"], 1.8)
+        delays.append(measure.wake_settling(table["time"], table["out"], rise, stop)[0])
+    assert delays[1] / delays[0] == pytest.approx(2.0, rel=0.02)
+
+
+@pytest.mark.parametrize("constants", [(2e-9, 2e-9, 4e-9), (4e-9, 2e-9, 2e-9)])
+def test_wake_takes_worst_window(tmp_path, capsys, constants):
+    wake_files(tmp_path, constants)
+    measure.measure_wake(tmp_path)
+    values = figures(capsys)
+    assert values["windows"] == 3
+    assert values["settle_ns"] == pytest.approx(4 * math.log(25), rel=0.01)
+    assert values["errors"] == 0
+
+
+def test_wake_output_that_never_leaves_band_fails(tmp_path):
+    table = wake_settle_table([2e-9, 2e-9, 2e-9])
+    table["out"] = np.full_like(table["time"], 0.025)
+    write_table(tmp_path / "wake_settle.txt", table)
+    write_table(tmp_path / "wake_pulse.txt", wake_pulse_table([1, -1, 1, -1], [1, -1, 1, -1]))
+    with pytest.raises(measure.MeasureError, match="never leaves"):
+        measure.measure_wake(tmp_path)
+
+
+def test_wake_output_that_never_enters_band_fails():
+    table = wake_settle_table([2e-9])
+    rise, stop = measure.enable_windows(table["time"], table["enable"], 1.8)[0]
+    ramp = 0.025 * (table["time"] - rise) / 40e-9
+    with pytest.raises(measure.MeasureError, match="never enters"):
+        measure.wake_settling(table["time"], ramp, rise, stop)
+
+
+def test_wake_needs_three_windows(tmp_path):
+    wake_files(tmp_path, [2e-9, 2e-9])
+    with pytest.raises(measure.MeasureError, match="at least 3"):
+        measure.measure_wake(tmp_path)
+
+
+def test_wake_missing_or_garbled_table_fails(tmp_path):
+    wake_files(tmp_path, [2e-9, 2e-9, 2e-9])
+    (tmp_path / "wake_pulse.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.measure_wake(tmp_path)
+    wake_files(tmp_path, [2e-9, 2e-9, 2e-9])
+    lines = (tmp_path / "wake_settle.txt").read_text().splitlines()
+    lines[5] = lines[5].split()[0]
+    (tmp_path / "wake_settle.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="fields"):
+        measure.measure_wake(tmp_path)
+
+
+def test_wake_pulse_errors_counted(tmp_path, capsys):
+    wake_files(tmp_path, [2e-9, 2e-9, 2e-9], signs=(1, -1, 1, -1), decisions=(1, 1, 1, -1))
+    measure.measure_wake(tmp_path)
+    values = figures(capsys)
+    assert values["pulses"] == 4
+    assert values["errors"] == 1
+
+
+def test_wake_missing_decision_is_an_error(tmp_path, capsys):
+    wake_files(tmp_path, [2e-9, 2e-9, 2e-9])
+    table = wake_pulse_table([1, -1, 1, -1], [1, -1, 1, -1])
+    late = table["time"] > 95e-9
+    table["dp"][late] = 0.0
+    table["dn"][late] = 0.0
+    write_table(tmp_path / "wake_pulse.txt", table)
+    measure.measure_wake(tmp_path)
+    assert figures(capsys)["errors"] == 2
+
+
+def test_wake_pulse_outside_window_fails(tmp_path):
+    wake_files(tmp_path, [2e-9, 2e-9, 2e-9])
+    table = wake_pulse_table([1, -1, 1, -1], [1, -1, 1, -1])
+    table["enable"][table["time"] > 90e-9] = 0.0
+    write_table(tmp_path / "wake_pulse.txt", table)
+    with pytest.raises(measure.MeasureError, match="outside the en windows"):
+        measure.measure_wake(tmp_path)

@@ -243,3 +243,33 @@ def test_garbled_parameter_file_fails(tmp_path, damage):
     print(f"damaged parameter file: {damage}")
     with pytest.raises(model.ModelError):
         model.load(path)
+
+
+# Device mismatch probe
+
+HEADER = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 reltol=1e-4\n.temp 27\n"
+
+
+def test_mismatch_header_switches_mismatch_and_seed():
+    text = fit.mismatch_header(HEADER, 17)
+    assert ".param MC_MM_SWITCH=1\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+    assert ".option seed=17 reltol=1e-4" in text
+    assert "MC_MM_SWITCH=0" not in text
+
+
+@pytest.mark.parametrize("damage", [".param MC_MM_SWITCH=0\n", ".option seed=1 reltol=1e-4\n"])
+def test_mismatch_header_without_switch_or_seed_fails(damage):
+    with pytest.raises(fit.FitError, match="mismatch"):
+        fit.mismatch_header(HEADER.replace(damage, ""), 3)
+
+
+def test_probe_deck_holds_two_copies_of_each_device():
+    geometry = {stage: fit.read_instances(stage) for stage in fit.DEVICES}
+    text, keys = fit.probe_deck(HEADER, geometry)
+    assert keys == ["tia_pair", "tia_loads", "vga1_pair", "vga1_tail", "vga1_loads",
+                    "vga2_pair", "vga2_tail", "vga2_loads", "buf_pair", "buf_loads"]
+    assert text.count("\nlet d") == len(keys)
+    for stage, names in fit.DEVICES.items():
+        for name in [names["pair"]] + names["loads"]:
+            assert f"xrep{stage}{name}a " in text and f"xrep{stage}{name}b " in text

@@ -101,27 +101,33 @@ make check
 | ibias | analog in | 100 uA reference current, sunk by a diode-connected nfet |
 | obsp, obsn | analog out | pad buffer outputs to the tester |
 | gain1[2:0], gain2[2:0] | digital in | static gain codes, 7 is maximum gain |
+| en | digital in | 1 runs the gain stages, 0 powers them down for duty-cycled reception |
 | test_en, tclk, rst_n | digital in | test mode, 50 MHz test clock, reset (active low) |
 | cmp | digital in | tester decision, 1 when obsp is above obsn |
 | load, code1_in[5:0], code2_in[5:0] | digital in | restore stored codes after reset, sampled on tclk while test_en is low |
-| swap | digital out | crosses the trace at the pad buffer input during the second stage-2 search |
+| swap | digital out | crosses the trace at the pad buffer input during the second search of each stage |
+| stage_en | digital out | stage enable to every gain-stage tail switch, en forced high in test mode and in reset |
 | done | digital out | both trim codes are found and held |
 | code1[5:0], code2[5:0] | digital out | trim codes, bit 5 is the sign (1 selects the bank on the n side) |
 
 ## Trim in production
 
-When test_en is asserted the logic forces both gain codes to 7, enables the pad buffer and selects the tap after VGA1. It sets the sign of code1 from the first comparator decision, so that the bank goes on the low side, and then tries each magnitude bit from 4 to 0, clearing a bit if the decision changes. Each stage-1 decision is one read of cmp.
+When test_en is asserted the logic forces both gain codes to 7 and the stage enable high, enables the pad buffer and selects the tap after VGA1. It sets the sign of code1 from the first comparator decision, so that the bank goes on the low side, and then tries each magnitude bit from 4 to 0, clearing a bit if the decision changes. Each stage-1 decision is one read of cmp. Stage 1 is then searched again with swap asserted, so that the pad buffer crosses the trace and cmp is read inverted. The two codes null the tap voltage against the pad buffer and comparator offsets with opposite signs, so their mean in signed code (rounded, halves up) nulls the tap voltage itself, and those offsets never reach stage 2.
 
-Stage 2 is then searched twice at the BUF output. Each of its decisions is the majority of 11 reads of cmp on successive test clocks, which takes the receiver noise at the comparator (about 0.8 mV rms at tt) down to about 0.4 of its rms. The first search runs with the trace straight into the pad buffer. The logic then asserts swap, the pad buffer crosses the trace, and the second search reads cmp inverted. The two codes null the tap voltage against the pad buffer and comparator offsets with opposite signs, so their mean in signed code (rounded, halves up) nulls the tap voltage itself. code2 takes that mean, swap falls and done is asserted 242 test clocks (4.84 us at 50 MHz) after test_en rises.
+Stage 2 is searched in the same way at the BUF output, straight and then swapped. Each of its decisions is the majority of 11 reads of cmp on successive test clocks, and a decision ends as soon as 6 reads agree, which gives exactly the decision of all 11. The majority takes the receiver noise at the comparator (about 0.6 mV rms at tt) down to about 0.4 of its rms. Every settling wait (after a tap is selected, after swap changes and before the first read of a trial) is 3 test clocks, which covers the two-flop synchroniser and the settling of the trace and pad buffer. done is asserted at most 199 test clocks (3.98 us at 50 MHz) after test_en rises, and about 150 with the receiver noise of the chain.
 
 | Condition | Result |
 |---|---|
 | test_en falls before done | the trial bit is cleared, the decided bits are kept, swap falls, done stays low |
-| test_en falls during the swapped search | code2 keeps the straight code |
-| test_en falls after done | both codes are held, the gains follow the pins and the trace is grounded |
-| rst_n low | codes, done, swap, obs_en and both tap enables clear |
+| test_en falls during a swapped search | that stage keeps its straight code |
+| test_en falls after done | both codes are held, the gains and the stage enable follow the pins and the trace is grounded |
+| rst_n low | codes, done, swap, obs_en and both tap enables clear, the gains go to 7 and the stages are enabled |
 
-Read code1 and code2 after done and restore them through load, code1_in and code2_in after every reset. Trim the part with the antenna's own DC resistance at the inputs (100 ohm for a balanced antenna, a short for a balun), because the trimmed offset depends on it. The tester's comparator may have up to 1 mV of offset, which the swapped search cancels.
+Read code1 and code2 after done and restore them through load, code1_in and code2_in after every reset. Trim the part with the antenna's own DC resistance at the inputs (100 ohm for a balanced antenna, a short for a balun), because the trimmed offset depends on it. The tester's comparator may have up to 1 mV of offset, which the swapped searches cancel.
+
+## Power-down
+
+With en low, every gain-stage tail (TIA, VGA1, VGA2 and BUF) is opened by an nfet switch in series with its drain, while the bias block and the vbn line stay on, so the stages wake without waiting for the reference. The switches sit on the drain side of the tails and carry 20 to 40 mV, so they add no offset or noise. While the stages are off their outputs rise to vdd and the inputs follow through the feedback resistors. After en rises, the differential output settles to within 1 mV of its final value within the wake_settle limit of 15 ns, so a receiver can open a 40 ns window for each pulse at 1 Mpulse/s. The test mode forces the stages on, whatever en is.
 
 ## Layout
 
