@@ -544,13 +544,16 @@ def wake_settling(time, out, rise, stop, band=WAKE_BAND, span=FINAL_SPAN):
     return float(crossing - rise), final
 
 
-def pulse_windows(table, supply):
-    """Check that every en window holds exactly one pulse."""
+def pulse_windows(table, supply, after=0.0):
+    """Check that every en window that opens after a time holds exactly one pulse."""
     time = table["time"]
     rises = rising_edges(time, table["enable"], supply / 2)
+    rises = rises[rises > after]
     falls = rising_edges(time, -table["enable"], -supply / 2)
     owners = []
     for centre, _ in pulse_centres(time, table["pat"]):
+        if centre <= after:
+            continue
         before = rises[rises < centre]
         if before.size == 0 or np.any((falls > before[-1]) & (falls < centre)):
             raise MeasureError(f"pulse at {centre * 1e9:.1f} ns lies outside the en windows")
@@ -582,18 +585,6 @@ def measure_wake(folder):
     emit("errors", errors)
 
 
-def check_windows(table, supply, after, opening=20e-9):
-    """Every pulse after a time must fall in an en window that opened at most opening before it."""
-    openings = rising_edges(table["time"], table["enable"], supply / 2)
-    for centre, _ in pulse_centres(table["time"], table["pat"]):
-        if centre <= after:
-            continue
-        earlier = openings[openings < centre]
-        inside = np.interp(centre, table["time"], table["enable"]) > supply / 2
-        if earlier.size == 0 or not inside or centre - earlier[-1] > opening:
-            raise MeasureError(f"pulse at {centre * 1e9:.1f} ns is not in a fresh en window")
-
-
 def measure_system(folder):
     columns = ["time", "supply", "test", "done", "enable", "pat", "clk", "dp", "dn"]
     table = read_table(folder / "system_search1.txt", columns)
@@ -602,7 +593,7 @@ def measure_system(folder):
     exits = rising_edges(table["time"], -table["test"], -supply / 2)
     if exits.size == 0:
         raise MeasureError("test_en never falls")
-    check_windows(table, supply, exits[-1])
+    pulse_windows(table, supply, after=exits[-1])
     errors, count = count_errors(table, supply, after=exits[-1])
     # A search that never finished counts as one more error
     missed = 0 if done.size else 1

@@ -43,7 +43,7 @@ set wr_vecnames
 foreach search 1 0
   alterparam search = $search
   reset
-  tran 0.2n 5.3u 0 0.5n
+  tran 0.2n 5.25u 0 0.5n
   let supply = v(vdd)
   let test = v(test_en)
   let done = v(done)

@@ -35,6 +35,9 @@ Pins
    * - gain1[2:0], gain2[2:0]
      - digital in
      - static gain codes, 7 is maximum gain
+   * - en
+     - digital in
+     - 1 runs the gain stages, 0 powers them down for duty-cycled reception
    * - test_en, tclk, rst_n
      - digital in
      - test mode, 50 MHz test clock, reset (active low)
@@ -75,15 +78,15 @@ Offset trim in production
 
 The chain has no coupling capacitors, so its own offset reaches the slicers. Before trim it is 22 to 28 mV rms at the BUF output over the mismatch seeds, so at three sigma it is larger than the 54 mV peak that a 4 mV pulse gives at code 7. The test mode trims it once in production, and you store the two codes and restore them after every reset.
 
-Hold the gain pins at any code, apply tclk at 50 MHz and raise test_en. The logic then works as follows.
+Hold the gain pins at any code, apply tclk at 50 MHz and raise test_en. en may be high or low. The logic then works as follows.
 
-#. Both gains are forced to 7, the pad buffer is enabled and the tap after VGA1 is selected.
-#. The sign of code1 is taken from one read of cmp, so that the bank goes on the low side (cmp = 1 selects the n-side bank). Each magnitude bit from 4 to 0 is set, the chain is allowed to settle, and the bit is cleared again if cmp now differs from the sign decision.
-#. The tap after BUF is selected and code2 is searched the same way, with every decision the majority of 11 reads of cmp on successive clocks. This is the straight code.
-#. swap is raised, the pad buffer crosses the trace, code2 is cleared and searched again with cmp read inverted. This is the swapped code.
-#. code2 is set to the mean of the two codes in signed form, rounded to the nearest code with halves up. swap falls, done rises and tap2 stays selected while test_en stays high.
+#. Both gains are forced to 7, the stages are enabled, the pad buffer is enabled and the tap after VGA1 is selected.
+#. The sign of code1 is taken from one read of cmp, so that the bank goes on the low side (cmp = 1 selects the n-side bank). Each magnitude bit from 4 to 0 is set, the chain is allowed to settle for 3 test clocks, and the bit is cleared again if cmp now differs from the sign decision. This is stage 1's straight code.
+#. swap is raised, the pad buffer crosses the trace, code1 is cleared and searched again with cmp read inverted. code1 is set to the mean of the straight and swapped codes in signed form, rounded to the nearest code with halves up, and swap falls. The pad buffer and comparator offsets therefore stay out of what stage 2 must remove.
+#. The tap after BUF is selected and code2 is searched straight and then swapped in the same way, with every decision the majority of 11 reads of cmp on successive clocks. A decision ends as soon as 6 reads agree, which gives exactly the decision of all 11.
+#. code2 is set to the rounded mean of its two codes, swap falls, done rises and tap2 stays selected while test_en stays high.
 
-done rises 242 test clocks (4.84 us) after test_en. Read code1 and code2, lower test_en, and store both codes. After every reset, restore them by holding load high for one tclk edge with the codes on code1_in and code2_in while test_en is low.
+done rises at most 199 test clocks (3.98 us) after test_en, when every stage-2 decision takes all 11 reads, and after about 150 with the chain's own receiver noise at the comparator. Read code1 and code2, lower test_en, and store both codes. After every reset, restore them by holding load high for one tclk edge with the codes on code1_in and code2_in while test_en is low.
 
 .. list-table::
    :header-rows: 1
@@ -92,12 +95,12 @@ done rises 242 test clocks (4.84 us) after test_en. Read code1 and code2, lower 
      - Result
    * - test_en falls before done
      - the trial bit is cleared, the decided bits are kept, swap falls, done stays low
-   * - test_en falls during the swapped search
-     - code2 keeps the straight code
+   * - test_en falls during a swapped search
+     - that stage keeps its straight code
    * - test_en falls after done
-     - both codes are held, the gains follow the pins and the trace is grounded
+     - both codes are held, the gains and the stage enable follow the pins and the trace is grounded
    * - rst_n low
-     - codes, done, swap, obs_en and both tap enables clear, and the gains are forced to 7
+     - codes, done, swap, obs_en and both tap enables clear, the gains are forced to 7 and the stages are enabled
 
 Tester requirements
 -------------------
@@ -105,9 +108,9 @@ Tester requirements
 The tester must meet these conditions, which the residual rows below are run with.
 
 - Trim the part with the antenna's own DC resistance at the inputs (100 ohm for a balanced antenna, a short for a balun). A TIA offset reaches the output about 2 times with 100 ohm and about 7.5 times with the inputs shorted, so a part trimmed on one source and used on the other is off by up to 25 mV.
-- The comparator may have up to 1 mV of offset. The swapped search cancels it together with the pad buffer's own offset.
+- The comparator may have up to 1 mV of offset. The swapped searches cancel it together with the pad buffer's own offset.
 - The comparator's decision must be settled by the rising tclk edge that follows it, and cmp must be 1 when obsp is above obsn.
-- obsp and obsn carry up to 5 pF each. Each decision allows 4 test clocks for the chain and the pad buffer to settle before cmp is read through a two-flop synchroniser.
+- obsp and obsn carry up to 5 pF each. Each trial allows 3 test clocks for the chain, the trace, the pad buffer and the comparator to settle before cmp is read through a two-flop synchroniser, so the comparator must decide within about one test clock.
 - Receiver noise of about 0.8 mV rms reaches the comparator at tt. The majority of 11 reads takes it to about 0.3 mV.
 
 .. image:: offset_trim.png

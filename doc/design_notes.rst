@@ -193,3 +193,24 @@ The model took each device's mismatch from the PDK's matching constants (3.4 mV 
 
 Fix: the model bench runs that probe itself at each corner, two copies of each pair, tail and load at the stage's current over 30 fixed seeds, and takes each stage's offset from the measured sigmas. It prints the offsets from the constants too, for comparison.
 
+Core redrawn with tail switches
+-------------------------------
+
+Each failure below was met while the core was redrawn with the tail switches and the new pairs, and the painting procedures of both scripts moved into layout/draw.tcl.
+
+- The VGA1 pair row's lanes no longer fitted between its stripes, because the 0.8 um tail-drain lanes (tp, tn) shared a track with outn and made it 0.8 um tall. The tail sources and end dummies now connect to the vss lane above the row, and the vss column stays right of the tails, so the tail drains share the track of the vss shield between the outputs.
+- DRC (met2.2 in Magic, m2.2 in KLayout) flagged a 0.01 um notch between the via2 on the BUF's en pin and the metal2 line from the switch's lower gate contact. The pin is 0.2 um lower.
+
+The stage outputs now carry 57 and 60 fF (v1p, v1n) and 33 fF (v2p, v2n) of extracted capacitance, 1 to 3 fF less than in release 0.3. The BUF outputs gained 1 to 2 fF of coupling to the larger pair's source stripes.
+
+Wake settling window
+--------------------
+
+The first wake measure closed each window when en fell to 90% of the supply, and failed one mismatch sample with "never enters the band". The tail switches' gate charge couples to the stage outputs, so the output had already moved 1.7 mV before en reached that level. Each window now closes 0.5 ns before en falls to half the supply, and its final value is the mean of the 10 ns before that.
+
+Search waits and the logic bench
+--------------------------------
+
+- With 3-cycle waits the logic bench passes with its plant slowed to a 4 ns time constant plus an 8 ns comparator delay, and fails 41 cases at 8 ns plus 12 ns. The wait therefore assumes that the tap, trace, pad buffer and tester comparator settle within about one test clock, which the trim bench shows on the transistors.
+- Icarus miscounted ``$countones`` of an element of a two-dimensional array indexed by loop variables. The bench copies the element into a plain vector before counting.
+

@@ -468,7 +468,7 @@ def system_files(folder, decisions, untrimmed_decisions, test_rises=False, openi
         centres = 2.0e-6 + 20e-9 + 40e-9 * np.arange(len(signs))
         windows = np.zeros_like(time, dtype=bool)
         for centre in centres:
-            windows |= (time > centre - opening) & (time < centre - opening + 40e-9)
+            windows |= (time > centre - opening) & (time < centre - opening + 20e-9)
         table["enable"] = np.where(windows | (time < 1.9e-6), 1.8, 0.0)
         del table["supply"]
         write_table(folder / f"{name}.txt", {"supply": np.full_like(time, 1.8), **table})
@@ -485,7 +485,7 @@ def test_system_counts_errors_after_test_mode(tmp_path, capsys):
 
 def test_system_pulse_outside_en_window_fails(tmp_path):
     system_files(tmp_path, [1, -1, -1, 1], [1, 1, 1, 1], opening=30e-9)
-    with pytest.raises(measure.MeasureError, match="en window"):
+    with pytest.raises(measure.MeasureError, match="outside the en windows"):
         measure.measure_system(tmp_path)
 
 
