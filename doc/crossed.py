@@ -65,13 +65,14 @@ def corner_of(folder, names):
     return max(matches, key=len)
 
 
-def trim_runs(spec, names):
+def bench_runs(spec, names, bench="trim"):
+    """The figures of every run of a bench, by crossed corner."""
     runs = {}
-    for folder in sorted((spec / "trim").iterdir()):
+    for folder in sorted((spec / bench).iterdir()):
         if folder.is_dir():
             runs.setdefault(corner_of(folder.name, names), []).append(plots.figures(folder / "post.log"))
     if not runs:
-        raise plots.PlotError(f"{spec}: no trim runs")
+        raise plots.PlotError(f"{spec}: no {bench} runs")
     return runs
 
 
@@ -83,7 +84,7 @@ def finite(corner, figure, values):
 
 
 def trim_table(spec, names):
-    runs = trim_runs(spec, names)
+    runs = bench_runs(spec, names)
     names = [name for name in names if name in runs]
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Runs",
              "     - BUF before, largest (mV)", "     - code1 range", "     - code2 range",
@@ -102,12 +103,7 @@ def trim_table(spec, names):
 # Trim range against mismatch at one crossing
 
 def coverage_table(spec, names):
-    runs = {}
-    for folder in sorted((spec / "mismatch").iterdir()):
-        if folder.is_dir():
-            runs.setdefault(corner_of(folder.name, names), []).append(plots.figures(folder / "post.log"))
-    if not runs:
-        raise plots.PlotError(f"{spec}: no mismatch runs")
+    runs = bench_runs(spec, names, "mismatch")
     return plots.coverage_table(runs, [name for name in names if name in runs])
 
 

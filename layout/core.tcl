@@ -278,6 +278,19 @@ proc core::apart {y1 y2 space what} {
 }
 
 # Core: vga1, tap1, vga2, buf and tap2 from left to right about the axis of the vga1 inputs
+# Run a metal2 bus at height bus from column x to both gain stages' pins, and label it
+proc core::stage_bus {net x bus} {
+    via 2 $x $bus
+    foreach name {xvga1 xvga2} {
+        set pin [where $name $net]
+        rect m3 [lindex $pin 0] [expr {$bus - 0.2}] [lindex $pin 2] [lindex $pin 3]
+        via 2 [centre_x $pin] $bus
+    }
+    set start [lindex [where xvga1 $net] 0]
+    wire m2 $start $bus $x $bus 0.4
+    pin_mark $net m2 $start [expr {$bus - 0.2}] [expr {$start + 0.4}] [expr {$bus + 0.2}]
+}
+
 proc core::core_cell {} {
     vga::draw
     tap_cell
@@ -342,15 +355,7 @@ proc core::core_cell {} {
     wire m2 $x $bias [lindex $pin 0] $bias [height $pin]
     via 2 $x $bias
     wire m3 $x $bus $x $bias 0.4
-    via 2 $x $bus
-    foreach name {xvga1 xvga2} {
-        set pin [where $name vbn]
-        rect m3 [lindex $pin 0] [expr {$bus - 0.2}] [lindex $pin 2] [lindex $pin 3]
-        via 2 [centre_x $pin] $bus
-    }
-    set start [lindex [where xvga1 vbn] 0]
-    wire m2 $start $bus $x $bus 0.4
-    pin_mark vbn m2 $start [expr {$bus - 0.2}] [expr {$start + 0.4}] [expr {$bus + 0.2}]
+    stage_bus vbn $x $bus
 
     # run the stage enable under the bias line, down from the buf and up to both gain stages
     set bus [expr {$bottom - 3}]
@@ -358,15 +363,7 @@ proc core::core_cell {} {
     set x [centre_x $pin]
     via 2 $x [centre_y $pin]
     wire m3 $x $bus $x [centre_y $pin] 0.4
-    via 2 $x $bus
-    foreach name {xvga1 xvga2} {
-        set pin [where $name en]
-        rect m3 [lindex $pin 0] [expr {$bus - 0.2}] [lindex $pin 2] [lindex $pin 3]
-        via 2 [centre_x $pin] $bus
-    }
-    set start [lindex [where xvga1 en] 0]
-    wire m2 $start $bus $x $bus 0.4
-    pin_mark en m2 $start [expr {$bus - 0.2}] [expr {$start + 0.4}] [expr {$bus + 0.2}]
+    stage_bus en $x $bus
 
     # bring the gain and trim pins down to one row under the gain stages
     set row [expr {$bottom - 4.5}]
