@@ -6,7 +6,7 @@ BENCHES := ac s11 noise stb startup power wake pulse mismatch trim system
 COSIM := build/cosim/trim_cosim.so
 LAYOUT := build/layout/core.gds
 CROSSED := $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('corners/crossed.toml', 'rb'))['corner']))")
-BLOCK_BENCHES := s11 stb ac startup power pulse noise wake
+BLOCK_BENCHES := s11 stb ac startup power pulse noise
 # Crossing with the largest trim codes in the two-sample run
 CROSSED_TRIM := ss_cold_rlow
 
@@ -64,7 +64,8 @@ power-corners: cosim layout
 # doc/crossed.rst. A missed row must reach the table, so make goes on past
 # signoff's exit status; a run that printed nothing fails the table.
 crossed: cosim layout
-	-signoff sim corners/crossed.toml $(BLOCK_BENCHES) --corner $(CROSSED) --samples 2 --out build/crossed/blocks
+	-signoff sim corners/crossed.toml $(BLOCK_BENCHES) --corner $(CROSSED) --out build/crossed/blocks
+	-signoff sim corners/crossed.toml wake --corner $(CROSSED) --samples 2 --out build/crossed/wake
 	-signoff sim corners/crossed.toml trim --corner $(CROSSED) --samples 2 --out build/crossed/trim
 	-signoff sim corners/crossed.toml trim --corner $(CROSSED_TRIM) --samples 10 --out build/crossed/samples
 	-signoff sim corners/crossed.toml mismatch --corner $(CROSSED_TRIM) --out build/crossed/mismatch

@@ -214,3 +214,10 @@ Search waits and the logic bench
 - With 3-cycle waits the logic bench passes with its plant slowed to a 4 ns time constant plus an 8 ns comparator delay, and fails 41 cases at 8 ns plus 12 ns. The wait therefore assumes that the tap, trace, pad buffer and tester comparator settle within about one test clock, which the trim bench shows on the transistors.
 - Icarus miscounted ``$countones`` of an element of a two-dimensional array indexed by loop variables. The bench copies the element into a plain vector before counting.
 
+Search length and trim run time
+-------------------------------
+
+With the early stage-2 decision, the 3-cycle waits and stage 1 searched twice, done rises at most 199 test clocks (3.98 us) after test_en, when every stage-2 decision takes all 11 reads, and after 139 when every decision takes 6. The logic bench's noise cases average 150 to 153 test clocks, and the longest over 600 noise seeds was 161. In the 40 trim runs at tt of ``make typical`` on commit c57d89a, with the extracted core, done rose 2.95 to 3.23 us into the run, or 142 to 157 test clocks after test_en. The trim transient now stops at 4.15 us, 80 ns after the latest possible done, instead of 5.15 us.
+
+One trim run at tt with the extracted core took 141 s in that run, with eight runs sharing the machine. Every test clock still forces its breakpoints, about 48 time points a clock, so the run time follows the transient's length.
+

@@ -89,8 +89,8 @@ def crossed_folder(tmp_path, startup_corners):
         (tmp_path / run / "spec").mkdir(parents=True)
     (tmp_path / "blocks" / "spec" / "startup").mkdir()
     write_values(tmp_path / "blocks" / "spec", [f"bias_startup,{corner},0.25,us,schematic" for corner in startup_corners])
-    write_values(tmp_path / "trim" / "spec", [])
-    write_values(tmp_path / "samples" / "spec", [])
+    for run in ("wake", "trim", "samples"):
+        write_values(tmp_path / run / "spec", [])
     return tmp_path
 
 
