@@ -153,6 +153,6 @@ In the run of ``make crossed`` on commit 500d1f9, every row that holds at every 
 Model
 -----
 
-The model describes each stage (TIA, VGA1, VGA2, BUF) by its gain at each code, two real poles, an input-referred offset sigma from the PDK's matching constants and the stage's device areas, and an input-referred noise density. Each stage's gain and poles are fitted from its own transfer in place in the chain, probed at the TIA outputs and at the stage outputs v1p, v1n, v2p and v2n of the extracted core, and the chain is their cascade. The model's maximum gain is within 0.05 dB of the transistors at every corner, and its bandwidth is a few percent high because two real poles cannot follow the slight peaking of VGA2 at low codes.
+The model describes each stage (TIA, VGA1, VGA2, BUF) by its gain at each code, two real poles, an input-referred offset sigma and an input-referred noise density. Each stage's gain and poles are fitted from its own transfer in place in the chain, probed at the TIA outputs and at the stage outputs v1p, v1n, v2p and v2n of the extracted core, and the chain is their cascade. The model's maximum gain is within MODEL_GAIN_ERROR dB of the transistors at every corner, and its bandwidth is a few percent high because two real poles cannot follow the slight peaking of VGA2 at low codes.
 
-The model's untrimmed offset sigma at tap1 (TIA and VGA1, at the VGA1 output) is 8.4, 7.0 and 9.8 mV at tt, ss_cold and ff_hot, against 8.6, 7.8 and 9.2 mV measured over the 10 seeds of the trim runs at the same corners (the table above). Its sigma at tap2 from VGA2 and BUF alone is 5.3 to 5.7 mV, most of it from the BUF input pair (1.8 um2 a device), above the 3.6 mV of the plan's budget. The trim runs do not separate that part, because the BUF output before trim carries the whole chain's offset. Four sigma of tap2 then exceeds the 20 mV trim range, so a part several sigma out can saturate code2. The largest stage-2 code over the 120 trim runs was 25 of 31, at ss_cold with the comparator offset, and -26 of 31 at the crossed corner ss_cold_rlow. A larger BUF pair is the remedy, at some cost in bandwidth.
+Each stage's offset comes from its input pair, its loads and, in VGA1 and VGA2, its split tails. The model bench takes each of these devices' mismatch from the PDK's statistical models, with two copies of the device at the stage's current over 30 fixed seeds, and prints the offsets that the PDK's matching constants would give beside them. The constants miss a term: at l = 0.15 to 0.25 the nfet pairs vary 15 to 33% more than 3.4 mV um gives, and the w = 2.85 res_high_po loads vary 55 to 70% more than 2.1 % um gives, while l = 0.5 and w = 5.7 agree. MODEL_COMPARISON

@@ -196,7 +196,7 @@ def row_values(spec):
     found = {}
     with path.open() as handle:
         for entry in csv.DictReader(handle):
-            corner = entry["where"].split()[0]
+            corner = entry["where"].replace(",", " ").split()[0]
             found.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
     return found
 
@@ -257,7 +257,7 @@ def coverage_table(runs, corners, model=None):
     """Each stage's range in sigma of its samples' shares, with the offsets that set it.
 
     A share is one sample's untrimmed offset over its full-bank swing on the nulling side,
-    so the range in sigma is one over the shares' sigma. model, where given, holds the
+    so the range in sigma is one over the shares' sample sigma, as sign-off takes it. model, where given, holds the
     model's sigma at tap1 and tap2 for each corner.
     """
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Samples",
@@ -273,12 +273,12 @@ def coverage_table(runs, corners, model=None):
         if not all(np.all(np.isfinite(column(name))) for name in ("stage1_share", "stage2_share")):
             raise PlotError(f"mismatch at {corner}: a share is not a number")
         lines += [f"   * - {corner}", f"     - {len(samples)}",
-                  f"     - {1 / np.std(column('stage1_share')):.2f}",
+                  f"     - {1 / np.std(column('stage1_share'), ddof=1):.2f}",
                   f"     - {np.max(np.abs(column('stage1_share'))):.2f}",
-                  f"     - {1 / np.std(column('stage2_share')):.2f}",
+                  f"     - {1 / np.std(column('stage2_share'), ddof=1):.2f}",
                   f"     - {np.max(np.abs(column('stage2_share'))):.2f}",
-                  f"     - {np.std(column('stage1_offset_mv')):.2f}",
-                  f"     - {np.std(column('stage2_offset_mv')):.2f}"]
+                  f"     - {np.std(column('stage1_offset_mv'), ddof=1):.2f}",
+                  f"     - {np.std(column('stage2_offset_mv'), ddof=1):.2f}"]
         if model is not None:
             lines += [f"     - {model[corner]['tap1_offset_mv']:.2f}", f"     - {model[corner]['tap2_offset_mv']:.2f}"]
     return lines

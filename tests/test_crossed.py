@@ -127,10 +127,19 @@ def test_coverage_is_one_over_share_sigma(tmp_path):
     mismatch_runs(tmp_path, [(0.2, -0.1), (-0.2, 0.1), (0.2, 0.1), (-0.2, -0.1)])
     lines = crossed.coverage_table(tmp_path, NAMES)
     row = lines[lines.index("   * - ss_cold_high"):]
-    assert row[1:6] == ["     - 4", "     - 5.00", "     - 0.20", "     - 10.00", "     - 0.10"]
+    # Sample sigma of four values of +-0.2 is 0.2 * sqrt(4 / 3)
+    assert row[1:6] == ["     - 4", "     - 4.33", "     - 0.20", "     - 8.66", "     - 0.10"]
 
 
 def test_coverage_of_one_sample_fails(tmp_path):
     mismatch_runs(tmp_path, [(0.2, -0.1)])
     with pytest.raises(plots.PlotError, match="sigma"):
         crossed.coverage_table(tmp_path, NAMES)
+
+
+def test_statistic_row_counts_at_its_corner(tmp_path):
+    write_values(tmp_path, ['trim_coverage_stage1,"ss_cold_high, sigma of 30 samples",0.2,,layout',
+                            "wake_settle,ss_cold_high sample 2,11.5,ns,layout"])
+    values = plots.row_values(tmp_path)
+    assert values["trim_coverage_stage1"] == {"ss_cold_high": [0.2]}
+    assert values["wake_settle"] == {"ss_cold_high": [11.5]}

@@ -80,11 +80,11 @@ make check
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written subcircuit a file (`tia`, `vga1`, `vga2`, `buf`, `tap`, `padbuf`, `bias`, `slicer`) and the parents `core.spice` and `chain.spice` |
-| `layout/` | `core.tcl` and `vga.tcl`, which draw the core in Magic from the PDK's device generators, and `render.py`, which draws its picture |
+| `layout/` | `core.tcl` and `vga.tcl`, which draw the core in Magic from the PDK's device generators, `draw.tcl`, the painting procedures that both share, and `render.py`, which draws its picture |
 | `rtl/` | `trim_ctrl.sv`, the test-mode logic |
 | `tb/` | the logic's self-checking bench around a plant of the chain, its list of known misses, and the reset test |
 | `flow/` | the OpenROAD flow configuration, constraints and script for the logic |
-| `model/` | `chain_model.py`, the stage model, and `fit.py`, which fits it from block runs at each corner |
+| `model/` | `chain_model.py`, the stage model, and `fit.py`, which fits it from block runs at each corner and takes each device's mismatch from the PDK's statistical models |
 | `benches/` | ngspice decks, the shared bench fixture, the cosim wrapper and `measure.py`, which turns each deck's data into figures |
 | `signoff/` | The two configurations, the locked limits and the pending list |
 | `corners/` | `crossed.toml`, the sign-off configuration with eight crossed corners added, for `make crossed` |
