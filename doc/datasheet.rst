@@ -1,9 +1,9 @@
 aegtrimchain datasheet
 ======================
 
-aegtrimchain is the DC-coupled differential receive gain chain of an impulse-UWB ranging receiver on SKY130. It takes the 100 ohm differential antenna straight onto its pins, gives 27 to 29 dB of gain over 470 MHz or more at maximum gain, and drives the input pair of the slicer bank. There are no coupling capacitors. Each of the two gain stages carries a PMOS triode trim bank across its load resistors, and a test mode lets a production tester trim the chain's offset to within 3 mV at the slicer inputs through a pad buffer and its own comparator.
+aegtrimchain is the DC-coupled differential receive gain chain of an impulse-UWB ranging receiver on SKY130. It takes the 100 ohm differential antenna straight onto its pins, gives 27 to 28.5 dB of gain over 500 MHz or more at maximum gain, and drives the input pair of the slicer bank. An enable pin powers the gain stages down between pulses, so that a receiver at 1 Mpulse/s can run the chain for 40 ns of each microsecond for about 1 mW. There are no coupling capacitors. Each of the two gain stages carries a PMOS triode trim bank across its load resistors, and a test mode lets a production tester trim the chain's offset to within 3 mV at the slicer inputs through a pad buffer and its own comparator.
 
-The chain contains a shunt-feedback TIA that matches the antenna, two resistor-loaded variable-gain stages (VGA1, VGA2) with seven equal steps of about 1.4 dB each, a unity-gain buffer (BUF) to the slicers, pass-gate taps after VGA1 and BUF with a source-follower pad buffer, a constant-gm bias reference, and the test-mode logic. The core (VGA1, VGA2, both taps and BUF) is drawn and every figure below that involves it comes from its extracted layout. The TIA, pad buffer and bias block are schematics with estimated wire loads, and the logic is synthesisable SystemVerilog. Every figure in this datasheet comes from the sign-off run of commit c49a31a (``.ci/run`` on a clean clone) unless another run is named beside it.
+The chain contains a shunt-feedback TIA that matches the antenna, two resistor-loaded variable-gain stages (VGA1, VGA2) with seven equal steps of about 1.4 dB each, a unity-gain buffer (BUF) to the slicers, pass-gate taps after VGA1 and BUF with a source-follower pad buffer, a constant-gm bias reference, and the test-mode logic. The core (VGA1, VGA2, both taps and BUF) is drawn and every figure below that involves it comes from its extracted layout. The TIA, pad buffer and bias block are schematics with estimated wire loads, and the logic is synthesisable SystemVerilog. Every figure in this datasheet comes from the sign-off run of commit 0f18ba4 (``.ci/run`` on a clean clone) unless another run is named beside it.
 
 .. image:: core_layout.png
    :alt: Drawn core, VGA1 on the left, then tap1, VGA2, BUF and tap2
@@ -59,14 +59,14 @@ Normal operation
 
 Supply the chain from 1.71 to 1.89 V and sink 100 uA into ibias. The bias block starts from that current and holds a constant-gm reference on res_high_po, so every stage's gain is a resistor ratio and holds over process, supply and temperature. Every tail has settled within 2% by the end of a supply and bias ramp of 1 us or 100 us.
 
-Hold test_en low in use. The gain of each stage then follows its three gain pins. Code 7 is maximum gain, and each code below it takes about 1.45 dB (VGA1) or 1.35 dB (VGA2) off, with every step between 1.29 and 1.57 dB at every corner. Code 0 on both stages gives about 20 dB less than code 7. The observation trace is grounded, the pad buffer draws no current, and the chain draws 11.1 mW at tt with the 100 uA of ibias counted.
+Hold test_en low in use. The gain of each stage then follows its three gain pins. Code 7 is maximum gain, and each code below it takes about 1.5 dB (VGA1) or 1.4 dB (VGA2) off, with every step between 1.33 and 1.56 dB at every corner. Code 0 on both stages gives about 20 dB less than code 7. The observation trace is grounded, the pad buffer draws no current, and the chain draws 11.4 mW at tt with the 100 uA of ibias counted.
 
-The input common mode is set by the TIA's feedback resistors at about 1.3 V, so the antenna must float (a balun or a balanced antenna) with no DC path of its own to ground. The input pins present 100 ohm differentially with S11 below -19 dB from 10 to 300 MHz at every corner.
+The input common mode is set by the TIA's feedback resistors at about 1.3 V, so the antenna must float (a balun or a balanced antenna) with no DC path of its own to ground. The input pins present 100 ohm differentially with S11 below -16 dB from 10 to 300 MHz at every corner.
 
 .. image:: gain.png
    :alt: Chain gain at each code and the frequency response at codes 7 and 0
 
-The figure shows the chain gain from the antenna pins to the BUF output, loaded by the slicer's input pair and 10 fF of wire, at each code with both stages at the same code, and the frequency response at codes 7 and 0. The bandwidth row takes the worst of trim code 0 and both full trim banks, because a full bank adds channel capacitance at a stage output. With trim code 0 the bandwidth at maximum gain is about 40% higher than the row's figure.
+The figure shows the chain gain from the antenna pins to the BUF output, loaded by the slicer's input pair and 10 fF of wire, at each code with both stages at the same code, and the frequency response at codes 7 and 0. The bandwidth row takes the worst of trim code 0 and both full trim banks, because a full bank adds channel capacitance at a stage output. With trim code 0 the bandwidth at maximum gain is about 18% higher than the row's figure.
 
 The next figure carries the specification's pulse (2 ns at half height, 750 ps edges, 4 mV of antenna EMF) through the chain at code 7 and tt, once through the model and once through the transistors with the extracted core.
 
@@ -80,7 +80,27 @@ A ranging receiver at 1 Mpulse/s needs the chain for about 40 ns of each microse
 
 While the stages are off their outputs rise to vdd, and the TIA pulls its inputs up with them through its feedback resistors. When en rises the inputs return to their common mode, and each later stage rides its driver's common mode down. Open the window about 15 ns before the pulse is expected, because the differential output settles to within 1 mV of its final value within the wake_settle limit of 15 ns at every corner. The test mode forces the stages on, whatever en is.
 
-POWER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - en high (mW)
+     - en low (mW)
+     - 40 ns a microsecond (mW)
+   * - tt
+     - 11.39
+     - 0.559
+     - 0.99
+   * - ss_cold
+     - 7.46
+     - 0.420
+     - 0.70
+   * - ff_hot
+     - 16.83
+     - 0.753
+     - 1.40
+
+The duty-cycled figure is the power with en low plus 4% of the difference, which neglects the charge of each wake. The power rows hold at tt, and the other corners come from ``make power-corners`` on commit 0f18ba4.
 
 .. image:: wake.png
    :alt: Chain output in three en windows with 2 mV of DC EMF at the antenna
@@ -90,7 +110,7 @@ The figure shows the differential output in three windows of 40 ns, each after 6
 Offset trim in production
 -------------------------
 
-The chain has no coupling capacitors, so its own offset reaches the slicers. Before trim it is 22 to 28 mV rms at the BUF output over the mismatch seeds, so at three sigma it is larger than the 54 mV peak that a 4 mV pulse gives at code 7. The test mode trims it once in production, and you store the two codes and restore them after every reset.
+The chain has no coupling capacitors, so its own offset reaches the slicers. Before trim it is 14 to 16 mV rms at the BUF output over the mismatch seeds, so at three sigma it is as large as the 47 mV peak that a 4 mV pulse gives at code 7. The test mode trims it once in production, and you store the two codes and restore them after every reset.
 
 Hold the gain pins at any code, apply tclk at 50 MHz and raise test_en. en may be high or low. The logic then works as follows.
 
@@ -125,12 +145,19 @@ The tester must meet these conditions, which the residual rows below are run wit
 - The comparator may have up to 1 mV of offset. The swapped searches cancel it together with the pad buffer's own offset.
 - The comparator's decision must be settled by the rising tclk edge that follows it, and cmp must be 1 when obsp is above obsn.
 - obsp and obsn carry up to 5 pF each. Each trial allows 3 test clocks for the chain, the trace, the pad buffer and the comparator to settle before cmp is read through a two-flop synchroniser, so the comparator must decide within about one test clock.
-- Receiver noise of about 0.8 mV rms reaches the comparator at tt. The majority of 11 reads takes it to about 0.3 mV.
+- Receiver noise of about 0.6 mV rms reaches the comparator at tt. The majority of 11 reads takes it to about 0.25 mV.
 
 .. image:: offset_trim.png
    :alt: Offset before and after trim over the mismatch seeds
 
-The figure shows the offset at the VGA1 output and at the BUF output before and after trim, over 10 fixed mismatch seeds at each corner, with receiver noise added at the tester comparator. The VGA1 output keeps up to about one stage-1 step after trim, because stage 1 nulls the pad buffer and comparator offsets too and stage 2 then removes what is left.
+The figure shows the offset at the VGA1 output and at the BUF output before and after trim, over 10 fixed mismatch seeds at each corner, with receiver noise added at the tester comparator. The VGA1 output keeps up to about one stage-1 step after trim, because each search stops at the largest code that does not flip cmp and the mean of two equal codes keeps that step. Stage 2 removes what is left, and the residual at the BUF output is budgeted with one whole stage-2 step.
+
+Trim range against mismatch
+---------------------------
+
+Each stage's bank lowers a load by at most one eighth, so its range is fixed by its load drop, and the offset that its search must remove was lowered to fit it. The TIA pair (w = 800) and loads (w = 5.7), the VGA2 pair (l = 0.5) and the BUF pair (w = 24, l = 0.3) are sized for offset, and VGA2 runs 0.6 mA into about 730 ohm, which keeps its bank's fingers short and pays for the larger pairs' capacitance. Stage 1 is searched straight and swapped, so the pad buffer and comparator offsets never reach stage 2.
+
+The mismatch bench measures the coverage on the transistors. For each of 30 fixed samples at each corner it prints the untrimmed tap1 offset over stage 1's full-bank swing on the side that must null it, and the BUF output's offset after a search of stage 1 at DC over stage 2's swing. The project rows trim_coverage_stage1 and trim_coverage_stage2 hold the sigma of these shares at 0.25 or less, a range of at least 4 sigma. Stage 1 covers 5.6, 5.0 and 6.1 sigma and stage 2 5.9, 5.1 and 6.9 sigma at tt, ss_cold and ff_hot (the table under figures). At the crossing ss_cold_rlow, where a triode finger shunts the smallest share of its load, they cover 4.10 and 4.30 sigma.
 
 Figures
 -------
@@ -139,20 +166,20 @@ Every figure below comes from one run, named at the top of the included table. R
 
 .. include:: results.rst
 
-Power, test mode off, at every corner (``make power-corners`` on commit c49a31a): 11.09 mW at tt, 7.26 mW at ss_cold and 16.44 mW at ff_hot. The power row holds at tt. The spread follows the constant-gm bias, whose currents scale with the inverse of the sheet resistance and with gm/Id.
+Power, test mode off, at every corner (``make power-corners`` on commit 0f18ba4): 11.39 mW at tt, 7.46 mW at ss_cold and 16.83 mW at ff_hot. The power row holds at tt. The spread follows the constant-gm bias, whose currents scale with the inverse of the sheet resistance and with gm/Id.
 
 Crossed corners
 ---------------
 
-The sign-off corners pair slow transistors with low supply, cold and high passives, and fast transistors with high supply, heat and low passives. ``make crossed`` runs each block's shortest bench once more at eight other combinations that the supply and temperature ranges and the PDK's corners allow, outside sign-off. These are slow transistors hot, slow and cold at high supply, slow and cold with low passives, fast and hot at low supply, fast and cold, fast and hot with high passives, and the two skewed corners. The S11, TIA loop, gain, start-up, power, pulse and noise benches run once at each, and the trim bench runs two mismatch seeds at each and all 10 seeds at ss_cold_rlow, where its codes came out largest.
+The sign-off corners pair slow transistors with low supply, cold and high passives, and fast transistors with high supply, heat and low passives. ``make crossed`` runs each block's shortest bench once more at eight other combinations that the supply and temperature ranges and the PDK's corners allow, outside sign-off. These are slow transistors hot, slow and cold at high supply, slow and cold with low passives, fast and hot at low supply, fast and cold, fast and hot with high passives, and the two skewed corners. The S11, TIA loop, gain, start-up, power, pulse and noise benches run once at each, the wake bench with two mismatch samples, and the trim bench with two mismatch seeds at each. At ss_cold_rlow, where a triode finger shunts the smallest share of its load, the trim bench runs all 10 seeds and the mismatch bench its 30 samples.
 
-In the run of ``make crossed`` on commit 500d1f9, every row that holds at every corner held at every crossing, and so did the three residual offset rows, which hold at tt, ss_cold and ff_hot. The tightest figures are the noise figure (11.73 dB at ff_hot_low, against 12 dB), the bandwidth (449 MHz at ss_hot) and the stage-2 trim code (-26 of 31 at ss_cold_rlow). Low passives with a slow, cold pfet give the trim banks the least range, because each triode device then shunts a smaller share of its load resistor. At ff_hot_low the chain draws 13.8 mW, which the power row does not judge because it holds at tt.
+In the run of ``make crossed`` on commit 48e4535, every row that holds at every corner held at every crossing, and so did the three residual offset rows and both trim range rows, which hold at tt, ss_cold and ff_hot. The tightest figures are the wake settling (14.5 ns at ff_hot_rhigh on a mismatch sample, against 15 ns), the bandwidth (478 MHz at ss_hot) and the noise figure (10.94 dB at ff_hot_low). At ss_cold_rlow the trim ranges cover 4.10 sigma (stage 1) and 4.30 sigma (stage 2) of the offsets that the searches must remove, and the largest stage-2 code over 40 trim runs is -20 of 31. At ff_hot_low the chain draws 14.1 mW with en high and 0.66 mW with en low, which the power rows do not judge because they hold at tt.
 
 .. include:: crossed.rst
 
 Model
 -----
 
-The model describes each stage (TIA, VGA1, VGA2, BUF) by its gain at each code, two real poles, an input-referred offset sigma and an input-referred noise density. Each stage's gain and poles are fitted from its own transfer in place in the chain, probed at the TIA outputs and at the stage outputs v1p, v1n, v2p and v2n of the extracted core, and the chain is their cascade. The model's maximum gain is within MODEL_GAIN_ERROR dB of the transistors at every corner, and its bandwidth is a few percent high because two real poles cannot follow the slight peaking of VGA2 at low codes.
+The model describes each stage (TIA, VGA1, VGA2, BUF) by its gain at each code, two real poles, an input-referred offset sigma and an input-referred noise density. Each stage's gain and poles are fitted from its own transfer in place in the chain, probed at the TIA outputs and at the stage outputs v1p, v1n, v2p and v2n of the extracted core, and the chain is their cascade. The model's maximum gain is within 0.02 dB of the transistors at every corner, and its bandwidth is a few percent high because two real poles cannot follow the slight peaking of VGA2 at low codes.
 
-Each stage's offset comes from its input pair, its loads and, in VGA1 and VGA2, its split tails. The model bench takes each of these devices' mismatch from the PDK's statistical models, with two copies of the device at the stage's current over 30 fixed seeds, and prints the offsets that the PDK's matching constants would give beside them. The constants miss a term: at l = 0.15 to 0.25 the nfet pairs vary 15 to 33% more than 3.4 mV um gives, and the w = 2.85 res_high_po loads vary 55 to 70% more than 2.1 % um gives, while l = 0.5 and w = 5.7 agree. MODEL_COMPARISON
+Each stage's offset comes from its input pair, its loads and, in VGA1 and VGA2, its split tails. The model bench takes each of these devices' mismatch from the PDK's statistical models, with two copies of the device at the stage's current over 30 fixed seeds, and prints the offsets that the PDK's matching constants would give beside them. The constants miss a term: at l = 0.15 to 0.25 the nfet pairs vary 15 to 33% more than 3.4 mV um gives, and the w = 2.85 res_high_po loads vary 55 to 70% more than 2.1 % um gives, while l = 0.5 and w = 5.7 agree. The table under trim range against mismatch compares the model's sigma with the 30 mismatch samples of the transistors at each corner. At tap2 the model's sigma from VGA2 and BUF alone (4.2 to 5.3 mV) lies within 8% of the samples' offset after the stage-1 search (4.6 to 5.2 mV), which also carries what stage 1 leaves. At tap1 the model is 27 to 36% high (7.6 to 10.2 mV against 5.9 to 7.5 mV). The TIA pair's term is the largest there, and the model refers it through the TIA's gain from the pins. No run has yet separated the TIA's own share at DC, so that difference is left open.

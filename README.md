@@ -19,33 +19,38 @@ aegtrimchain is a DC-coupled differential receive gain chain for the impulse-UWB
 
 ## Results
 
-Release 0.3 is the whole chain at transistor level with the core (both gain stages, both taps and BUF) drawn in Magic and simulated extracted with capacitance only, the TIA, pad buffer and bias block as schematics with estimated wire and pad loads, the trim logic co-simulated in ngspice through d_cosim and Verilator, the logic's own bench, reset test and OpenROAD flow, and a Python model of the stages fitted at each corner. Every figure below comes from the `.ci/run` of commit c49a31a on a clean clone (`signoff run` of both configurations, which ended SIGNOFF PASS on both). "Extracted" marks figures of the chain with the extracted core, "model" the Python model. The residual offsets are the worst of 10 fixed mismatch seeds at each corner (20 runs for the two comparator offsets), with receiver noise added at the tester comparator. The full tables, plots and the model's figures are in the [datasheet](doc/datasheet.rst).
+Release 0.4 is the whole chain at transistor level with the core (both gain stages, both taps and BUF) drawn in Magic and simulated extracted with capacitance only, the TIA, pad buffer and bias block as schematics with estimated wire and pad loads, the trim logic co-simulated in ngspice through d_cosim and Verilator, the logic's own bench, reset test and OpenROAD flow, and a Python model of the stages fitted at each corner. It adds power-down for duty-cycled reception, a trim range of at least 4 sigma of the offset that each search must remove, and a shorter search. Every figure below comes from the `.ci/run` of commit 0f18ba4 on a clean clone (`signoff run` of both configurations, which ended SIGNOFF PASS on both). "Extracted" marks figures of the chain with the extracted core, "model" the Python model. The residual offsets are the worst of 10 fixed mismatch seeds at each corner (20 runs for the two comparator offsets), with receiver noise added at the tester comparator. The full tables, plots and the model's figures are in the [datasheet](doc/datasheet.rst).
 
 | Row | Limit | From | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Maximum gain (dB) | at least 23 | extracted | 28.9 | 27.2 | 29.4 |
-| Gain span (dB) | at least 14 | extracted | 20.0 | 19.4 | 20.3 |
-| Largest and smallest gain step (dB), project rows | at most 2.0, at least 1.0 | extracted | 1.52, 1.34 | 1.47, 1.29 | 1.57, 1.36 |
-| Bandwidth at maximum gain (MHz) | at least 350 (stretch 500 at tt) | extracted | 530 | 473 | 606 |
-| S11, 10 to 300 MHz (dB) | at most -9 | extracted | -24.3 | -20.8 | -19.6 |
-| S11, 10 to 600 MHz (dB), stretch | at most -10 at tt | extracted | -18.4 | | |
-| Noise figure at 100 MHz (dB) | at most 12 | extracted | 10.8 | 10.2 | 11.3 |
-| Residual offset after trim (mV) | at most 3 | extracted | 1.15 | 0.89 | 1.23 |
-| Residual offset through a balun (mV), project row | at most 3 | extracted | 1.05 | 0.75 | 1.27 |
-| Residual offset with 1 mV of comparator offset either way (mV), project row | at most 3 | extracted | 1.15 | 0.82 | 1.24 |
-| Power, test mode off (mW) | at most 13 at tt | extracted | 11.1 | 7.3 | 16.4 |
+| Maximum gain (dB) | at least 23 | extracted | 28.1 | 27.1 | 28.4 |
+| Gain span (dB) | at least 14 | extracted | 20.2 | 20.0 | 20.1 |
+| Largest and smallest gain step (dB), project rows | at most 2.0, at least 1.0 | extracted | 1.52, 1.36 | 1.47, 1.36 | 1.56, 1.33 |
+| Bandwidth at maximum gain (MHz) | at least 350 (stretch 500 at tt) | extracted | 563 | 504 | 643 |
+| S11, 10 to 300 MHz (dB) | at most -9 | extracted | -20.5 | -21.8 | -16.2 |
+| S11, 10 to 600 MHz (dB), stretch | at most -10 at tt | extracted | -16.1 | | |
+| Noise figure at 100 MHz (dB) | at most 12 | extracted | 9.90 | 9.31 | 10.44 |
+| Residual offset after trim (mV) | at most 3 | extracted | 1.04 | 1.02 | 1.96 |
+| Residual offset through a balun (mV), project row | at most 3 | extracted | 1.28 | 1.03 | 1.64 |
+| Residual offset with 1 mV of comparator offset either way (mV), project row | at most 3 | extracted | 1.04 | 1.03 | 1.81 |
+| Stage 1 trim range (sigma of the tap1 offset), project row | at least 4 | extracted, 30 samples | 5.59 | 4.98 | 6.06 |
+| Stage 2 trim range (sigma of the offset left after stage 1), project row | at least 4 | extracted, 30 samples | 5.92 | 5.07 | 6.91 |
+| Power, test mode off (mW) | at most 13 at tt | extracted | 11.4 | 7.5 | 16.8 |
+| Power with en low (mW), project row | at most 0.7 at tt | extracted | 0.56 | 0.42 | 0.75 |
+| Wake settling to 1 mV after en rises (ns), 10 mismatch samples, project row | at most 15 | extracted | 12.2 | 13.4 | 10.9 |
+| Pulse errors in en windows, project row | 0 | extracted | 0 | 0 | 0 |
 | Pulse reception errors | 0 | extracted | 0 | 0 | 0 |
 | Whole circuit with logic, errors | 0 at tt | extracted | 0 | | |
-| TIA loop phase margin (deg) | at least 45 | extracted | 83.6 | 83.8 | 83.6 |
+| TIA loop phase margin (deg) | at least 45 | extracted | 81.9 | 81.8 | 82.2 |
 | Bias start-up, settled within 2% after the ramp (us) | at most 2 | extracted | 0 | 0 | 0 |
-| Model gain error (dB) | at most 1 | model | 0.03 | 0.02 | 0.04 |
-| Model bandwidth (MHz), project row | at least 350 | model | 765 | 679 | 884 |
-| Core gain at code 7 (dB), core row | at least 16 | extracted core alone | 20.7 | 19.6 | 20.9 |
-| Core bandwidth (MHz), core row | at least 500 | extracted core alone | 695 | 638 | 771 |
+| Model gain error (dB) | at most 1 | model | 0.01 | 0.01 | 0.01 |
+| Model bandwidth (MHz), project row | at least 350 | model | 674 | 597 | 778 |
+| Core gain at code 7 (dB), core row | at least 16 | extracted core alone | 18.7 | 18.3 | 18.6 |
+| Core bandwidth (MHz), core row | at least 500 | extracted core alone | 648 | 591 | 722 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | RTL in Icarus | 0, 0 | | |
-| Routing violations, setup and hold slack (ns), slow and fast with 5% derate | 0, at least 0 | routed logic | 0, 9.82, 0.16 | | |
+| Routing violations, setup and hold slack (ns), slow and fast with 5% derate | 0, at least 0 | routed logic | 0, 9.29, 0.16 | | |
 
-Power at ss_cold and ff_hot comes from `make power-corners` on the same commit, because the power row holds at tt only. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended. The receiver noise at the tester comparator is 0.80, 0.67 and 0.84 mV rms at tt, ss_cold and ff_hot. All four planted faults (the TIA feedback resistors drawn ten times long, a TIA wire load with the wrong unit prefix, two trim bits with swapped labels in the layout, and the swapped search reading cmp straight) are caught. Nothing of the specification is listed in `signoff/pending`.
+The trim range rows hold the sigma of each sample's untrimmed offset over its full-bank swing at most 0.25, which is a range of at least 4 sigma. Power at ss_cold and ff_hot comes from `make power-corners` on commit 0f18ba4, because both power rows hold at tt only. With en high for 40 ns of every microsecond the chain averages 0.99 mW at tt. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended. The receiver noise at the tester comparator is 0.62, 0.55 and 0.63 mV rms at tt, ss_cold and ff_hot, and the searches of the trim runs took 143 to 151 test clocks. All five planted faults (the TIA feedback resistors drawn ten times long, a TIA wire load with the wrong unit prefix, the TIA tail switch's gate tied to vdd, two trim bits with swapped labels in the layout, and the swapped searches reading cmp straight) are caught. Nothing of the specification is listed in `signoff/pending`.
 
 ## Use
 
@@ -63,14 +68,14 @@ Run the tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, the model bench, the logic bench and reset test, and the OpenROAD flow of the logic. `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. A whole `make check` takes 35 to 47 minutes on 8 cores.
+`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, the model bench, the logic bench and reset test, and the OpenROAD flow of the logic. `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. A whole `make check` takes about 60 minutes on 8 cores, most of it in the 120 trim runs.
 
 | Target | Does |
 |---|---|
 | `make logic` | the logic's self-checking bench and reset test in Icarus |
 | `make flow` | the stock OpenROAD flow of the logic on sky130hd into `build/flow` |
-| `make power-corners` | power with the test mode off at every corner (the power row holds at tt) |
-| `make crossed` | each block's shortest bench at eight crossed corners outside sign-off, into `doc/crossed.rst` (about 30 minutes on 8 cores) |
+| `make power-corners` | power with the test mode off, en high and low, at every corner (the power rows hold at tt) |
+| `make crossed` | each block's shortest bench at eight crossed corners outside sign-off, with the trim and mismatch samples at ss_cold_rlow, into `doc/crossed.rst` (about 55 minutes on 8 cores) |
 | `make picture` | renders `doc/core_layout.png` from the drawn core |
 
 `python3 doc/plots.py build/signoff/aegtrimchain NAME` draws the datasheet's plots and writes `doc/results.rst` from the run folders of a `signoff run`, naming the run NAME.
