@@ -184,7 +184,7 @@ Each attempt below was run at ss_cold with the same 30 seeds, with the chain's b
 4. As 1, with 0.6 mA in VGA2 into about 730 ohm, which keeps the 0.22 V drop, the VGA2 pair at l = 0.5, and the bank's unit fingers shortened from l = 5.68 to 3.79 to keep the one-eighth rule. A unit finger's gate area grows as the square of its length, and so as the square of the load, so the full bank's capacitance at the VGA2 output fell to about 0.44 of its value. Stage 2 went to 0.173, and the bandwidth rose to 705 MHz.
 5. As 4, with the TIA pair at w = 800. Its offset reaches tap1 about 14 times. Stage 1 went to 0.206, stage 2 to 0.176, and the bandwidth was 680 MHz.
 
-Attempt 5 is the design. On the schematic it gives 0.181, 0.206 and 0.164 for stage 1 and 0.150, 0.176 and 0.142 for stage 2 at tt, ss_cold and ff_hot, or 4.9 to 7.0 sigma of range. S11 is -20.3 dB and the noise figure 9.9 dB at tt. No drop was raised, so the largest trim step at ff_hot is unchanged.
+Attempt 5 is the design. On the schematic it gives 0.181, 0.206 and 0.164 for stage 1 and 0.150, 0.176 and 0.142 for stage 2 at tt, ss_cold and ff_hot, or 4.9 to 7.0 sigma of range. S11 is -20.3 dB and the noise figure 9.9 dB at tt. No drop was raised, but the larger BUF pair raised the BUF's gain, so stage 2's range at the BUF output is about 15% larger at ff_hot (34 to 39 mV on the extracted core, against 27 to 36 mV on the release 0.3 schematic), and so is its step. The worst residual at ff_hot rose from 1.23 to 1.96 mV in the sign-off run of commit 0f18ba4, inside the 3 mV row.
 
 Missing term of the offset model
 --------------------------------

@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 22
      - At ss_cold_rlow a triode finger does not follow the low resistor corner, so both ranges shrink to about three quarters. Widening a range through the drop alone takes the ff_hot step to about 2 mV, and a truncating search keeps almost a whole step.
      - Puts residual_offset and bandwidth at risk
-     - No drop was raised, so the largest step stays as it was. The residual is budgeted with a whole stage-2 step.
+     - No drop was raised. The larger BUF pair raised the BUF's gain, so the stage-2 range and step at the BUF output grew by about 15% at ff_hot, and the worst residual there rose from 1.23 to 1.96 mV, inside the 3 mV row. The residual is budgeted with a whole stage-2 step.
      - ``trim`` at every corner; ``make crossed``
    * - 23
      - A wake bench with a pulse in every window measures the pulse, not the wake. On untrimmed mismatch seeds a 4 mV pulse is misread on a few seeds in a hundred for reasons unrelated to wake.
