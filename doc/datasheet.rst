@@ -78,7 +78,7 @@ Power-down for duty-cycled reception
 
 A ranging receiver at 1 Mpulse/s needs the chain for about 40 ns of each microsecond. Hold en low between pulses, and every gain-stage tail (TIA, VGA1, VGA2 and BUF) is opened by an nfet switch in series with its drain. The bias block and the vbn line stay on, so the stages wake without waiting for the reference, and the chain then draws only the bias block and the 100 uA of ibias. The switches sit on the drain side of the tails and carry 20 to 40 mV at full current, so they add no offset or noise.
 
-While the stages are off their outputs rise to vdd, and the TIA pulls its inputs up with them through its feedback resistors. When en rises the inputs return to their common mode, and each later stage rides its driver's common mode down. Open the window about 15 ns before the pulse is expected, because the differential output settles to within 1 mV of its final value within the wake_settle limit of 15 ns at every corner. The test mode forces the stages on, whatever en is.
+While the stages are off their outputs rise to vdd, and the TIA pulls its inputs up with them through its feedback resistors. When en rises the inputs return to their common mode, and each later stage rides its driver's common mode down. Open the window about 15 ns before the pulse is expected, because the differential output settles to within 1 mV of its final value within the wake_settle limit of 15 ns at every corner (13.4 ns at worst, on a mismatch sample at ss_cold). The test mode forces the stages on, whatever en is.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The duty-cycled figure is the power with en low plus 4% of the difference, which
 .. image:: wake.png
    :alt: Chain output in three en windows with 2 mV of DC EMF at the antenna
 
-The figure shows the differential output in three windows of 40 ns, each after 60 ns with en low, with 2 mV of DC EMF at the antenna, which gives about 24 mV at the output. The small step after each falling edge of en is the tail switches' gate charge reaching the outputs.
+The figure shows the differential output in three windows of 40 ns, each after 60 ns with en low, with 2 mV of DC EMF at the antenna, which gives about 24 mV at the output. Each window opens with a short differential spike as the stages start, then an overshoot of about half the final value that settles within the wake_settle limit.
 
 Offset trim in production
 -------------------------
