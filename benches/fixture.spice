@@ -74,14 +74,14 @@ vpattern out vss pwl(
 + 159.375n -1 160.625n -1 161.375n 0) td={delay}
 .ends pattern
 
-* Unit PAM pattern in en windows, eight pulses 100 ns apart, 2 ns at half height with 750 ps edges.
-* Each leading edge is at half height 15 ns after its window opens, the first window at delay.
+* Unit pulses of alternating sign in en windows, eight pulses 100 ns apart, 2 ns at half height with
+* 750 ps edges. Each leading edge is at half height 15 ns after its window opens, the first window at delay.
 .subckt window_pattern out vss delay=0
 vpattern out vss pwl(
 + 0 0 14.625n 0 15.375n 1 16.625n 1 17.375n 0 114.625n 0
-+ 115.375n -1 116.625n -1 117.375n 0 214.625n 0 215.375n -1 216.625n -1
-+ 217.375n 0 314.625n 0 315.375n 1 316.625n 1 317.375n 0 414.625n 0
-+ 415.375n -1 416.625n -1 417.375n 0 514.625n 0 515.375n 1 516.625n 1
++ 115.375n -1 116.625n -1 117.375n 0 214.625n 0 215.375n 1 216.625n 1
++ 217.375n 0 314.625n 0 315.375n -1 316.625n -1 317.375n 0 414.625n 0
++ 415.375n 1 416.625n 1 417.375n 0 514.625n 0 515.375n -1 516.625n -1
 + 517.375n 0 614.625n 0 615.375n 1 616.625n 1 617.375n 0 714.625n 0
 + 715.375n -1 716.625n -1 717.375n 0) td={delay}
 .ends window_pattern

@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vslicer vslicer 0 {vdd}
 iibias vdd ibias 100u
 
-* 2.5 mV of planted DC offset plus 2 mV PAM pulses in en windows once the trim is over
+* 2.5 mV of planted DC offset plus 2 mV pulses in en windows once the trim is over
 xpattern pat 0 window_pattern delay={start}
 vplanted offset 0 2.5m
 edrive drive offset pat 0 2m

@@ -14,11 +14,7 @@ ven endrive 0 pulse(0 {vdd} 59.9n 200p 200p 39.8n 100n)
 ren endrive en 50
 
 * one pulse a window, alternating sign, leading edge at half height 15 ns after en rises
-vpattern pat 0 pwl(
-+ 0 0 74.625n 0 75.375n 1 76.625n 1 77.375n 0
-+ 174.625n 0 175.375n -1 176.625n -1 177.375n 0
-+ 274.625n 0 275.375n 1 276.625n 1 277.375n 0
-+ 374.625n 0 375.375n -1 376.625n -1 377.375n 0)
+xpattern pat 0 window_pattern delay=60n
 
 * planted DC plus the pulses scaled to the EMF peak
 vplanted offset 0 {planted}

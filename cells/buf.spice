@@ -2,7 +2,7 @@
 .subckt buf vdd vss inp inn outp outn vbn en
 
 * input pair
-xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=5.22 as=5.22 pd=37.7 ps=37.7 ; four times the first pair's area, half its offset at tap2
+xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=5.22 as=5.22 pd=37.7 ps=37.7 ; 7.2 um2 a device for offset at tap2, l=0.3 because the kit's mismatch at l=0.15 is a third above its matching constant
 xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=5.22 as=5.22 pd=37.7 ps=37.7
 
 * tail and its enable

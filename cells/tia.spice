@@ -2,7 +2,7 @@
 .subckt tia vdd vss inp inn outp outn vbn fbp fbn en
 
 * input pair
-xm1 outp inn tail vss sky130_fd_pr__nfet_01v8 w=800 l=0.2 nf=80 ad=119 as=119 pd=844 ps=844 $ l=0.2 for flicker noise and ro, w=800 because its offset reaches tap1 about 14 times
+xm1 outp inn tail vss sky130_fd_pr__nfet_01v8 w=800 l=0.2 nf=80 ad=119 as=119 pd=844 ps=844 $ l=0.2 for flicker noise and ro, w=800 because this pair gives the largest share of the tap1 offset
 xm2 outn inp tail vss sky130_fd_pr__nfet_01v8 w=800 l=0.2 nf=80 ad=119 as=119 pd=844 ps=844
 
 * tail and its enable

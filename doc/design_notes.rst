@@ -223,3 +223,11 @@ One trim run at tt with the extracted core took 141 s in that run, with eight ru
 
 The ``.ci/run`` of commit 0f18ba4 on a clean clone with an empty HOME passed in 3519 s (59 minutes) on 8 cores, against the 30 minutes aimed at and 34 to 47 minutes for release 0.3. The specification rows took 3292 s of it. The trim transient is a fifth shorter than before, but the release adds the mismatch bench (90 samples), the wake bench (33 runs) and the planted power-down fault, and no row lost seeds or corners. The aim is still missed, and the 120 trim runs remain the largest share.
 
+Mismatch bench and crossed tables
+---------------------------------
+
+- The first mismatch deck kept its trim words and results in vectors across ``op`` runs, but each ``op`` opens a new plot, so the next step found no vector, and a comparison written with ``>`` inside ``let`` was read as an output redirection. The deck now passes results between steps as variables and compares with ``gt``.
+- ``make crossed`` first ran every block bench with ``--samples 2`` so that the wake bench would draw two samples, but sign-off then drew mismatch samples for every bench in that call. The run was stopped, and the wake bench now runs in a call of its own.
+- The crossed and datasheet tables read a statistic row's corner from the first word of its place, which is "tt," for "tt, sigma of 30 samples". The corner is now read with the comma taken out, with a test.
+- The first coverage table took the shares' population sigma, which gave 4.17 sigma at ss_cold_rlow where sign-off's sample sigma gives 4.10. The tables use the sample sigma.
+
