@@ -221,7 +221,7 @@ With the early stage-2 decision, the 3-cycle waits and stage 1 searched twice, d
 
 One trim run at tt with the extracted core took 141 s in that run, with eight runs sharing the machine. Every test clock still forces its breakpoints, about 48 time points a clock, so the run time follows the transient's length.
 
-The ``.ci/run`` of commit 0f18ba4 on a clean clone with an empty HOME passed in 3519 s (59 minutes) on 8 cores, against the 30 minutes aimed at and 34 to 47 minutes for release 0.3. The specification rows took 3292 s of it. The trim transient is a fifth shorter than before, but the release adds the mismatch bench (90 samples), the wake bench (33 runs) and the planted power-down fault, and no row lost seeds or corners. The aim is still missed, and the 120 trim runs remain the largest share.
+The ``.ci/run`` of commit 0f18ba4 on a clean clone with an empty HOME passed in 3519 s (59 minutes) on 8 cores, against the 30 minutes aimed at and 34 to 47 minutes for release 0.3. The specification rows took 3292 s of it. The trim transient is a fifth shorter than before, but the release adds the mismatch bench (90 samples), the wake bench (33 runs) and the planted power-down fault, and no row lost seeds or corners. The aim is still missed, and the 120 trim runs remain the largest share. A second ``.ci/run`` on a clean clone, of commit 4980d2d (one shared bench pattern and documents later), passed in 3013 s (50 minutes).
 
 Mismatch bench and crossed tables
 ---------------------------------
