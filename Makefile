@@ -2,15 +2,16 @@
 
 CONFIG := signoff/aegtrimchain.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac s11 noise stb startup power wake pulse mismatch trim system
+BENCHES := ac s11 noise stb startup power wake wake_pulse pulse mismatch trim system
+SAMPLED := trim wake mismatch
 COSIM := build/cosim/trim_cosim.so
 LAYOUT := build/layout/core.gds
 CROSSED := $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('corners/crossed.toml', 'rb'))['corner']))")
-BLOCK_BENCHES := s11 stb ac startup power pulse noise
+BLOCK_BENCHES := s11 stb ac startup power pulse wake_pulse noise
 # Crossing with the largest trim codes in the two-sample run
 CROSSED_TRIM := ss_cold_rlow
 
-.PHONY: all cosim layout picture lint test flow logic power-corners crossed signoff typical check clean
+.PHONY: all cosim layout picture lint test flow logic power-corners crossed drift signoff typical check clean
 
 all: cosim
 
@@ -53,8 +54,12 @@ signoff: cosim layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Run every bench at the typical corner and print its figures
+# signoff sim draws no fewer than two samples, so the trim and wake rows take two seeds here. The
+# trim coverage rows judge a sigma, which two seeds can't give, and their 30 DC runs take a minute.
 typical: cosim layout
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	signoff sim $(CONFIG) $(filter-out $(SAMPLED),$(BENCHES)) --corner tt
+	signoff sim $(CONFIG) $(filter-out mismatch,$(SAMPLED)) --corner tt --samples 2
+	signoff sim $(CONFIG) mismatch --corner tt
 
 # Power at every corner, which sign-off holds at tt only
 power-corners: cosim layout
@@ -70,6 +75,13 @@ crossed: cosim layout
 	-signoff sim corners/crossed.toml trim --corner $(CROSSED_TRIM) --samples 10 --out build/crossed/samples
 	-signoff sim corners/crossed.toml mismatch --corner $(CROSSED_TRIM) --out build/crossed/mismatch
 	python3 doc/crossed.py build/crossed "make crossed on commit $$(git rev-parse --short HEAD)"
+
+# Offset at -40, 27 and 85 C with the codes of one trim at 27 C, outside sign-off, into
+# doc/drift.rst. A seed over the limit must reach the table, so make goes on past
+# signoff's exit status.
+drift: cosim layout
+	-signoff sim corners/drift.toml drift --corner tt --samples 10 --out build/drift
+	python3 doc/drift.py build/drift "make drift on commit $$(git rev-parse --short HEAD)"
 
 check: lint cosim test signoff
 

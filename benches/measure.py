@@ -364,8 +364,8 @@ def measure_pulse(folder):
 
 # Trim search
 
-# The pad buffer alone gives about 0.05 mV at obsp - obsn, the chain in test mode 0.6 to 0.9 mV
-TRIM_NOISE_LEAST = 0.3e-3
+# Test-mode noise over the noise with every stage off, which leaves the pad buffer alone
+TRIM_NOISE_RATIO = 3.0
 
 TRIM_COLUMNS = ["time", "supply", "test", "done", "swapped", "out", "obs", "trace", "stage1"]
 
@@ -441,12 +441,19 @@ def search_codes(table, supply):
 
 
 def trim_noise(path):
-    """Comparator noise from the trim deck's own noise run, which must have seen the chain in test mode."""
+    """Comparator noise from the trim deck's own noise run, which must have seen the chain in test mode.
+
+    The deck integrates the noise twice, in test mode and with every stage off. A run whose stages
+    were left off at DC gives about the second figure in both.
+    """
     noise = observed_noise(path)
-    if noise < TRIM_NOISE_LEAST:
-        raise MeasureError(f"comparator noise of {noise * 1e3:.3g} mV rms is below {TRIM_NOISE_LEAST * 1e3:g} mV, "
-                           "so the noise run did not see the chain in test mode")
-    return noise
+    floor = float(read_table(path, ["floor"], least_rows=1)["floor"][-1])
+    if not floor > 0:
+        raise MeasureError(f"{path}: noise floor of {floor:g} V rms is not plausible")
+    if noise < TRIM_NOISE_RATIO * floor:
+        raise MeasureError(f"comparator noise of {noise * 1e3:.3g} mV rms is less than {TRIM_NOISE_RATIO:g} times "
+                           f"the {floor * 1e3:.3g} mV with the stages off, so the noise run did not see the chain in test mode")
+    return noise, floor
 
 
 def measure_trim(folder):
@@ -455,7 +462,9 @@ def measure_trim(folder):
     supply = float(table["supply"][-1])
     before, after, pad, done = trim_figures(table, supply)
     (code1_straight, code1_swapped), (straight, swapped) = search_codes(table, supply)
-    emit("noise_rms_mv", trim_noise(folder / "trim_noise.txt") * 1e3)
+    noise, floor = trim_noise(folder / "trim_noise.txt")
+    emit("noise_rms_mv", noise * 1e3)
+    emit("noise_floor_mv", floor * 1e3)
     emit("code1_straight", code1_straight)
     emit("code1_swapped", code1_swapped)
     emit("code1", signed_code(code_value(table, "c1_", supply)))
@@ -470,6 +479,7 @@ def measure_trim(folder):
     emit("padbuf_offset_mv", pad * 1e3)
     emit("residual_signed_mv", after * 1e3)
     emit("residual_offset_mv", abs(after) * 1e3)
+    return after
 
 
 def nulling_share(levels):
@@ -502,11 +512,62 @@ def measure_mismatch(folder):
     emit("stage2_share", share2)
 
 
+# Offset over temperature after one trim at 27 C
+
+DRIFT_TEMPS = {-40: "m40", 27: "27", 85: "85"}
+
+# The residual and the 27 C offset are the same trimmed part settled at the same codes, one
+# read late in the search transient and one from an operating point, so they must agree closely.
+DRIFT_AGREEMENT = 0.1e-3
+
+# A temperature that failed to reach the operating point leaves the bias diode where it was
+DRIFT_BIAS_STEP = 5e-3
+
+
+def drift_offsets(path, codes):
+    """Offset at each temperature of DRIFT_TEMPS, with the codes that the search found."""
+    table = read_table(path, ["temp", "offset", "code1", "code2", "bias"], least_rows=1)
+    temps = [int(round(temp)) for temp in table["temp"]]
+    missing = [temp for temp in DRIFT_TEMPS if temp not in temps]
+    if missing or len(temps) != len(DRIFT_TEMPS):
+        raise MeasureError(f"{path}: temperatures {temps}, {sorted(DRIFT_TEMPS)} expected")
+    for stage, code in enumerate(codes, start=1):
+        held = set(table[f"code{stage}"].astype(int))
+        if held != {code}:
+            raise MeasureError(f"{path}: code{stage} held at {sorted(held)}, the search found {code}")
+    bias = dict(zip(temps, table["bias"]))
+    for temp in (-40, 85):
+        if abs(bias[temp] - bias[27]) < DRIFT_BIAS_STEP:
+            raise MeasureError(f"{path}: bias unchanged at {temp} C, so the temperature did not take effect")
+    return dict(zip(temps, (float(offset) for offset in table["offset"])))
+
+
+def measure_drift(folder):
+    residual = measure_trim(folder)
+    bits = [f"c{stage}_{bit}" for stage in (1, 2) for bit in range(6)]
+    trim = read_table(folder / "trim.txt", ["supply"] + bits)
+    supply = float(trim["supply"][-1])
+    codes = [code_value(trim, f"c{stage}_", supply) for stage in (1, 2)]
+    offsets = drift_offsets(folder / "drift.txt", codes)
+
+    if abs(offsets[27] - residual) > DRIFT_AGREEMENT:
+        raise MeasureError(f"offset of {offsets[27] * 1e3:.3f} mV at 27 C against a residual of "
+                           f"{residual * 1e3:.3f} mV after the search")
+    for temp, label in DRIFT_TEMPS.items():
+        emit(f"offset_{label}_mv", offsets[temp] * 1e3)
+    emit("drift_offset_mv", max(abs(offset) for offset in offsets.values()) * 1e3)
+
+
 # Wake from power-down
 
 WAKE_BAND = 1e-3
 FINAL_SPAN = 10e-9
 FALL_GUARD = 0.5e-9
+PULSE_WINDOWS = 4
+
+# The second window and every later one wake from the same 60 ns off, so two windows
+# cover both the wake from the operating point and the wake in steady duty cycling.
+WAKE_WINDOWS = 2
 
 
 def enable_windows(time, enable, supply, guard=FALL_GUARD):
@@ -567,21 +628,24 @@ def measure_wake(folder):
     table = read_table(folder / "wake_settle.txt", ["time", "supply", "enable", "out"])
     supply = float(table["supply"][-1])
     windows = enable_windows(table["time"], table["enable"], supply)
-    if len(windows) < 3:
-        raise MeasureError(f"{len(windows)} whole en windows, at least 3 expected")
+    if len(windows) < WAKE_WINDOWS:
+        raise MeasureError(f"{len(windows)} whole en windows, at least {WAKE_WINDOWS} expected")
     results = [wake_settling(table["time"], table["out"], rise, stop) for rise, stop in windows]
-
-    pulses = read_table(folder / "wake_pulse.txt", ["time", "supply", "enable", "pat", "clk", "dp", "dn"])
-    supply = float(pulses["supply"][-1])
-    count = pulse_windows(pulses, supply)
-    if count < 4:
-        raise MeasureError(f"{count} pulse windows, at least 4 expected")
-    errors, _ = count_errors(pulses, supply)
 
     emit("windows", len(windows))
     emit("final_mv", min(abs(final) for _, final in results) * 1e3)
-    emit("pulses", count)
     emit("settle_ns", max(delay for delay, _ in results) * 1e9)
+
+
+def measure_wake_pulse(folder):
+    table = read_table(folder / "wake_pulse.txt", ["time", "supply", "enable", "pat", "clk", "dp", "dn"])
+    supply = float(table["supply"][-1])
+    count = pulse_windows(table, supply)
+    if count < PULSE_WINDOWS:
+        raise MeasureError(f"{count} pulse windows, at least {PULSE_WINDOWS} expected")
+    errors, _ = count_errors(table, supply)
+
+    emit("pulses", count)
     emit("errors", errors)
 
 
@@ -620,8 +684,10 @@ MEASURES = {
     "pulse": measure_pulse,
     "mismatch": measure_mismatch,
     "trim": measure_trim,
+    "drift": measure_drift,
     "system": measure_system,
     "wake": measure_wake,
+    "wake_pulse": measure_wake_pulse,
 }
 
 

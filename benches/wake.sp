@@ -2,59 +2,24 @@
 .include fixture.spice
 .include ../cells/core.spice
 .include ../cells/chain.spice
+.include wake_circuit.spice
 .param gain1=7 gain2=7 code1=0 code2=0
 .param planted=2m amplitude=0 clocked=0 lag=0.5n
 
-vdd vdd 0 {vdd}
-vslicer vslicer 0 {vdd}
-iibias vdd ibias 100u
-
-* en low 60 ns then high 40 ns, with the 200 ps edges of a logic output
-ven endrive 0 pulse(0 {vdd} 59.9n 200p 200p 39.8n 100n)
-ren endrive en 50
-
-* one pulse a window, alternating sign, leading edge at half height 15 ns after en rises
-xpattern pat 0 window_pattern delay=60n
-
-* planted DC plus the pulses scaled to the EMF peak
-vplanted offset 0 {planted}
-edrive drive offset pat 0 {amplitude}
-xantenna drive inp inn 0 antenna
-
-* slicer clock, one rising edge a window after the chain delay
-vclock clkdrive 0 pulse(0 {vdd*clocked} {76n + lag} 100p 100p 5n 100n)
-rclock clkdrive clk 50
-
-xrx vdd 0 vslicer ibias inp inn outp outn obsp obsn clk dp dn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap en rx
-xlevels vdd 0 g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap levels
-
+* Two windows suffice. The first wakes from the operating point with en low, and every later
+* one from a settled window and 60 ns off, so the third repeats the second, the slowest.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd en outp outn pat clk dp dn
+save vdd en outp outn
 
-* Settle in three windows with the planted EMF, no pulse and the slicer idle
-tran 20p 302n 0 0.1n
+* Settle with the planted EMF, no pulse and the slicer idle
+* A 0.2 ns step reads within 0.003 ns of a 0.1 ns step, where 0.5 ns reads up to 0.03 ns short.
+tran 100p 202n 0 0.2n
 let supply = v(vdd)
 let enable = v(en)
 let out = v(outp) - v(outn)
 wrdata wake_settle.txt supply enable out
-
-* Decide four pulses on the matched chain, one a window
-alterparam planted = 0
-alterparam amplitude = 4m
-alterparam clocked = 1
-reset
-tran 20p 382n 0 0.1n
-let supply = v(vdd)
-let enable = v(en)
-let pat = v(pat)
-let clk = v(clk)
-let dp = v(dp)
-let dn = v(dn)
-wrdata wake_pulse.txt supply enable pat clk dp dn
 .endc
 .end

@@ -19,12 +19,22 @@ xmcnn tracen swap followp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 
 * follow the trace
 * The follower gates draw no DC current, so the crossbar's on-resistance adds no offset.
-xmfp vdd followp obsp vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=32 ad=29.6 as=29.6 pd=214 ps=214 $ 96 um^2 sets 0.49 mV pair sigma, short l leaves sink headroom
-xmfn vdd follown obsn vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=32 ad=29.6 as=29.6 pd=214 ps=214 $ 96 um^2 sets 0.49 mV pair sigma, short l leaves sink headroom
+xmfp vdd followp sourcep vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=32 ad=29.6 as=29.6 pd=214 ps=214 $ 96 um^2 sets 0.49 mV pair sigma, short l leaves sink headroom
+xmfn vdd follown sourcen vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=32 ad=29.6 as=29.6 pd=214 ps=214 $ 96 um^2 sets 0.49 mV pair sigma, short l leaves sink headroom
 
 * mirror vbi into the sinks
-xmsp obsp sinkg vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=4 ad=10.9 as=10.9 pd=76.7 ps=76.7 $ 4x the vbi diode, 0.4 mA, 250 um^2
-xmsn obsn sinkg vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=4 ad=10.9 as=10.9 pd=76.7 ps=76.7 $ 4x the vbi diode, 0.4 mA, 250 um^2
+xmsp sourcep sinkg vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=4 ad=10.9 as=10.9 pd=76.7 ps=76.7 $ 4x the vbi diode, 0.4 mA, 250 um^2
+xmsn sourcen sinkg vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=4 ad=10.9 as=10.9 pd=76.7 ps=76.7 $ 4x the vbi diode, 0.4 mA, 250 um^2
+
+* filter the observed noise
+* The tester decides once a test clock, so a pole near 50 MHz with the 5 pF of pad and probe takes
+* about a third off the chain noise at its comparator. It must settle a trial within one test clock,
+* and the flicker noise below 10 MHz passes anyway, so a lower pole gains little. The sinks sit ahead
+* of the resistors, and the pads draw no DC current, so the filter adds no offset.
+xrfp sourcep obsp vss sky130_fd_pr__res_high_po w=2.85 l=0.8 $ about 230 ohm, with 1/gm of the follower about 3 ns into 9 pF
+xrfn sourcen obsn vss sky130_fd_pr__res_high_po w=2.85 l=0.8
+xmcp vss obsp vss vss sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=17.4 as=17.4 pd=124 ps=124 $ 4 pF of gate, inverted at the 0.8 to 1.1 V output level
+xmcn vss obsn vss vss sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=17.4 as=17.4 pd=124 ps=124 $ keeps the pole on chip with a lighter probe
 
 * gate the sinks
 * Switch the sink gates rather than the sink sources, because a series switch would add its own mismatch to the sink current.
@@ -39,6 +49,8 @@ xmtn tracen enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.
 * add wire loads
 cwobsp obsp vss 10f
 cwobsn obsn vss 10f
+cwsourcep sourcep vss 5f
+cwsourcen sourcen vss 5f
 cwsinkg sinkg vss 5f
 cwenb enb vss 3f
 cwswapb swapb vss 3f

@@ -162,7 +162,8 @@ def plot_pulse(spec, run, out):
 # Wake from power-down
 
 def plot_wake(spec, run, out):
-    data = table(spec / "wake" / "tt" / "wake_settle.txt", ["time", "enable", "out"])
+    # Sign-off runs the wake bench on mismatch samples only, so there is no plain tt run to plot
+    data = table(spec / "wake" / "tt_sample_1" / "wake_settle.txt", ["time", "enable", "out"])
     figure, (enable_axis, out_axis) = plt.subplots(2, 1, figsize=(6, 3.8), sharex=True,
                                                    gridspec_kw={"height_ratios": [1, 3]})
     enable_axis.plot(data["time"] * 1e9, data["enable"], color="grey")
@@ -172,7 +173,7 @@ def plot_wake(spec, run, out):
     out_axis.set_ylabel("outp - outn (mV)")
     for axis in (enable_axis, out_axis):
         axis.grid(True, alpha=0.3)
-    figure.suptitle("Wake in 40 ns windows with 2 mV of DC EMF, tt, extracted core", fontsize=10)
+    figure.suptitle("Wake in 40 ns windows with 2 mV of DC EMF, tt sample 1, extracted core", fontsize=10)
     stamp(figure, run)
     figure.tight_layout()
     figure.savefig(out / "wake.png", dpi=90)

@@ -25,8 +25,12 @@ module trim_ctrl (
 
   // One cycle for the trace and pad buffer to settle, two for the cmp synchroniser
   localparam int WAIT_CYCLES = 3;
-  localparam int READ_COUNT  = 11;
+  localparam int READ_COUNT  = 3;
   localparam int MAJORITY    = READ_COUNT / 2 + 1;
+
+  // Stored counts stop one short of the majority, the totals reach it
+  localparam int COUNT_WIDTH = $clog2(MAJORITY);
+  localparam int TOTAL_WIDTH = $clog2(MAJORITY + 1);
 
   typedef enum logic [2:0] {IDLE, SIGN, TRIAL, RESULT, FINISHED} state_t;
 
@@ -36,8 +40,8 @@ module trim_ctrl (
   logic       stage;
   logic [2:0] bit_index;
   logic [1:0] wait_count;
-  logic [2:0] ones_count;
-  logic [2:0] zeros_count;
+  logic [COUNT_WIDTH-1:0] ones_count;
+  logic [COUNT_WIDTH-1:0] zeros_count;
   logic [5:0] straight_code;
 
   wire test_on = test_sync[1];
@@ -56,17 +60,17 @@ module trim_ctrl (
     end
   end
 
-  // Take one read in stage 1, and in stage 2 stop once either level holds a majority of 11
-  logic [2:0] ones_total;
-  logic [2:0] zeros_total;
-  logic       decided;
-  logic       decision;
+  // Take one read in stage 1, and in stage 2 stop once either level holds the majority
+  logic [TOTAL_WIDTH-1:0] ones_total;
+  logic [TOTAL_WIDTH-1:0] zeros_total;
+  logic                   decided;
+  logic                   decision;
 
   always_comb begin
-    ones_total  = ones_count + 3'(cmp_level);
-    zeros_total = zeros_count + 3'(!cmp_level);
-    decided     = !stage || ones_total == 3'(MAJORITY) || zeros_total == 3'(MAJORITY);
-    decision    = stage ? ones_total == 3'(MAJORITY) : cmp_level;
+    ones_total  = TOTAL_WIDTH'(ones_count) + TOTAL_WIDTH'(cmp_level);
+    zeros_total = TOTAL_WIDTH'(zeros_count) + TOTAL_WIDTH'(!cmp_level);
+    decided     = !stage || ones_total == TOTAL_WIDTH'(MAJORITY) || zeros_total == TOTAL_WIDTH'(MAJORITY);
+    decision    = stage ? ones_total == TOTAL_WIDTH'(MAJORITY) : cmp_level;
   end
 
   // Resolve the trial bit of the code under search
@@ -162,8 +166,8 @@ module trim_ctrl (
           if (wait_count != 0) begin
             wait_count <= wait_count - 1'b1;
           end else if (!decided) begin
-            ones_count  <= ones_total;
-            zeros_count <= zeros_total;
+            ones_count  <= COUNT_WIDTH'(ones_total);
+            zeros_count <= COUNT_WIDTH'(zeros_total);
           end else begin
             wait_count  <= 2'(WAIT_CYCLES - 1);
             ones_count  <= '0;

@@ -8,8 +8,8 @@ module trim_tb;
   // test_en high, and the first read of a decision falls on the third edge after the code
   // changes. Each of the four searches ends with one result edge.
   localparam int WAIT_CYCLES    = 3;
-  localparam int READ_COUNT     = 11;
-  localparam int MAJORITY       = 6;
+  localparam int READ_COUNT     = 3;
+  localparam int MAJORITY       = READ_COUNT / 2 + 1;
   localparam int START_EDGE     = 3;
   localparam int STAGE1_PART    = 6 * WAIT_CYCLES + 1;
   localparam int SHORT_DECISION = WAIT_CYCLES - 1 + MAJORITY;
@@ -45,6 +45,7 @@ module trim_tb;
   // cmp is set this long before the edge that samples it.
   localparam real BRIDGE_EDGE = 0.2;
   localparam real SAMPLE_LEAD = 0.05;
+  localparam real POLE_TAU    = 5.0;
 
   localparam int NOISE_SEEDS = 200;
   localparam int MAX_MISSES  = 64;
@@ -401,7 +402,7 @@ module trim_tb;
   // Comparator levels that a scripted case presents, read by read
   bit          scripted = 1'b0;
   logic [5:0]  stage1_script [0:1];
-  logic [10:0] stage2_script [0:1][0:5];
+  logic [READ_COUNT-1:0] stage2_script [0:1][0:5];
 
   // Level for the sample taken on the next edge, which the controller reads two edges later
   function automatic logic scripted_level();
@@ -538,12 +539,14 @@ module trim_tb;
   endtask
 
   // Settling speeds from fast to slow. Speed 2 settles a 16-step trial to 0.1 mV in about 8 ns.
+  // Speed 4 is the pad buffer with its pole near 30 MHz, which sets the time constant.
   task automatic set_speed(input int speed);
     case (speed)
       0: begin settle_tau = 0.5; comparator_delay = 0.5; end
       1: begin settle_tau = 1.0; comparator_delay = 1.5; end
       2: begin settle_tau = 1.6; comparator_delay = 2.5; end
-      default: begin settle_tau = 2.2; comparator_delay = 4.0; end
+      3: begin settle_tau = 2.2; comparator_delay = 4.0; end
+      default: begin settle_tau = POLE_TAU; comparator_delay = 4.0; end
     endcase
   endtask
 
@@ -744,7 +747,7 @@ module trim_tb;
         for (int second = 0; second < 5; second++)
           for (int pair = 0; pair < 4; pair++) begin
             set_plant(corners[corner], tap1_offsets[first], tap2_offsets[second], pads[pair], comparators[pair],
-                      index % 4, (index / 4) % 2);
+                      index % 5, (index / 4) % 2);
             plant_case($sformatf("offset_%s_tap1%s_tap2%s_pad%s_comparator%s", corners[corner],
                                  millivolts(tap1_offsets[first]), millivolts(tap2_offsets[second]),
                                  millivolts(pads[pair]), millivolts(comparators[pair])), 1'b1);
@@ -1016,7 +1019,12 @@ module trim_tb;
   // The stage enable against en, test mode and reset
   bit toggling = 1'b0;
 
-  always #7.3 if (toggling) en = ~en;
+  // Toggle 50 ps off the 1 ns grid. A toggle on the instant of an output check races
+  // stage_en's update and reads as a mismatch.
+  initial begin
+    #0.05;
+    forever #7.3 if (toggling) en = ~en;
+  end
 
   task automatic stage_enable_cases();
     codes_t found, full;
@@ -1093,8 +1101,8 @@ module trim_tb;
     return code;
   endfunction
 
-  // Reads until one level has 6 of them
-  function automatic int reads_needed(input logic [10:0] pattern);
+  // Reads until one level holds the majority
+  function automatic int reads_needed(input logic [READ_COUNT-1:0] pattern);
     int ones, zeros;
     ones = 0;
     zeros = 0;
@@ -1107,14 +1115,14 @@ module trim_tb;
   endfunction
 
   // Comparator driven read by read. Stage-1 levels give one read a decision (sign first).
-  // Each stage-2 decision has 11 levels, first read in the top bit, and its expected value is
-  // the majority of all 11, so the early decision must agree with the full count.
+  // Each stage-2 decision has READ_COUNT levels, first read in the top bit, and its expected
+  // value is the majority of all of them, so the early decision must agree with the full count.
   task automatic majority_case(input string name, input logic [5:0] levels1_straight,
-                               input logic [5:0] levels1_swapped, input logic [65:0] patterns2_straight,
-                               input logic [65:0] patterns2_swapped);
+                               input logic [5:0] levels1_swapped, input logic [6*READ_COUNT-1:0] patterns2_straight,
+                               input logic [6*READ_COUNT-1:0] patterns2_swapped);
     logic [5:0] decisions_straight, decisions_swapped;
-    logic [65:0] patterns;
-    logic [10:0] pattern;
+    logic [6*READ_COUNT-1:0] patterns;
+    logic [READ_COUNT-1:0] pattern;
     codes_t expected, found;
     int expected_length;
 
@@ -1127,7 +1135,7 @@ module trim_tb;
       patterns = part == 0 ? patterns2_straight : patterns2_swapped;
       for (int decision = 0; decision < 6; decision++) begin
         // Count from a plain vector, because Icarus miscounts an element of a two-dimensional array
-        pattern = patterns[11 * (5 - decision) +: 11];
+        pattern = patterns[READ_COUNT * (5 - decision) +: READ_COUNT];
         stage2_script[part][decision] = pattern;
         if (part == 0) decisions_straight[5 - decision] = $countones(pattern) >= MAJORITY;
         else decisions_swapped[5 - decision] = $countones(pattern) >= MAJORITY;
@@ -1155,33 +1163,35 @@ module trim_tb;
   task automatic majority_cases();
     $display("majority cases");
 
-    // First six reads agree, the other five would all go the other way
-    majority_case("majority_first_six_agree", 6'b101101, 6'b010110,
-                  {11'b11111100000, 11'b00000011111, 11'b11111100000, 11'b11111100000, 11'b00000011111, 11'b11111100000},
-                  {11'b00000011111, 11'b00000011111, 11'b11111100000, 11'b00000011111, 11'b11111100000, 11'b11111100000});
+    // First two reads agree, the third would go the other way
+    majority_case("majority_first_two_agree", 6'b101101, 6'b010110,
+                  {3'b110, 3'b001, 3'b110, 3'b110, 3'b001, 3'b110},
+                  {3'b001, 3'b001, 3'b110, 3'b001, 3'b110, 3'b110});
 
-    // Five of each in the first ten reads, so the eleventh decides
-    majority_case("majority_eleventh_read_decides", 6'b110100, 6'b001011,
-                  {11'b10101010101, 11'b01010101010, 11'b11111000001, 11'b00000111110, 11'b10011001101, 11'b01100110010},
-                  {11'b01100110010, 11'b11111000001, 11'b10101010101, 11'b00000111110, 11'b01010101010, 11'b10011001101});
+    // One of each in the first two reads, in both orders, so the third decides either way
+    majority_case("majority_third_read_decides", 6'b110100, 6'b001011,
+                  {3'b101, 3'b010, 3'b011, 3'b100, 3'b011, 3'b010},
+                  {3'b010, 3'b011, 3'b101, 3'b100, 3'b010, 3'b101});
 
-    // Decisions on the seventh to tenth read
+    // Decisions on the second and third read in one search, all three reads alike too
     majority_case("majority_mixed_read_counts", 6'b011001, 6'b100110,
-                  {11'b11011110000, 11'b00100001111, 11'b10111011000, 11'b01000100111, 11'b11100101100, 11'b00011010011},
-                  {11'b10110111000, 11'b01001000111, 11'b11101001100, 11'b00010110011, 11'b01111010000, 11'b10000101111});
+                  {3'b110, 3'b010, 3'b101, 3'b001, 3'b011, 3'b100},
+                  {3'b101, 3'b000, 3'b110, 3'b100, 3'b001, 3'b111});
   endtask
 
   // Receiver noise at the tester comparator over fixed seeds
   task automatic noise_cases();
-    real levels [0:2];
+    real levels [0:5];
     codes_t found;
     real residual, worst, total, corner;
     int over_two, failed_before, longest, length_total, all_longest, all_total;
-    levels = '{0.65, 0.8, 1.0};
+
+    // Noise without the pad buffer pole at the fast speeds, then with it at the pole's speed
+    levels = '{0.65, 0.8, 1.0, 0.2, 0.3, 0.4};
     all_longest = 0;
     all_total = 0;
     $display("noise cases, %0d seeds at each level", NOISE_SEEDS);
-    for (int level = 0; level < 3; level++) begin
+    for (int level = 0; level < 6; level++) begin
       worst = 0.0;
       total = 0.0;
       over_two = 0;
@@ -1197,7 +1207,7 @@ module trim_tb;
         tap2_offset = clip(TAP2_SIGMA * gaussian(1'b0), 3.0 * TAP2_SIGMA);
         pad_offset = clip(PAD_SIGMA * gaussian(1'b0), PAD_LIMIT);
         comparator_offset = COMPARATOR_LIMIT * (2.0 * uniform(1'b0) - 1.0);
-        set_speed(seed % 4);
+        set_speed(level < 3 ? seed % 4 : 4);
         en = seed % 3 != 0;
         begin_case($sformatf("noise_%.2fmV_seed%0d", levels[level], seed));
         reset_controller();
@@ -1226,7 +1236,7 @@ module trim_tb;
       all_total += length_total;
     end
     $display("search length from test_en to done: %0d to %0d test clocks, %.1f on average with noise, %0d at most",
-             EARLIEST_DONE, LATEST_DONE, $itor(all_total) / (3 * NOISE_SEEDS), all_longest);
+             EARLIEST_DONE, LATEST_DONE, $itor(all_total) / (6 * NOISE_SEEDS), all_longest);
   endtask
 
   // Run every case and give the count of unlisted failures

@@ -411,11 +411,28 @@ def test_search_with_one_swap_pulse_fails():
         measure.search_codes(table, 1.8)
 
 
-def test_trim_noise_below_test_mode_level_fails(tmp_path):
-    write_table(tmp_path / "trim_noise.txt", {"index": np.array([0.0]), "rms": np.array([0.7e-3])})
-    assert measure.trim_noise(tmp_path / "trim_noise.txt") == pytest.approx(0.7e-3)
-    write_table(tmp_path / "trim_noise.txt", {"index": np.array([0.0]), "rms": np.array([0.05e-3])})
+def noise_table(path, rms, floor):
+    write_table(path, {"index": np.array([0.0]), "rms": np.array([rms]), "floor": np.array([floor])})
+
+
+def test_trim_noise_above_three_floors_passes(tmp_path):
+    noise_table(tmp_path / "trim_noise.txt", 0.2e-3, 0.05e-3)
+    assert measure.trim_noise(tmp_path / "trim_noise.txt") == pytest.approx((0.2e-3, 0.05e-3))
+
+
+@pytest.mark.parametrize("rms, floor", [(0.14e-3, 0.05e-3), (0.05e-3, 0.2e-3), (0.06e-3, 0.05e-3)])
+def test_trim_noise_near_its_floor_fails(tmp_path, rms, floor):
+    noise_table(tmp_path / "trim_noise.txt", rms, floor)
     with pytest.raises(measure.MeasureError, match="test mode"):
+        measure.trim_noise(tmp_path / "trim_noise.txt")
+
+
+def test_trim_noise_without_floor_fails(tmp_path):
+    write_table(tmp_path / "trim_noise.txt", {"index": np.array([0.0]), "rms": np.array([0.2e-3])})
+    with pytest.raises(measure.MeasureError, match="floor"):
+        measure.trim_noise(tmp_path / "trim_noise.txt")
+    noise_table(tmp_path / "trim_noise.txt", 0.2e-3, 0.0)
+    with pytest.raises(measure.MeasureError, match="floor"):
         measure.trim_noise(tmp_path / "trim_noise.txt")
 
 
@@ -453,6 +470,85 @@ def test_trim_code_read_from_bits():
 
 def test_command_line_rejects_unknown_measure():
     assert measure.main(["measure.py", "nokit"]) == 2
+
+
+# Offset over temperature after one trim
+
+DRIFT_BIAS = {-40: 0.66, 0: 0.64, 27: 0.61, 85: 0.57}
+
+
+def drift_folder(folder, offsets, residual=0.4e-3, codes=(2, 1), bias=DRIFT_BIAS):
+    """A trim run that ends at codes 2 and 1 with the residual, and a drift table in the order of offsets."""
+    time = np.arange(0, 6.2e-6, 1e-9)
+    table = trim_table(-0.02, residual, 0.0004, done_at=6.0e-6, stop=6.2e-6)
+    table.update(two_searches(time, (5, 37), (3, 35)))
+    write_table(folder / "trim.txt", table)
+    noise_table(folder / "trim_noise.txt", 0.6e-3, 0.07e-3)
+    temps = np.array(list(offsets), dtype=float)
+    write_table(folder / "drift.txt", {"temp": temps, "offset": np.array(list(offsets.values())),
+                                       "code1": np.full_like(temps, codes[0]), "code2": np.full_like(temps, codes[1]),
+                                       "bias": np.array([bias[temp] for temp in offsets])})
+
+
+def test_drift_of_known_offsets(tmp_path, capsys):
+    drift_folder(tmp_path, {27: 0.45e-3, -40: -1.3e-3, 85: 2.1e-3})
+    measure.measure_drift(tmp_path)
+    values = figures(capsys)
+    assert values["code1"] == 2
+    assert values["code2"] == 1
+    assert values["residual_offset_mv"] == pytest.approx(0.4)
+    assert values["offset_m40_mv"] == pytest.approx(-1.3)
+    assert values["offset_27_mv"] == pytest.approx(0.45)
+    assert values["offset_85_mv"] == pytest.approx(2.1)
+    assert values["drift_offset_mv"] == pytest.approx(2.1)
+
+
+@pytest.mark.parametrize("offsets", [
+    {-40: -2.5e-3, 27: 0.4e-3, 85: 1.0e-3},
+    {27: 0.4e-3, 85: 1.0e-3, -40: -2.5e-3},
+    {85: 2.5e-3, 27: 0.4e-3, -40: -1.0e-3},
+    {-40: -1.0e-3, 27: 0.4e-3, 85: 2.5e-3},
+])
+def test_drift_takes_largest_magnitude_in_any_order(tmp_path, capsys, offsets):
+    drift_folder(tmp_path, offsets)
+    measure.measure_drift(tmp_path)
+    assert figures(capsys)["drift_offset_mv"] == pytest.approx(2.5)
+
+
+def test_drift_missing_temperature_fails(tmp_path):
+    drift_folder(tmp_path, {27: 0.4e-3, 85: 1.0e-3})
+    with pytest.raises(measure.MeasureError, match="temperatures"):
+        measure.measure_drift(tmp_path)
+    drift_folder(tmp_path, {27: 0.4e-3, 85: 1.0e-3, 0: 1.0e-3})
+    with pytest.raises(measure.MeasureError, match="temperatures"):
+        measure.measure_drift(tmp_path)
+
+
+def test_drift_missing_or_garbled_table_fails(tmp_path):
+    drift_folder(tmp_path, {27: 0.4e-3, -40: -1.3e-3, 85: 2.1e-3})
+    lines = (tmp_path / "drift.txt").read_text().splitlines()
+    lines[2] = lines[2].replace("e", "x", 1)
+    (tmp_path / "drift.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match=":3:"):
+        measure.measure_drift(tmp_path)
+    (tmp_path / "drift.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.measure_drift(tmp_path)
+
+
+def test_drift_room_offset_away_from_residual_fails(tmp_path):
+    drift_folder(tmp_path, {27: 0.55e-3, -40: -1.3e-3, 85: 2.1e-3})
+    with pytest.raises(measure.MeasureError, match="residual"):
+        measure.measure_drift(tmp_path)
+
+
+def test_drift_with_other_codes_or_one_temperature_fails(tmp_path):
+    drift_folder(tmp_path, {27: 0.4e-3, -40: -1.3e-3, 85: 2.1e-3}, codes=(2, 33))
+    with pytest.raises(measure.MeasureError, match="code2"):
+        measure.measure_drift(tmp_path)
+    drift_folder(tmp_path, {27: 0.4e-3, -40: -1.3e-3, 85: 2.1e-3}, bias={-40: 0.61, 27: 0.61, 85: 0.57})
+    with pytest.raises(measure.MeasureError, match="did not take effect"):
+        measure.measure_drift(tmp_path)
 
 
 # Whole circuit
@@ -521,9 +617,14 @@ def wake_pulse_table(signs, decisions, supply=1.8):
     return table
 
 
-def wake_files(folder, constants, signs=(1, -1, 1, -1), decisions=(1, -1, 1, -1)):
+def wake_files(folder, constants):
     write_table(folder / "wake_settle.txt", wake_settle_table(constants))
-    write_table(folder / "wake_pulse.txt", wake_pulse_table(signs, decisions))
+
+
+def wake_pulse_file(folder, signs=(1, -1, 1, -1), decisions=(1, -1, 1, -1)):
+    table = wake_pulse_table(signs, decisions)
+    write_table(folder / "wake_pulse.txt", table)
+    return table
 
 
 def test_wake_settling_of_exponential():
@@ -543,21 +644,21 @@ def test_wake_settling_tracks_time_constant():
     assert delays[1] / delays[0] == pytest.approx(2.0, rel=0.02)
 
 
-@pytest.mark.parametrize("constants", [(2e-9, 2e-9, 4e-9), (4e-9, 2e-9, 2e-9)])
+@pytest.mark.parametrize("constants", [(2e-9, 4e-9), (4e-9, 2e-9), (2e-9, 2e-9, 4e-9)])
 def test_wake_takes_worst_window(tmp_path, capsys, constants):
     wake_files(tmp_path, constants)
     measure.measure_wake(tmp_path)
     values = figures(capsys)
-    assert values["windows"] == 3
+    assert values["windows"] == len(constants)
     assert values["settle_ns"] == pytest.approx(4 * math.log(25), rel=0.01)
-    assert values["errors"] == 0
+    assert values["final_mv"] == pytest.approx(25, rel=1e-3)
+    assert "errors" not in values
 
 
 def test_wake_output_that_never_leaves_band_fails(tmp_path):
-    table = wake_settle_table([2e-9, 2e-9, 2e-9])
+    table = wake_settle_table([2e-9, 2e-9])
     table["out"] = np.full_like(table["time"], 0.025)
     write_table(tmp_path / "wake_settle.txt", table)
-    write_table(tmp_path / "wake_pulse.txt", wake_pulse_table([1, -1, 1, -1], [1, -1, 1, -1]))
     with pytest.raises(measure.MeasureError, match="never leaves"):
         measure.measure_wake(tmp_path)
 
@@ -570,18 +671,17 @@ def test_wake_output_that_never_enters_band_fails():
         measure.wake_settling(table["time"], ramp, rise, stop)
 
 
-def test_wake_needs_three_windows(tmp_path):
-    wake_files(tmp_path, [2e-9, 2e-9])
-    with pytest.raises(measure.MeasureError, match="at least 3"):
+def test_wake_needs_two_windows(tmp_path):
+    wake_files(tmp_path, [2e-9])
+    with pytest.raises(measure.MeasureError, match="at least 2"):
         measure.measure_wake(tmp_path)
 
 
 def test_wake_missing_or_garbled_table_fails(tmp_path):
-    wake_files(tmp_path, [2e-9, 2e-9, 2e-9])
-    (tmp_path / "wake_pulse.txt").unlink()
+    wake_pulse_file(tmp_path)
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.measure_wake(tmp_path)
-    wake_files(tmp_path, [2e-9, 2e-9, 2e-9])
+    wake_files(tmp_path, [2e-9, 2e-9])
     lines = (tmp_path / "wake_settle.txt").read_text().splitlines()
     lines[5] = lines[5].split()[0]
     (tmp_path / "wake_settle.txt").write_text("\n".join(lines) + "\n")
@@ -589,29 +689,57 @@ def test_wake_missing_or_garbled_table_fails(tmp_path):
         measure.measure_wake(tmp_path)
 
 
+def test_wake_pulse_of_matched_decisions(tmp_path, capsys, monkeypatch):
+    wake_pulse_file(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "wake_pulse"]) == 0
+    assert figures(capsys) == {"pulses": 4, "errors": 0}
+
+
 def test_wake_pulse_errors_counted(tmp_path, capsys):
-    wake_files(tmp_path, [2e-9, 2e-9, 2e-9], signs=(1, -1, 1, -1), decisions=(1, 1, 1, -1))
-    measure.measure_wake(tmp_path)
+    wake_pulse_file(tmp_path, decisions=(1, 1, 1, -1))
+    measure.measure_wake_pulse(tmp_path)
     values = figures(capsys)
     assert values["pulses"] == 4
     assert values["errors"] == 1
 
 
 def test_wake_missing_decision_is_an_error(tmp_path, capsys):
-    wake_files(tmp_path, [2e-9, 2e-9, 2e-9])
     table = wake_pulse_table([1, -1, 1, -1], [1, -1, 1, -1])
     late = table["time"] > 95e-9
     table["dp"][late] = 0.0
     table["dn"][late] = 0.0
     write_table(tmp_path / "wake_pulse.txt", table)
-    measure.measure_wake(tmp_path)
+    measure.measure_wake_pulse(tmp_path)
     assert figures(capsys)["errors"] == 2
 
 
+def test_wake_pulse_needs_four_windows(tmp_path):
+    wake_pulse_file(tmp_path, signs=(1, -1, 1), decisions=(1, -1, 1))
+    with pytest.raises(measure.MeasureError, match="at least 4"):
+        measure.measure_wake_pulse(tmp_path)
+
+
 def test_wake_pulse_outside_window_fails(tmp_path):
-    wake_files(tmp_path, [2e-9, 2e-9, 2e-9])
     table = wake_pulse_table([1, -1, 1, -1], [1, -1, 1, -1])
     table["enable"][table["time"] > 90e-9] = 0.0
     write_table(tmp_path / "wake_pulse.txt", table)
     with pytest.raises(measure.MeasureError, match="outside the en windows"):
-        measure.measure_wake(tmp_path)
+        measure.measure_wake_pulse(tmp_path)
+
+
+def test_wake_pulse_missing_or_garbled_table_fails(tmp_path):
+    wake_files(tmp_path, [2e-9, 2e-9])
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.measure_wake_pulse(tmp_path)
+    table = wake_pulse_table([1, -1, 1, -1], [1, -1, 1, -1])
+    del table["clk"]
+    write_table(tmp_path / "wake_pulse.txt", table)
+    with pytest.raises(measure.MeasureError, match="no column clk"):
+        measure.measure_wake_pulse(tmp_path)
+    wake_pulse_file(tmp_path)
+    lines = (tmp_path / "wake_pulse.txt").read_text().splitlines()
+    lines[7] = lines[7].replace("e", "x", 1)
+    (tmp_path / "wake_pulse.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match=":8:"):
+        measure.measure_wake_pulse(tmp_path)
