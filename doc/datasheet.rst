@@ -3,7 +3,7 @@ aegtrimchain datasheet
 
 aegtrimchain is the DC-coupled differential receive gain chain of an impulse-UWB ranging receiver on SKY130. It takes the 100 ohm differential antenna straight onto its pins, gives 27 to 28.5 dB of gain over 500 MHz or more at maximum gain, and drives the input pair of the slicer bank. An enable pin powers the gain stages down between pulses, so that a receiver at 1 Mpulse/s can run the chain for 40 ns of each microsecond for about 1 mW. There are no coupling capacitors. Each of the two gain stages carries a PMOS triode trim bank across its load resistors, and a test mode lets a production tester trim the chain's offset to within 3 mV at the slicer inputs through a pad buffer and its own comparator.
 
-The chain contains a shunt-feedback TIA that matches the antenna, two resistor-loaded variable-gain stages (VGA1, VGA2) with seven equal steps of about 1.4 dB each, a unity-gain buffer (BUF) to the slicers, pass-gate taps after VGA1 and BUF with a source-follower pad buffer, a constant-gm bias reference, and the test-mode logic. The core (VGA1, VGA2, both taps and BUF) is drawn and every figure below that involves it comes from its extracted layout. The TIA, pad buffer and bias block are schematics with estimated wire loads, and the logic is synthesisable SystemVerilog. Every figure in this datasheet comes from the sign-off run of commit 0f18ba4 (``.ci/run`` on a clean clone) unless another run is named beside it.
+The chain contains a shunt-feedback TIA that matches the antenna, two resistor-loaded variable-gain stages (VGA1, VGA2) with seven equal steps of about 1.4 dB each, a unity-gain buffer (BUF) to the slicers, pass-gate taps after VGA1 and BUF with a source-follower pad buffer, a constant-gm bias reference, and the test-mode logic. The core (VGA1, VGA2, both taps and BUF) is drawn and every figure below that involves it comes from its extracted layout. The TIA, pad buffer and bias block are schematics with estimated wire loads, and the logic is synthesisable SystemVerilog. Every figure in this datasheet comes from the sign-off run of commit 6fa6df0 (``.ci/run`` on a clean clone) unless another run is named beside it.
 
 .. image:: core_layout.png
    :alt: Drawn core, VGA1 on the left, then tap1, VGA2, BUF and tap2
@@ -78,7 +78,7 @@ Power-down for duty-cycled reception
 
 A ranging receiver at 1 Mpulse/s needs the chain for about 40 ns of each microsecond. Hold en low between pulses, and every gain-stage tail (TIA, VGA1, VGA2 and BUF) is opened by an nfet switch in series with its drain. The bias block and the vbn line stay on, so the stages wake without waiting for the reference, and the chain then draws only the bias block and the 100 uA of ibias. The switches sit on the drain side of the tails and carry 20 to 40 mV at full current, so they add no offset or noise.
 
-While the stages are off their outputs rise to vdd, and the TIA pulls its inputs up with them through its feedback resistors. When en rises the inputs return to their common mode, and each later stage rides its driver's common mode down. Open the window about 15 ns before the pulse is expected, because the differential output settles to within 1 mV of its final value within the wake_settle limit of 15 ns at every corner (13.4 ns at worst, on a mismatch sample at ss_cold). The test mode forces the stages on, whatever en is.
+While the stages are off their outputs rise to vdd, and the TIA pulls its inputs up with them through its feedback resistors. When en rises the inputs return to their common mode, and each later stage rides its driver's common mode down. Open the window about 15 ns before the pulse is expected, because the differential output settles to within 1 mV of its final value within the wake_settle limit of 15 ns at every corner (13.3 ns at worst, on a mismatch sample at ss_cold). The test mode forces the stages on, whatever en is.
 
 .. list-table::
    :header-rows: 1
@@ -103,24 +103,24 @@ While the stages are off their outputs rise to vdd, and the TIA pulls its inputs
 The duty-cycled figure is the power with en low plus 4% of the difference, which neglects the charge of each wake. The power rows hold at tt, and the other corners come from ``make power-corners`` on commit 0f18ba4.
 
 .. image:: wake.png
-   :alt: Chain output in three en windows with 2 mV of DC EMF at the antenna
+   :alt: Chain output in two en windows with 2 mV of DC EMF at the antenna, mismatch sample 1
 
-The figure shows the differential output in three windows of 40 ns, each after 60 ns with en low, with 2 mV of DC EMF at the antenna, which gives about 24 mV at the output. Each window opens with a short differential spike as the stages start, then an overshoot of about half the final value that settles within the wake_settle limit.
+The figure shows the differential output of mismatch sample 1 at tt in two windows of 40 ns, each after 60 ns with en low, with 2 mV of DC EMF at the antenna. The EMF gives about 24 mV at the output, and the sample's own untrimmed offset adds to it. Each window opens with a short differential spike as the stages start, then an overshoot that settles within the wake_settle limit. The first window wakes from the operating point with en low, and every later window from a settled window and 60 ns off, so the second window stands for all later ones.
 
 Offset trim in production
 -------------------------
 
-The chain has no coupling capacitors, so its own offset reaches the slicers. Before trim it is 14 to 16 mV rms at the BUF output over the mismatch seeds, so at three sigma it is as large as the 47 mV peak that a 4 mV pulse gives at code 7. The test mode trims it once in production, and you store the two codes and restore them after every reset.
+The chain has no coupling capacitors, so its own offset reaches the slicers. Before trim it is 14 to 17 mV rms at the BUF output over the mismatch seeds, so at three sigma it is as large as the 47 mV peak that a 4 mV pulse gives at code 7. The test mode trims it once in production, and you store the two codes and restore them after every reset.
 
 Hold the gain pins at any code, apply tclk at 50 MHz and raise test_en. en may be high or low. The logic then works as follows.
 
 #. Both gains are forced to 7, the stages are enabled, the pad buffer is enabled and the tap after VGA1 is selected.
 #. The sign of code1 is taken from one read of cmp, so that the bank goes on the low side (cmp = 1 selects the n-side bank). Each magnitude bit from 4 to 0 is set, the chain is allowed to settle for 3 test clocks, and the bit is cleared again if cmp now differs from the sign decision. This is stage 1's straight code.
 #. swap is raised, the pad buffer crosses the trace, code1 is cleared and searched again with cmp read inverted. code1 is set to the mean of the straight and swapped codes in signed form, rounded to the nearest code with halves up, and swap falls. The pad buffer and comparator offsets therefore stay out of what stage 2 must remove.
-#. The tap after BUF is selected and code2 is searched straight and then swapped in the same way, with every decision the majority of 11 reads of cmp on successive clocks. A decision ends as soon as 6 reads agree, which gives exactly the decision of all 11.
+#. The tap after BUF is selected and code2 is searched straight and then swapped in the same way, with every decision the majority of 3 reads of cmp on successive clocks. A decision ends as soon as 2 reads agree, which gives exactly the decision of all 3.
 #. code2 is set to the rounded mean of its two codes, swap falls, done rises and tap2 stays selected while test_en stays high.
 
-done rises at most 199 test clocks (3.98 us) after test_en, when every stage-2 decision takes all 11 reads, and after about 150 with the chain's own receiver noise at the comparator. Read code1 and code2, lower test_en, and store both codes. After every reset, restore them by holding load high for one tclk edge with the codes on code1_in and code2_in while test_en is low.
+done rises 91 to 103 test clocks (1.82 to 2.06 us) after test_en, depending on how many stage-2 decisions take all 3 reads, and after about 91 to 93 with the chain's own receiver noise at the comparator. Read code1 and code2, lower test_en, and store both codes. After every reset, restore them by holding load high for one tclk edge with the codes on code1_in and code2_in while test_en is low.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,8 @@ The tester must meet these conditions, which the residual rows below are run wit
 - The comparator may have up to 1 mV of offset. The swapped searches cancel it together with the pad buffer's own offset.
 - The comparator's decision must be settled by the rising tclk edge that follows it, and cmp must be 1 when obsp is above obsn.
 - obsp and obsn carry up to 5 pF each. Each trial allows 3 test clocks for the chain, the trace, the pad buffer and the comparator to settle before cmp is read through a two-flop synchroniser, so the comparator must decide within about one test clock.
-- Receiver noise of about 0.6 mV rms reaches the comparator at tt. The majority of 11 reads takes it to about 0.25 mV.
+- The pad buffer drives each pad through about 230 ohm with 4 pF on chip, which with 5 pF of pad and probe places a pole near 50 MHz. A 16-step trial has settled to within 0.1 mV when the first read is taken. A lighter probe raises the pole and the noise, not the settling time.
+- Receiver noise of about 0.43 mV rms reaches the comparator at tt, against 0.62 mV without the pole. Most of what remains is flicker noise below 10 MHz, which no pole that settles within a test clock can remove. The majority of 3 reads takes the noise that changes from read to read down to about three quarters of its rms.
 
 .. image:: offset_trim.png
    :alt: Offset before and after trim over the mismatch seeds
@@ -157,7 +158,16 @@ Trim range against mismatch
 
 Each stage's bank lowers a load by at most one eighth, so its range is fixed by its load drop, and the offset that its search must remove was lowered to fit it. The TIA pair (w = 800) and loads (w = 5.7), the VGA2 pair (l = 0.5) and the BUF pair (w = 24, l = 0.3) are sized for offset, and VGA2 runs 0.6 mA into about 730 ohm, which keeps its bank's fingers short and pays for the larger pairs' capacitance. Stage 1 is searched straight and swapped, so the pad buffer and comparator offsets never reach stage 2.
 
-The mismatch bench measures the coverage on the transistors. For each of 30 fixed samples at each corner it prints the untrimmed tap1 offset over stage 1's full-bank swing on the side that must null it, and the BUF output's offset after a search of stage 1 at DC over stage 2's swing. The project rows trim_coverage_stage1 and trim_coverage_stage2 hold the sigma of these shares at 0.25 or less, a range of at least 4 sigma. Stage 1 covers 5.6, 5.0 and 6.1 sigma and stage 2 5.9, 5.1 and 6.9 sigma at tt, ss_cold and ff_hot (the table under figures). At the crossing ss_cold_rlow, where a triode finger shunts the smallest share of its load, they cover 4.10 and 4.30 sigma.
+The mismatch bench measures the coverage on the transistors. For each of 30 fixed samples at each corner it prints the untrimmed tap1 offset over stage 1's full-bank swing on the side that must null it, and the BUF output's offset after a search of stage 1 at DC over stage 2's swing. The project rows trim_coverage_stage1 and trim_coverage_stage2 hold the sigma of these shares at 0.25 or less, a range of at least 4 sigma. Stage 1 covers 5.6, 5.0 and 6.1 sigma and stage 2 5.9, 5.3 and 6.9 sigma at tt, ss_cold and ff_hot (the table under figures). At the crossing ss_cold_rlow, where a triode finger shunts the smallest share of its load, they covered 4.10 and 4.30 sigma in release 0.4 (``make crossed`` on commit 48e4535).
+
+Offset after a room-temperature trim
+------------------------------------
+
+The tester trims each part once at 27 C, and you restore the codes through load after every reset, at whatever temperature the part then runs. The offset at the BUF output then moves with temperature, because the codes null the offset at 27 C only. The trim banks are pfet triode fingers, whose resistance follows the pfet's mobility and threshold while the loads follow res_high_po, and the pairs' offset at the output follows gm/Id. No run has yet separated these shares.
+
+``make drift`` trims 10 mismatch seeds at tt with the trim bench, including its receiver noise, then holds each seed's codes in normal use (gains at 7, test mode off) and reads the operating point at -40, 27 and 85 C. The offset at 27 C must agree with the search's own residual to within 0.1 mV. In the run of ``make drift`` on commit 80f7352 the residual after the trim is at most 0.93 mV, and with the same codes the offset reaches 3.63 mV at -40 C and 2.14 mV at 85 C. One seed of 10 exceeds 3 mV, in the cold. After a room-temperature trim you should therefore expect up to about 3.6 mV over the whole temperature range, which is over the 3 mV that the residual row holds at the trim temperature. The row on this figure (drift_offset, in corners/drift.toml) gates nothing.
+
+.. include:: drift.rst
 
 Figures
 -------
@@ -173,7 +183,7 @@ Crossed corners
 
 The sign-off corners pair slow transistors with low supply, cold and high passives, and fast transistors with high supply, heat and low passives. ``make crossed`` runs each block's shortest bench once more at eight other combinations that the supply and temperature ranges and the PDK's corners allow, outside sign-off. These are slow transistors hot, slow and cold at high supply, slow and cold with low passives, fast and hot at low supply, fast and cold, fast and hot with high passives, and the two skewed corners. The S11, TIA loop, gain, start-up, power, pulse and noise benches run once at each, the wake bench with two mismatch samples, and the trim bench with two mismatch seeds at each. At ss_cold_rlow, where a triode finger shunts the smallest share of its load, the trim bench runs all 10 seeds and the mismatch bench its 30 samples.
 
-In the run of ``make crossed`` on commit 48e4535, every row that holds at every corner held at every crossing, and so did the three residual offset rows and both trim range rows, which hold at tt, ss_cold and ff_hot. The tightest figures are the wake settling (14.5 ns at ff_hot_rhigh on a mismatch sample, against 15 ns), the bandwidth (478 MHz at ss_hot) and the noise figure (10.94 dB at ff_hot_low). At ss_cold_rlow the trim ranges cover 4.10 sigma (stage 1) and 4.30 sigma (stage 2) of the offsets that the searches must remove, and the largest stage-2 code over 40 trim runs is -20 of 31. At ff_hot_low the chain draws 14.1 mW with en high and 0.66 mW with en low, which the power rows do not judge because they hold at tt.
+The crossed runs are of release 0.4 and were not repeated with release 0.5's observation filter and 3-read search. In the run of ``make crossed`` on commit 48e4535, every row that holds at every corner held at every crossing, and so did the three residual offset rows and both trim range rows, which hold at tt, ss_cold and ff_hot. The tightest figures are the wake settling (14.5 ns at ff_hot_rhigh on a mismatch sample, against 15 ns), the bandwidth (478 MHz at ss_hot) and the noise figure (10.94 dB at ff_hot_low). At ss_cold_rlow the trim ranges cover 4.10 sigma (stage 1) and 4.30 sigma (stage 2) of the offsets that the searches must remove, and the largest stage-2 code over 40 trim runs is -20 of 31. At ff_hot_low the chain draws 14.1 mW with en high and 0.66 mW with en low, which the power rows do not judge because they hold at tt.
 
 .. include:: crossed.rst
 
@@ -182,4 +192,4 @@ Model
 
 The model describes each stage (TIA, VGA1, VGA2, BUF) by its gain at each code, two real poles, an input-referred offset sigma and an input-referred noise density. Each stage's gain and poles are fitted from its own transfer in place in the chain, probed at the TIA outputs and at the stage outputs v1p, v1n, v2p and v2n of the extracted core, and the chain is their cascade. The model's maximum gain is within 0.02 dB of the transistors at every corner, and its bandwidth is a few percent high because two real poles cannot follow the slight peaking of VGA2 at low codes.
 
-Each stage's offset comes from its input pair, its loads and, in VGA1 and VGA2, its split tails. The model bench takes each of these devices' mismatch from the PDK's statistical models, with two copies of the device at the stage's current over 30 fixed seeds, and prints the offsets that the PDK's matching constants would give beside them. The constants miss a term: at l = 0.15 to 0.25 the nfet pairs vary 15 to 33% more than 3.4 mV um gives, and the w = 2.85 res_high_po loads vary 55 to 70% more than 2.1 % um gives, while l = 0.5 and w = 5.7 agree. The table under trim range against mismatch compares the model's sigma with the 30 mismatch samples of the transistors at each corner. At tap2 the model's sigma from VGA2 and BUF alone (4.2 to 5.3 mV) lies within 8% of the samples' offset after the stage-1 search (4.6 to 5.2 mV), which also carries what stage 1 leaves. At tap1 the model is 27 to 36% high (7.6 to 10.2 mV against 5.9 to 7.5 mV). The TIA pair's term is the largest there, and the model refers it through the TIA's gain from the pins. No run has yet separated the TIA's own share at DC, so that difference is left open.
+Each stage's offset comes from its input pair, its loads and, in VGA1 and VGA2, its split tails. The model bench takes each of these devices' mismatch from the PDK's statistical models, with two copies of the device at the stage's current over 30 fixed seeds, and prints the offsets that the PDK's matching constants would give beside them. The constants miss a term: at l = 0.15 to 0.25 the nfet pairs vary 15 to 33% more than 3.4 mV um gives, and the w = 2.85 res_high_po loads vary 55 to 70% more than 2.1 % um gives, while l = 0.5 and w = 5.7 agree. The table under trim range against mismatch compares the model's sigma with the 30 mismatch samples of the transistors at each corner. At tap2 the model's sigma from VGA2 and BUF alone (4.2 to 5.3 mV) lies 2 to 11% below the samples' offset after the stage-1 search (4.7 to 5.4 mV), which also carries what stage 1 leaves. At tap1 the model is 25 to 34% high (7.6 to 10.2 mV against 6.1 to 7.6 mV). The TIA pair's term is the largest there, and the model refers it through the TIA's gain from the pins. No run has yet separated the TIA's own share at DC, so that difference is left open.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a case that fails in the plan as first written, with the fix that the design now carries and the bench or test that covers it. A second reading of the revised plan gave findings 10 to 13. The plan was revised again for the second release and read once more with the first release's netlists, waveforms and figures, which gave findings 14 to 20. The plan for release 0.4 (power-down, the trim range against mismatch and a faster search) was read with the release 0.3 netlists and figures, and a 100-sample mismatch run of release 0.3 gave finding 26.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a case that fails in the plan as first written, with the fix that the design now carries and the bench or test that covers it. A second reading of the revised plan gave findings 10 to 13. The plan was revised again for the second release and read once more with the first release's netlists, waveforms and figures, which gave findings 14 to 20. The plan for release 0.4 (power-down, the trim range against mismatch and a faster search) was read with the release 0.3 netlists and figures, and a 100-sample mismatch run of release 0.3 gave finding 26. The plan for release 0.5 (a sign-off within 200 CPU-minutes, then the slicer bank and its DLL) was read with a cycle-by-cycle model of the DLL and the measured split of the release 0.4 sign-off, which gave findings 27 to 31.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 16
      - About 58 nV/rtHz of the chain's own noise reaches the BUF output and about 1 mV rms reaches cmp. Even with a 15-read majority the budget is 3.6 mV, and the comparator-offset row, met at 2.79 mV without noise, would fail with it.
      - Puts residual_offset and residual_offset_comparator at risk
-     - Stage 2 searches twice, with the trace straight and then crossed at the pad buffer input (``swap``), and keeps the rounded mean of the two signed codes, which cancels the pad buffer and comparator offsets. Each stage-2 decision is the majority of 11 reads.
+     - Stage 2 searches twice, with the trace straight and then crossed at the pad buffer input (``swap``), and keeps the rounded mean of the two signed codes, which cancels the pad buffer and comparator offsets. Each stage-2 decision is the majority of 11 reads (3 from release 0.5, finding 29).
      - ``trim``, every residual row at three corners with noise
    * - 17
      - A seeded noise source at the antenna needs a step near 1 ns and a breakpoint at each, so the 6 us trim runs would take 100 s or more each and the 120 residual runs about 50 minutes on 8 cores.
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A wake bench with a pulse in every window measures the pulse, not the wake. On untrimmed mismatch seeds a 4 mV pulse is misread on a few seeds in a hundred for reasons unrelated to wake.
      - wake_settle could not fail, wake_errors would fail spuriously
      - Settling is measured in windows with no pulse and the slicer idle, against the mean of the window's last 10 ns, with 2 mV of planted EMF and mismatch seeds. Pulse decisions are judged on the matched chain, and the system bench takes its trimmed pulses in en windows at tt.
-     - ``wake`` at every corner (project rows wake_settle with 10 samples, wake_errors), ``system``
+     - ``wake`` at every corner (project row wake_settle, 10 samples), ``wake_pulse`` at every corner (wake_errors), ``system``
    * - 24
      - The 120 trim runs took 110 to 160 s each, most of a 34 to 47 minute CI.
      - CI over its 30-minute aim
@@ -135,10 +135,35 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 25
      - The trim deck sizes its comparator noise from a ``.noise`` run in which the co-simulated logic is not evaluated, so a new stage enable would sit at 0 V, every tail would be off and only the pad buffer's noise (about 0.05 mV) would reach the comparator.
      - False pass of every residual row
-     - The noise run holds the stage enable high with the other test-mode levels, and the trim measurement fails on a noise figure under 0.3 mV rms.
+     - The noise run holds the stage enable high with the other test-mode levels. The trim measurement failed on a noise figure under 0.3 mV rms, and from release 0.5 compares it with the stages off instead (finding 30).
      - ``trim`` (``noise_rms_mv``); ``tests/test_measure.py``
    * - 26
      - A 100-sample mismatch run of release 0.3 gave a tap2 sigma after an ideal stage 1 of 7.0 to 7.5 mV against the model's 5.3 to 5.7 mV, and ranges of 2.0 to 3.2 sigma.
      - The model's offset would pass a range that the transistors fail
      - Coverage is measured on mismatch samples of the transistors. The model takes each device's mismatch from the PDK's statistical models at the drawn size and current, over 30 fixed seeds. This found the missing term: short-channel nfets and the w = 2.85 res_high_po loads vary 30 to 70% more than the matching constants give.
      - ``mismatch``; ``model`` (device sigmas); datasheet comparison
+   * - 27
+     - After rst_n the delay line starts 7 to 12 ns short of a period, and the control voltage must slew about 1 V on 2 pF while each reference cycle delivers at most 60 to 80 fC at 5 uA. A cycle-by-cycle model locks after 71 cycles at tt, 87 at ss_cold and 59 at ff_hot, so a 40-cycle lock row fails at every corner.
+     - dll_lock fails at every corner
+     - The charge pump runs four times larger while a PFD pulse is wider than about 1 ns (20 to 42 cycles in the model), its current copies the starved current so that the loop gain moves less over the corners, the loop gain lies between 0.1 and 0.5 at lock, and dll_lock allows 50 cycles.
+     - ``dll`` at every corner, with the sampler (not built yet)
+   * - 28
+     - At about 1000 time points a reference period and 14 to 16 ms a point, the dll bench takes about 15 CPU-minutes a corner and the receiver about 30, so with the PFD fault rerun at every corner the sampler costs 117 to 130 CPU-minutes against the 40 planned.
+     - CI over its budget, and over 120 minutes on 2 cores
+     - The sampler's benches are sized from a profile of 20 reference periods of the dll deck, the planted fault is aimed at a 15-cycle dll_loop bench, and the receiver deck locks the DLL alone first and starts the whole receiver from that control voltage. The sampler is budgeted at 60 CPU-minutes.
+     - CI and CPU time in the design notes, with the sampler (not built yet)
+   * - 29
+     - Release 0.4's sign-off spent about 400 CPU-minutes, 264 of them in the 120 trim runs and 67 in the wake bench, so a 200 CPU-minute budget could not close. A 3-read majority costs two wait cycles plus two or three reads a decision, so stage 2 takes 50 to 62 test clocks, not 40.
+     - The budget could not close, and CI on a 2-core machine would exceed its limit
+     - Each trim transient stops about 80 ns after done. The pad buffer carries a pole near 50 MHz, and each stage-2 decision is the majority of 3 reads, so a search takes 91 to 103 test clocks. The wake bench is split into settling on the mismatch samples and pulse decisions on the matched chain (``wake_pulse``). No row lost seeds, samples or corners.
+     - Logic bench (3-read decisions, search length); CI and CPU time and one trim run's time in the design notes
+   * - 30
+     - The observation pole cuts the comparator noise, so the trim measurement's fixed floor of 0.3 mV rms (finding 25) would fail correct runs, and a lower fixed floor leaves little margin over the pad buffer's own noise.
+     - Every residual row fails, or the check of finding 25 weakens
+     - The trim deck runs a second ``.noise`` with every stage held off, and the measurement fails unless the test-mode figure is at least three times that one.
+     - ``trim`` (``noise_rms_mv``, ``noise_floor_mv``); ``tests/test_measure.py``
+   * - 31
+     - Bits judged only near a pulse's peak pass a word shifted by one tap, because a shifted bit still samples within about 1 ns of the peak of a 2 ns pulse, and bits away from pulses see no input and are not judged.
+     - receiver_errors could not catch a one-tap slip
+     - One numbering from 0 to 31 serves cells, taps, slicers and word bits. The receiver bench plants -1 mV of DC EMF so that idle bits are decided, and judges every bit whose input at its own tap's edge exceeds 10 mV in magnitude.
+     - ``receiver``, with the sampler (not built yet)

@@ -539,7 +539,7 @@ module trim_tb;
   endtask
 
   // Settling speeds from fast to slow. Speed 2 settles a 16-step trial to 0.1 mV in about 8 ns.
-  // Speed 4 is the pad buffer with its pole near 30 MHz, which sets the time constant.
+  // Speed 4 settles the observation path with 5 ns, slower than the pad buffer pole near 50 MHz.
   task automatic set_speed(input int speed);
     case (speed)
       0: begin settle_tau = 0.5; comparator_delay = 0.5; end

@@ -19,7 +19,7 @@ aegtrimchain is a DC-coupled differential receive gain chain for the impulse-UWB
 
 ## Results
 
-Release 0.4 is the whole chain at transistor level with the core (both gain stages, both taps and BUF) drawn in Magic and simulated extracted with capacitance only, the TIA, pad buffer and bias block as schematics with estimated wire and pad loads, the trim logic co-simulated in ngspice through d_cosim and Verilator, the logic's own bench, reset test and OpenROAD flow, and a Python model of the stages fitted at each corner. It adds power-down for duty-cycled reception, a trim range of at least 4 sigma of the offset that each search must remove, and a shorter search. Every figure below comes from the `.ci/run` of commit 0f18ba4 on a clean clone (`signoff run` of both configurations, which ended SIGNOFF PASS on both). "Extracted" marks figures of the chain with the extracted core, "model" the Python model. The residual offsets are the worst of 10 fixed mismatch seeds at each corner (20 runs for the two comparator offsets), with receiver noise added at the tester comparator. The full tables, plots and the model's figures are in the [datasheet](doc/datasheet.rst).
+The chain is at transistor level with the core (both gain stages, both taps and BUF) drawn in Magic and simulated extracted with capacitance only, the TIA, pad buffer and bias block as schematics with estimated wire and pad loads, the trim logic co-simulated in ngspice through d_cosim and Verilator, the logic's own bench, reset test and OpenROAD flow, and a Python model of the stages fitted at each corner. Release 0.4 added power-down for duty-cycled reception and a trim range of at least 4 sigma of the offset that each search must remove. Release 0.5 filters the observation path, decides each stage-2 trim bit on 3 reads, and brings the whole sign-off within 30 minutes and 200 CPU-minutes on 8 cores. Every figure below comes from the `.ci/run` of commit 6fa6df0 on a clean clone (`signoff run` of both configurations, which ended SIGNOFF PASS on both). "Extracted" marks figures of the chain with the extracted core, "model" the Python model. The residual offsets are the worst of 10 fixed mismatch seeds at each corner (20 runs for the two comparator offsets), with receiver noise added at the tester comparator. The full tables, plots and the model's figures are in the [datasheet](doc/datasheet.rst).
 
 | Row | Limit | From | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -30,14 +30,14 @@ Release 0.4 is the whole chain at transistor level with the core (both gain stag
 | S11, 10 to 300 MHz (dB) | at most -9 | extracted | -20.5 | -21.8 | -16.2 |
 | S11, 10 to 600 MHz (dB), stretch | at most -10 at tt | extracted | -16.1 | | |
 | Noise figure at 100 MHz (dB) | at most 12 | extracted | 9.90 | 9.31 | 10.44 |
-| Residual offset after trim (mV) | at most 3 | extracted | 1.04 | 1.02 | 1.96 |
-| Residual offset through a balun (mV), project row | at most 3 | extracted | 1.28 | 1.03 | 1.64 |
-| Residual offset with 1 mV of comparator offset either way (mV), project row | at most 3 | extracted | 1.04 | 1.03 | 1.81 |
-| Stage 1 trim range (sigma of the tap1 offset), project row | at least 4 | extracted, 30 samples | 5.59 | 4.98 | 6.06 |
-| Stage 2 trim range (sigma of the offset left after stage 1), project row | at least 4 | extracted, 30 samples | 5.92 | 5.07 | 6.91 |
+| Residual offset after trim (mV) | at most 3 | extracted | 0.93 | 1.18 | 1.71 |
+| Residual offset through a balun (mV), project row | at most 3 | extracted | 1.50 | 1.14 | 2.25 |
+| Residual offset with 1 mV of comparator offset either way (mV), project row | at most 3 | extracted | 1.57 | 1.18 | 1.71 |
+| Stage 1 trim range (sigma of the tap1 offset), project row | at least 4 | extracted, 30 samples | 5.58 | 4.97 | 6.05 |
+| Stage 2 trim range (sigma of the offset left after stage 1), project row | at least 4 | extracted, 30 samples | 5.91 | 5.29 | 6.88 |
 | Power, test mode off (mW) | at most 13 at tt | extracted | 11.4 | 7.5 | 16.8 |
 | Power with en low (mW), project row | at most 0.7 at tt | extracted | 0.56 | 0.42 | 0.75 |
-| Wake settling to 1 mV after en rises (ns), 10 mismatch samples, project row | at most 15 | extracted | 12.2 | 13.4 | 10.9 |
+| Wake settling to 1 mV after en rises (ns), 10 mismatch samples, project row | at most 15 | extracted | 12.2 | 13.3 | 10.9 |
 | Pulse errors in en windows, project row | 0 | extracted | 0 | 0 | 0 |
 | Pulse reception errors | 0 | extracted | 0 | 0 | 0 |
 | Whole circuit with logic, errors | 0 at tt | extracted | 0 | | |
@@ -48,9 +48,9 @@ Release 0.4 is the whole chain at transistor level with the core (both gain stag
 | Core gain at code 7 (dB), core row | at least 16 | extracted core alone | 18.7 | 18.3 | 18.6 |
 | Core bandwidth (MHz), core row | at least 500 | extracted core alone | 648 | 591 | 722 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | RTL in Icarus | 0, 0 | | |
-| Routing violations, setup and hold slack (ns), slow and fast with 5% derate | 0, at least 0 | routed logic | 0, 9.29, 0.16 | | |
+| Routing violations, setup and hold slack (ns), slow and fast with 5% derate | 0, at least 0 | routed logic | 0, 9.04, 0.16 | | |
 
-The trim range rows hold the sigma of each sample's untrimmed offset over its full-bank swing at most 0.25, which is a range of at least 4 sigma. Power at ss_cold and ff_hot comes from `make power-corners` on commit 0f18ba4, because both power rows hold at tt only. With en high for 40 ns of every microsecond the chain averages 0.99 mW at tt. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended. The receiver noise at the tester comparator is 0.62, 0.55 and 0.63 mV rms at tt, ss_cold and ff_hot, and the searches of the trim runs took 143 to 151 test clocks. All five planted faults (the TIA feedback resistors drawn ten times long, a TIA wire load with the wrong unit prefix, the TIA tail switch's gate tied to vdd, two trim bits with swapped labels in the layout, and the swapped searches reading cmp straight) are caught. Nothing of the specification is listed in `signoff/pending`.
+The trim range rows hold the sigma of each sample's untrimmed offset over its full-bank swing at most 0.25, which is a range of at least 4 sigma. Power at ss_cold and ff_hot comes from `make power-corners` on commit 0f18ba4, because both power rows hold at tt only. With en high for 40 ns of every microsecond the chain averages 0.99 mW at tt. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended. The receiver noise at the tester comparator is 0.43, 0.39 and 0.44 mV rms at tt, ss_cold and ff_hot, and the searches of the trim runs took 91 to 94 test clocks. After one trim at 27 C the offset at the BUF output moves to at most 3.63 mV at -40 C and 2.14 mV at 85 C over 10 seeds (`make drift` on commit 80f7352), so one seed in ten exceeds 3 mV in the cold. The residual row holds at the trim temperature. All five planted faults (the TIA feedback resistors drawn ten times long, a TIA wire load with the wrong unit prefix, the TIA tail switch's gate tied to vdd, two trim bits with swapped labels in the layout, and the swapped searches reading cmp straight) are caught. Nothing of the specification is listed in `signoff/pending`.
 
 ## Use
 
@@ -68,7 +68,9 @@ Run the tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, the model bench, the logic bench and reset test, and the OpenROAD flow of the logic. `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. A whole `make check` takes about 60 minutes on 8 cores, most of it in the 120 trim runs.
+`make typical` runs every bench once at tt. `signoff sim` draws no fewer than two mismatch samples, so the trim and wake rows take two seeds there, and the mismatch bench runs its 30 short DC samples because its rows judge a sigma. It takes about 5 minutes and 17 CPU-minutes on 8 cores.
+
+`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, the model bench, the logic bench and reset test, and the OpenROAD flow of the logic. `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. The `.ci/run` of commit 6fa6df0 on a clean clone with an empty HOME took 1023 s (17 minutes) wall and 116 CPU-minutes (6792 s user and 180 s system) on 8 cores, most of it in the 120 trim runs.
 
 | Target | Does |
 |---|---|
@@ -76,6 +78,7 @@ make check
 | `make flow` | the stock OpenROAD flow of the logic on sky130hd into `build/flow` |
 | `make power-corners` | power with the test mode off, en high and low, at every corner (the power rows hold at tt) |
 | `make crossed` | each block's shortest bench at eight crossed corners outside sign-off, with the trim and mismatch samples at ss_cold_rlow, into `doc/crossed.rst` (about 55 minutes on 8 cores) |
+| `make drift` | the offset at -40, 27 and 85 C after one trim at 27 C, over 10 mismatch seeds at tt, outside sign-off, into `doc/drift.rst` (about 1.5 minutes on 8 cores) |
 | `make picture` | renders `doc/core_layout.png` from the drawn core |
 
 `python3 doc/plots.py build/signoff/aegtrimchain NAME` draws the datasheet's plots and writes `doc/results.rst` from the run folders of a `signoff run`, naming the run NAME.
@@ -119,7 +122,7 @@ make check
 
 When test_en is asserted the logic forces both gain codes to 7 and the stage enable high, enables the pad buffer and selects the tap after VGA1. It sets the sign of code1 from the first comparator decision, so that the bank goes on the low side, and then tries each magnitude bit from 4 to 0, clearing a bit if the decision changes. Each stage-1 decision is one read of cmp. Stage 1 is then searched again with swap asserted, so that the pad buffer crosses the trace and cmp is read inverted. The two codes null the tap voltage against the pad buffer and comparator offsets with opposite signs, so their mean in signed code (rounded, halves up) nulls the tap voltage itself, and those offsets never reach stage 2.
 
-Stage 2 is searched in the same way at the BUF output, straight and then swapped. Each of its decisions is the majority of 11 reads of cmp on successive test clocks, and a decision ends as soon as 6 reads agree, which gives exactly the decision of all 11. The majority takes the receiver noise at the comparator (about 0.6 mV rms at tt) down to about 0.4 of its rms. Every settling wait (after a tap is selected, after swap changes and before the first read of a trial) is 3 test clocks, which covers the two-flop synchroniser and the settling of the trace and pad buffer. done is asserted at most 199 test clocks (3.98 us at 50 MHz) after test_en rises, and about 150 with the receiver noise of the chain.
+Stage 2 is searched in the same way at the BUF output, straight and then swapped. Each of its decisions is the majority of 3 reads of cmp on successive test clocks, and a decision ends as soon as 2 reads agree, which gives exactly the decision of all 3. The pad buffer drives each pad through about 230 ohm with 4 pF on chip, a pole near 50 MHz with the 5 pF of pad and probe, which takes the receiver noise at the comparator from about 0.6 to 0.4 mV rms at tt. Most of what remains is flicker noise below 10 MHz, which no pole that settles within a test clock removes. Every settling wait (after a tap is selected, after swap changes and before the first read of a trial) is 3 test clocks, which covers the two-flop synchroniser and the settling of the trace, pad buffer and pole. done is asserted 91 to 103 test clocks (1.82 to 2.06 us at 50 MHz) after test_en rises, and about 92 with the receiver noise of the chain.
 
 | Condition | Result |
 |---|---|
