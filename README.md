@@ -50,7 +50,7 @@ The chain is at transistor level with the core (both gain stages, both taps and 
 | Logic bench failures, unknown outputs after reset | 0, 0 | RTL in Icarus | 0, 0 | | |
 | Routing violations, setup and hold slack (ns), slow and fast with 5% derate | 0, at least 0 | routed logic | 0, 9.04, 0.16 | | |
 
-The trim range rows hold the sigma of each sample's untrimmed offset over its full-bank swing at most 0.25, which is a range of at least 4 sigma. Power at ss_cold and ff_hot comes from `make power-corners` on commit 0f18ba4, because both power rows hold at tt only. With en high for 40 ns of every microsecond the chain averages 0.99 mW at tt. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended. The receiver noise at the tester comparator is 0.43, 0.39 and 0.44 mV rms at tt, ss_cold and ff_hot, and the searches of the trim runs took 91 to 94 test clocks. After one trim at 27 C the offset at the BUF output moves to at most 3.63 mV at -40 C and 2.14 mV at 85 C over 10 seeds (`make drift` on commit 80f7352), so one seed in ten exceeds 3 mV in the cold. The residual row holds at the trim temperature. All five planted faults (the TIA feedback resistors drawn ten times long, a TIA wire load with the wrong unit prefix, the TIA tail switch's gate tied to vdd, two trim bits with swapped labels in the layout, and the swapped searches reading cmp straight) are caught. Nothing of the specification is listed in `signoff/pending`.
+The trim range rows hold the sigma of each sample's untrimmed offset over its full-bank swing at most 0.25, which is a range of at least 4 sigma. Power at ss_cold and ff_hot comes from `make power-corners` on commit 0f18ba4, because both power rows hold at tt only. With en high for 40 ns of every microsecond the chain averages 0.99 mW at tt. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended. The receiver noise at the tester comparator is 0.43, 0.39 and 0.44 mV rms at tt, ss_cold and ff_hot, and the searches of the trim runs took 91 to 94 test clocks. After one trim at 27 C the offset at the BUF output moves to at most 3.63 mV at -40 C and 2.14 mV at 85 C over 10 seeds (`make drift` on commit 80f7352), so one seed in ten exceeds 3 mV in the cold. The residual row holds at the trim temperature. All five planted faults (the TIA feedback resistors drawn ten times long, a TIA wire load with the wrong unit prefix, the TIA tail switch's gate tied to vdd, two trim bits with swapped labels in the layout, and the swapped searches reading cmp straight) are caught. `signoff/pending` lists the drift figure, which gates nothing, and the parts of the receiver's sampler (release 0.5), which are not built yet. No row of the specification is listed there.
 
 ## Use
 
