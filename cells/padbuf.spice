@@ -33,7 +33,7 @@ xmsn sourcen sinkg vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=4 ad=10.9 as=10.9
 * of the resistors, and the pads draw no DC current, so the filter adds no offset.
 xrfp sourcep obsp vss sky130_fd_pr__res_high_po w=2.85 l=0.8 $ about 230 ohm, with 1/gm of the follower about 3 ns into 9 pF
 xrfn sourcen obsn vss sky130_fd_pr__res_high_po w=2.85 l=0.8
-xmcp vss obsp vss vss sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=17.4 as=17.4 pd=124 ps=124 $ 4 pF of gate, inverted at the 0.8 to 1.1 V output level
+xmcp vss obsp vss vss sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=17.4 as=17.4 pd=124 ps=124 $ 3.7 to 3.8 pF of gate at the 0.8 to 1.1 V output level, inverted
 xmcn vss obsn vss vss sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=17.4 as=17.4 pd=124 ps=124 $ keeps the pole on chip with a lighter probe
 
 * gate the sinks

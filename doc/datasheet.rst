@@ -145,7 +145,7 @@ The tester must meet these conditions, which the residual rows below are run wit
 - The comparator may have up to 1 mV of offset. The swapped searches cancel it together with the pad buffer's own offset.
 - The comparator's decision must be settled by the rising tclk edge that follows it, and cmp must be 1 when obsp is above obsn.
 - obsp and obsn carry up to 5 pF each. Each trial allows 3 test clocks for the chain, the trace, the pad buffer and the comparator to settle before cmp is read through a two-flop synchroniser, so the comparator must decide within about one test clock.
-- The pad buffer drives each pad through about 230 ohm with 4 pF on chip, which with 5 pF of pad and probe places a pole near 50 MHz. A 16-step trial has settled to within 0.1 mV when the first read is taken. A lighter probe raises the pole and the noise, not the settling time.
+- The pad buffer drives each pad through about 230 ohm with about 3.8 pF on chip, which with 5 pF of pad and probe places a pole near 50 MHz. A 16-step trial has settled to within 0.1 mV when the first read is taken. A lighter probe raises the pole and the noise and shortens the settling.
 - Receiver noise of about 0.43 mV rms reaches the comparator at tt, against 0.62 mV without the pole. Most of what remains is flicker noise below 10 MHz, which no pole that settles within a test clock can remove. The majority of 3 reads takes the noise that changes from read to read down to about three quarters of its rms.
 
 .. image:: offset_trim.png

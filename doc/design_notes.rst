@@ -261,27 +261,29 @@ CPU time on this machine moved by up to a factor of two with the load of other r
 
 The levers, in the order they were tried:
 
-#. Stop at done. The bench passes done through a 120 kohm and 1 pF delayed copy, and ``stop when`` ends the transient when the copy crosses 0.9 V, 65 to 90 ns after done over the supply corners. The residual is read from done + 20 ns to the end. With release 0.4's search, whose done came about 3.0 us into a 4.15 us run, this lever alone would take about a quarter off a run. It was not timed on its own.
+#. Stop at done. The bench passes done through a 120 kohm and 1 pF delayed copy, and ``stop when`` ends the transient when the copy crosses 0.9 V, 78 to 90 ns after done over the supply corners. The residual is read from done + 20 ns to the end. With release 0.4's search, whose done came about 3.0 us into a 4.15 us run, this lever alone would take about a quarter off a run. It was not timed on its own.
 #. Observation pole and 3 reads. See the next entry. A search now takes 91 to 103 test clocks instead of 139 to 199, and the transient ends near 2.0 us instead of 4.15 us.
 #. Tolerance. The trim transient runs at reltol = 1e-3. On the same eight runs it took 16% fewer time points and iterations and 28% less CPU, and every code and residual came out the same to the digits printed. The sign-off's 1e-4 still holds for the noise runs and for every other bench, and ``make drift`` returns to it before its operating points. The first comparison, made while other runs loaded the machine, showed no change in CPU time at all.
 #. Wake bench. See splitting the wake bench below.
 #. Profile. The extracted core has 484 MOSFETs, 28 resistors and 1616 capacitors, against 338 MOSFETs and 22 resistors on its schematic, the difference being the dummies. The capacitors come from the sign-off's extraction and were left as they are. With eight in parallel a trim run now costs about 4.6 ms of CPU a time point (7.4 ms in release 0.4) and takes about 50 time points a test clock.
 #. System bench. Its test mode now ends at 2.4 us instead of 4.3 us, after the longest possible search, so its two transients are 3.35 us instead of 5.25 us.
 
-``make typical`` runs every bench once at tt, with two seeds for the trim and wake rows (``signoff sim`` refuses a single sample) and the mismatch bench's 30 DC samples, whose rows judge a sigma that two seeds cannot give. On the circuits of commit 6fa6df0 it took 283 s wall and 17 CPU-minutes on 8 cores, most of the wall time in the system bench, whose two transients run one after the other.
+``make typical`` runs every bench once at tt, with two seeds for the trim and wake rows (``signoff sim`` refuses a single sample) and the mismatch bench's 30 DC samples, whose rows judge a sigma that two seeds cannot give. A first version ran every bench in one call with two samples, which ran the unsampled benches on two mismatch draws as well and failed trim_coverage_stage1 on a sigma of two samples (0.37 against 0.25, where the 30 samples give 0.18). On the circuits of commit 6fa6df0 it took 283 s wall and 17 CPU-minutes on 8 cores, most of the wall time in the system bench, whose two transients run one after the other.
 
 The ``.ci/run`` of commit 6fa6df0 on a clean clone with an empty HOME passed in 1023 s (17 minutes) wall on 8 cores, with 6792 s of user and 180 s of system time (116 CPU-minutes), against release 0.4's 3219 s and about 400 CPU-minutes. It ended SIGNOFF PASS on both configurations (27 of 27 rows and 4 of 4 faults on the chain) with 128 pytest cases. The chain's specification rows took 884 s of it and its faults 88 s. Every row kept its seeds, samples and corners. No 2-core machine was tried. From the CPU time alone such a machine would need about 58 minutes, and less where each run is faster on a less loaded machine, which is inside CI's limit of 120 minutes. The sign-off with the sampler may take 260 CPU-minutes, so 144 remain, of which the sampler's benches are budgeted at 60.
 
 Observation pole
 ----------------
 
-A pole on the observation path was planned to cut the noise at the tester's comparator about three times, so that each stage-2 decision could take 3 reads instead of 11. The pad buffer now drives each pad through a res_high_po of about 230 ohm, with a 4 pF nfet gate capacitor on chip at the pad side. The follower sinks sit ahead of the resistors and the pads draw no DC current, so the filter adds no offset.
+A pole on the observation path was planned to cut the noise at the tester's comparator about three times, so that each stage-2 decision could take 3 reads instead of 11. The pad buffer now drives each pad through a res_high_po of about 230 ohm, with an nfet gate capacitor of 3.7 to 3.8 pF (tt, 0.8 to 1.1 V) on chip at the pad side. A lone resistor of that size reads 234 ohm at tt. The follower sinks sit ahead of the resistors and the pads draw no DC current, so the filter adds no offset.
 
-- The first filter (about 450 ohm, a pole near 40 MHz) left 1.0 mV of a 14 mV stage-2 trial unsettled at the first read, which samples cmp one test clock after the code changes. A stage-1 decision is that single read. The chain itself takes about 10 ns to settle a trial, so the pole has only the second half of that clock. With about 230 ohm (a pole near 55 MHz) the first read sees 0.08 mV of a 14 mV stage-2 trial and 0.06 mV of an 18 mV stage-1 trial at tt.
+- The first filter (about 440 ohm, a pole near 40 MHz) left 1.0 mV of a 14 mV stage-2 trial unsettled at the first read, which samples cmp one test clock after the code changes. A stage-1 decision is that single read. The chain itself takes about 10 ns to settle a trial, so the pole has only the second half of that clock. With about 230 ohm (a pole near 55 MHz) the first read sees 0.08 mV of a 14 mV stage-2 trial and 0.06 mV of an 18 mV stage-1 trial at tt.
 - The noise at obsp - obsn fell from 0.62 to 0.43 mV rms at tt (the noise bench), not three times. A ``.noise`` run at tt shows 294 nV/rtHz at 100 kHz and 55 nV/rtHz at 10 MHz, and 0.26 mV of the total lies below 10 MHz, where the chain's flicker noise is. No pole that settles a trial within a test clock can remove it, and the 40 MHz pole gave 0.39 mV.
 - The trim bench draws its comparator noise as one independent sample a test clock, so it treats that flicker noise as if successive reads were independent. A real search sees it as a slowly moving offset that no majority removes. This was so before release 0.5 as well.
 
-The logic bench passes with its plant's observation path slowed to a 5 ns time constant and up to 6.6 ns, and its noise cases pass at 0.2 to 0.4 mV rms and at the old 0.65 to 1.0 mV rms with 3 reads (worst residual 1.34 mV over 200 seeds at 1.0 mV). In the architecture's terms the residual budget is one whole stage-2 step (about 1.2 mV at ff_hot), two sigma of the noise left after a 3-read majority and the mean of two searches (about 0.4 mV), and 0.1 mV of settling, about 1.7 mV against the 3 mV row.
+The logic bench passes with its plant's observation path slowed to a 5 ns time constant and up to 6.6 ns, and its noise cases pass at 0.2 to 0.4 mV rms and at the old 0.65 to 1.0 mV rms with 3 reads (worst residual 1.34 mV over 200 seeds at 1.0 mV). The logic bench first failed one case at 3 reads, stage_enable_en_toggled_in_search. Its en toggle every 7.3 ns landed, in the shorter run, on the instant at which the bench checks the outputs, and raced stage_en's update. The toggle now starts 50 ps off the 1 ns grid, and the case is unchanged.
+
+In the architecture's terms the residual budget is one whole stage-2 step (about 1.2 mV at ff_hot), two sigma of the noise left after a 3-read majority and the mean of two searches (about 0.4 mV), and 0.1 mV of settling, about 1.7 mV against the 3 mV row.
 
 Splitting the wake bench
 ------------------------

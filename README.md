@@ -122,7 +122,7 @@ make check
 
 When test_en is asserted the logic forces both gain codes to 7 and the stage enable high, enables the pad buffer and selects the tap after VGA1. It sets the sign of code1 from the first comparator decision, so that the bank goes on the low side, and then tries each magnitude bit from 4 to 0, clearing a bit if the decision changes. Each stage-1 decision is one read of cmp. Stage 1 is then searched again with swap asserted, so that the pad buffer crosses the trace and cmp is read inverted. The two codes null the tap voltage against the pad buffer and comparator offsets with opposite signs, so their mean in signed code (rounded, halves up) nulls the tap voltage itself, and those offsets never reach stage 2.
 
-Stage 2 is searched in the same way at the BUF output, straight and then swapped. Each of its decisions is the majority of 3 reads of cmp on successive test clocks, and a decision ends as soon as 2 reads agree, which gives exactly the decision of all 3. The pad buffer drives each pad through about 230 ohm with 4 pF on chip, a pole near 50 MHz with the 5 pF of pad and probe, which takes the receiver noise at the comparator from about 0.6 to 0.4 mV rms at tt. Most of what remains is flicker noise below 10 MHz, which no pole that settles within a test clock removes. Every settling wait (after a tap is selected, after swap changes and before the first read of a trial) is 3 test clocks, which covers the two-flop synchroniser and the settling of the trace, pad buffer and pole. done is asserted 91 to 103 test clocks (1.82 to 2.06 us at 50 MHz) after test_en rises, and about 92 with the receiver noise of the chain.
+Stage 2 is searched in the same way at the BUF output, straight and then swapped. Each of its decisions is the majority of 3 reads of cmp on successive test clocks, and a decision ends as soon as 2 reads agree, which gives exactly the decision of all 3. The pad buffer drives each pad through about 230 ohm with about 3.8 pF on chip, a pole near 50 MHz with the 5 pF of pad and probe, which takes the receiver noise at the comparator from about 0.6 to 0.4 mV rms at tt. Most of what remains is flicker noise below 10 MHz, which no pole that settles within a test clock removes. Every settling wait (after a tap is selected, after swap changes and before the first read of a trial) is 3 test clocks, which covers the two-flop synchroniser and the settling of the trace, pad buffer and pole. done is asserted 91 to 103 test clocks (1.82 to 2.06 us at 50 MHz) after test_en rises, and about 92 with the receiver noise of the chain.
 
 | Condition | Result |
 |---|---|
