@@ -270,7 +270,7 @@ The levers, in the order they were tried:
 
 ``make typical`` runs every bench once at tt, with two seeds for the trim and wake rows (``signoff sim`` refuses a single sample) and the mismatch bench's 30 DC samples, whose rows judge a sigma that two seeds cannot give. A first version ran every bench in one call with two samples, which ran the unsampled benches on two mismatch draws as well and failed trim_coverage_stage1 on a sigma of two samples (0.37 against 0.25, where the 30 samples give 0.18). On the circuits of commit 6fa6df0 it took 283 s wall and 17 CPU-minutes on 8 cores, most of the wall time in the system bench, whose two transients run one after the other.
 
-The ``.ci/run`` of commit 6fa6df0 on a clean clone with an empty HOME passed in 1023 s (17 minutes) wall on 8 cores, with 6792 s of user and 180 s of system time (116 CPU-minutes), against release 0.4's 3219 s and about 400 CPU-minutes. It ended SIGNOFF PASS on both configurations (27 of 27 rows and 4 of 4 faults on the chain) with 128 pytest cases. The chain's specification rows took 884 s of it and its faults 88 s. Every row kept its seeds, samples and corners. No 2-core machine was tried. From the CPU time alone such a machine would need about 58 minutes, and less where each run is faster on a less loaded machine, which is inside CI's limit of 120 minutes. The sign-off with the sampler may take 260 CPU-minutes, so 144 remain, of which the sampler's benches are budgeted at 60.
+The ``.ci/run`` of commit 6fa6df0 on a clean clone with an empty HOME passed in 1023 s (17 minutes) wall on 8 cores, with 6792 s of user and 180 s of system time (116 CPU-minutes), against release 0.4's 3219 s and about 400 CPU-minutes. It ended SIGNOFF PASS on both configurations (27 of 27 rows and 4 of 4 faults on the chain) with 128 pytest cases. The chain's specification rows took 884 s of it and its faults 88 s. Every row kept its seeds, samples and corners. A second ``.ci/run`` on a clean clone, of commit 8ae860f (comments and documents later, the same circuits), passed in 1258 s (21 minutes) wall with 7760 s of user and 197 s of system time (133 CPU-minutes), with every figure the same as in the run of 6fa6df0. Both are within the 30 minutes and 200 CPU-minutes of the budget. No 2-core machine was tried. From the CPU time alone such a machine would need about 58 minutes, and less where each run is faster on a less loaded machine, which is inside CI's limit of 120 minutes. The sign-off with the sampler may take 260 CPU-minutes, so 144 remain, of which the sampler's benches are budgeted at 60.
 
 Observation pole
 ----------------
