@@ -2,6 +2,7 @@
 .include ../cells/core.spice
 .include ../cells/bias.spice
 .include ../cells/slicer.spice
+.include ../cells/bank.spice
 
 vdd vdd 0 {vdd}
 
@@ -22,9 +23,10 @@ rsn sn inn 200
 xcore vdd 0 inp inn outp outn vbn vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tracep tracen vdd core
 
-* load the outputs with the slicer, its clock low, and 100 um of wire
-vclk clk 0 0
-xslicer vdd 0 outp outn clk latp latn slicer
+* load the outputs with the slicer bank, its clocks low, and 100 um of wire
+xbank vdd 0 outp outn
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 bank
 cwop outp 0 10f
 cwon outn 0 10f
 

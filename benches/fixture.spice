@@ -4,8 +4,8 @@
 xchain vdd vss inp inn outp outn ibias obsp obsn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
 + c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap en chain
 
-* slicer load on its own supply, and 100 um of wire
-xslicer vslicer vss outp outn clk dp dn slicer
+* slicer bank on its own supply, and 100 um of route from BUF
+xbank vslicer vss outp outn clk dp dn bank_input
 cwop outp vss 10f
 cwon outn vss 10f
 
@@ -13,6 +13,35 @@ cwon outn vss 10f
 cobsp obsp vss 5p
 cobsn obsn vss 5p
 .ends rx
+
+* Slicer bank as BUF's load, slicer 0 clocked by clk and the other 31 held in reset
+.subckt bank_input vdd vss inp inn clk dp dn
+
+* sample on clk with slicer 0
+xslicer0 vdd vss inp inn clk dp dn slicer
+
+* hold slicers 1 to 31 in reset
+* With its clock low a slicer's inputs see only the pair, the off tail and the pair's drains, which the
+* reset pfets hold at vdd, so the idle slicers' latches and outputs are left out.
+xidle vdd vss inp inn idle_slicers
+
+* add the bank wire as in cells/bank.spice
+cwinp inp vss 35f
+cwinn inn vss 35f
+.ends bank_input
+
+* Input stages of 31 slicers with their clocks low, devices as in cells/slicer.spice
+* The 31 stages are one stage with m=31 on each device, because 31 separate stages made every transient
+* about 40% slower. They share one mismatch draw, which moves only their small-signal load.
+.subckt idle_slicers vdd vss inp inn
+xmt tail vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=31
+xmip dn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=31
+xmin dp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=31
+xmrdn dn vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=31
+xmrdp dp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=31
+cwdn dn vss 31f
+cwdp dp vss 31f
+.ends idle_slicers
 
 * Test mode off unless a bench sets testmode, which selects tap2 as the logic does
 * Stages run unless a bench clears enable

@@ -21,8 +21,8 @@ xchain vdd 0 inp inn outp outn ibias obsp obsn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
 xlevels vdd 0 g1_0 g1_1 g1_2 g2_0 g2_1 g2_2
 + c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 tap1_en tap2_en obs_en swap levels
 
-* slicer load, wire and pads as in every bench
-xslicer vslicer 0 outp outn clk dp dn slicer
+* slicer bank, route and pads as in every bench
+xbank vslicer 0 outp outn clk dp dn bank_input
 cwop outp 0 10f
 cwon outn 0 10f
 cobsp obsp 0 5p
