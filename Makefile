@@ -2,9 +2,9 @@
 
 CONFIG := signoff/aegtrimchain.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac s11 noise stb startup power wake wake_pulse pulse mismatch trim system
+BENCHES := ac s11 noise stb startup power wake wake_pulse pulse bank_load mismatch trim system dll dll_loop receiver
 SAMPLED := trim wake mismatch
-COSIM := build/cosim/trim_cosim.so
+COSIM := build/cosim/trim_cosim.so build/cosim/sampler_cosim.so
 LAYOUT := build/layout/core.gds
 CROSSED := $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('corners/crossed.toml', 'rb'))['corner']))")
 BLOCK_BENCHES := s11 stb ac startup power pulse wake_pulse noise
@@ -15,14 +15,21 @@ CROSSED_TRIM := ss_cold_rlow
 
 all: cosim
 
-# Verilator library for d_cosim, rebuilt from the RTL
+# Verilator libraries for d_cosim, each rebuilt from its RTL and wrapper
+# Both libraries share build/cosim, so each recipe clears only its own files.
 cosim: $(COSIM)
 
-$(COSIM): rtl/trim_ctrl.sv benches/trim_cosim.v
-	rm -rf build/cosim
+build/cosim/trim_cosim.so: rtl/trim_ctrl.sv benches/trim_cosim.v
+	rm -rf build/cosim/trim_cosim.so build/cosim/trim_cosim_obj_dir
 	mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen ../../benches/trim_cosim.v ../../rtl/trim_ctrl.sv
-	test -f $(COSIM)
+	test -f $@
+
+build/cosim/sampler_cosim.so: rtl/sampler_ctrl.sv benches/sampler_cosim.v
+	rm -rf build/cosim/sampler_cosim.so build/cosim/sampler_cosim_obj_dir
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../benches/sampler_cosim.v ../../rtl/sampler_ctrl.sv
+	test -f $@
 
 # Core layout, drawn by the Magic scripts
 layout: $(LAYOUT)
@@ -38,6 +45,7 @@ picture: $(LAYOUT)
 
 lint:
 	verilator --lint-only -Wall rtl/trim_ctrl.sv
+	verilator --lint-only -Wall rtl/sampler_ctrl.sv
 
 test:
 	python3 -m pytest -q tests
