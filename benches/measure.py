@@ -844,10 +844,11 @@ def word_periods(ref_edges, word_edges, period):
 
 
 def judge_words(table, supply, settle=SETTLE_CYCLES, level=JUDGE_LEVEL_V):
+    """Errors, judged bits and words, each bit judged at the edge of the clock that its slicer receives."""
     time = table["time"]
     ref_edges = rising_edges(time, table["ref"], supply / 2)
     period = float(np.median(np.diff(ref_edges)))
-    tap_edges = [paired_edges(ref_edges, rising_edges(time, table[f"xs.xdll.tap{k}"], supply / 2))[1]
+    tap_edges = [paired_edges(ref_edges, rising_edges(time, table[f"clk{k}"], supply / 2))[1]
                  for k in range(TAP_COUNT)]
     word_edges = rising_edges(time, table["word_clk"], supply / 2)
     errors = judged = words = 0
@@ -875,7 +876,7 @@ def judge_words(table, supply, settle=SETTLE_CYCLES, level=JUDGE_LEVEL_V):
 
 def measure_receiver(folder):
     columns = ["time", "supply", "ref", "out", "vctrl", "word_clk"]
-    columns += [f"word{k}" for k in range(TAP_COUNT)] + [f"xs.xdll.tap{k}" for k in range(TAP_COUNT)]
+    columns += [f"word{k}" for k in range(TAP_COUNT)] + [f"clk{k}" for k in range(TAP_COUNT)]
     table = read_table(folder / "receiver.txt", columns)
     errors, judged, words = judge_words(table, float(table["supply"][-1]))
     emit("words", words)

@@ -49,23 +49,52 @@ set wr_singlescale
 set wr_vecnames
 save vdds ref outp outn xs.xdll.vctrl word_clk word0 word1 word2 word3 word4 word5 word6 word7 word8 word9
 + word10 word11 word12 word13 word14 word15 word16 word17 word18 word19 word20 word21 word22 word23 word24
-+ word25 word26 word27 word28 word29 word30 word31 xs.xdll.tap0 xs.xdll.tap1 xs.xdll.tap2 xs.xdll.tap3
-+ xs.xdll.tap4 xs.xdll.tap5 xs.xdll.tap6 xs.xdll.tap7 xs.xdll.tap8 xs.xdll.tap9 xs.xdll.tap10 xs.xdll.tap11
-+ xs.xdll.tap12 xs.xdll.tap13 xs.xdll.tap14 xs.xdll.tap15 xs.xdll.tap16 xs.xdll.tap17 xs.xdll.tap18
-+ xs.xdll.tap19 xs.xdll.tap20 xs.xdll.tap21 xs.xdll.tap22 xs.xdll.tap23 xs.xdll.tap24 xs.xdll.tap25
-+ xs.xdll.tap26 xs.xdll.tap27 xs.xdll.tap28 xs.xdll.tap29 xs.xdll.tap30 xs.xdll.tap31
++ word25 word26 word27 word28 word29 word30 word31 xs.clk0 xs.clk1 xs.clk2 xs.clk3 xs.clk4 xs.clk5 xs.clk6 tap7
++ xs.clk8 xs.clk9 xs.clk10 xs.clk11 xs.clk12 xs.clk13 xs.clk14 tap15 xs.clk16 xs.clk17 xs.clk18 xs.clk19
++ xs.clk20 xs.clk21 xs.clk22 tap23 xs.clk24 xs.clk25 xs.clk26 xs.clk27 xs.clk28 xs.clk29 xs.clk30 xs.clk31
 option reltol=1e-3 klu
 run
 rusage totiter traniter tranpoints time
 let supply = v(vdds)
 let out = v(outp) - v(outn)
 let vctrl = v(xs.xdll.vctrl)
+* name each slicer's clock by its number
+let clk0 = v(xs.clk0)
+let clk1 = v(xs.clk1)
+let clk2 = v(xs.clk2)
+let clk3 = v(xs.clk3)
+let clk4 = v(xs.clk4)
+let clk5 = v(xs.clk5)
+let clk6 = v(xs.clk6)
+let clk7 = v(tap7)
+let clk8 = v(xs.clk8)
+let clk9 = v(xs.clk9)
+let clk10 = v(xs.clk10)
+let clk11 = v(xs.clk11)
+let clk12 = v(xs.clk12)
+let clk13 = v(xs.clk13)
+let clk14 = v(xs.clk14)
+let clk15 = v(tap15)
+let clk16 = v(xs.clk16)
+let clk17 = v(xs.clk17)
+let clk18 = v(xs.clk18)
+let clk19 = v(xs.clk19)
+let clk20 = v(xs.clk20)
+let clk21 = v(xs.clk21)
+let clk22 = v(xs.clk22)
+let clk23 = v(tap23)
+let clk24 = v(xs.clk24)
+let clk25 = v(xs.clk25)
+let clk26 = v(xs.clk26)
+let clk27 = v(xs.clk27)
+let clk28 = v(xs.clk28)
+let clk29 = v(xs.clk29)
+let clk30 = v(xs.clk30)
+let clk31 = v(xs.clk31)
 wrdata receiver.txt supply ref out vctrl word_clk word0 word1 word2 word3 word4 word5 word6 word7 word8 word9
 + word10 word11 word12 word13 word14 word15 word16 word17 word18 word19 word20 word21 word22 word23 word24
-+ word25 word26 word27 word28 word29 word30 word31 xs.xdll.tap0 xs.xdll.tap1 xs.xdll.tap2 xs.xdll.tap3
-+ xs.xdll.tap4 xs.xdll.tap5 xs.xdll.tap6 xs.xdll.tap7 xs.xdll.tap8 xs.xdll.tap9 xs.xdll.tap10 xs.xdll.tap11
-+ xs.xdll.tap12 xs.xdll.tap13 xs.xdll.tap14 xs.xdll.tap15 xs.xdll.tap16 xs.xdll.tap17 xs.xdll.tap18
-+ xs.xdll.tap19 xs.xdll.tap20 xs.xdll.tap21 xs.xdll.tap22 xs.xdll.tap23 xs.xdll.tap24 xs.xdll.tap25
-+ xs.xdll.tap26 xs.xdll.tap27 xs.xdll.tap28 xs.xdll.tap29 xs.xdll.tap30 xs.xdll.tap31
++ word25 word26 word27 word28 word29 word30 word31 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 clk9 clk10
++ clk11 clk12 clk13 clk14 clk15 clk16 clk17 clk18 clk19 clk20 clk21 clk22 clk23 clk24 clk25 clk26 clk27 clk28
++ clk29 clk30 clk31
 .endc
 .end

@@ -19,7 +19,9 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import chain_model  # noqa: E402
+import measure  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -177,6 +179,33 @@ def plot_wake(spec, run, out):
     stamp(figure, run)
     figure.tight_layout()
     figure.savefig(out / "wake.png", dpi=90)
+    plt.close(figure)
+
+
+# DLL lock after reset
+
+def plot_dll(spec, run, out):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        data = table(spec / "dll" / corner / "dll.txt", ["time", "supply", "ref", "rst_n", "xs.xdll.tap31"])
+        half = data["supply"][-1] / 2
+        ref = measure.rising_edges(data["time"], data["ref"], half)
+        release = measure.reset_release(data["time"], data["rst_n"], data["supply"][-1])
+        times, errors = measure.loop_errors(ref, measure.rising_edges(data["time"], data["xs.xdll.tap31"], half))
+        after = times > release
+        cycles = np.arange(1, np.count_nonzero(after) + 1)
+        axis.plot(cycles, np.abs(errors[after]) * 1e12, marker=".", color=COLOURS[corner], label=corner)
+    axis.axhline(measure.LOCK_WINDOW_S * 1e12, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_yscale("log")
+    axis.set_ylim(bottom=1)
+    axis.set_xlabel("reference cycles after rst_n rises")
+    axis.set_ylabel("|tap 31 - ref| (ps)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.suptitle("DLL lock with the slicer bank, 50 ps window dashed", fontsize=10)
+    stamp(figure, run)
+    figure.tight_layout()
+    figure.savefig(out / "dll_lock.png", dpi=90)
     plt.close(figure)
 
 
@@ -358,9 +387,11 @@ def main(argv):
         plot_pulse(spec, run, out)
         print("plotting wake")
         plot_wake(spec, run, out)
+        print("plotting DLL lock")
+        plot_dll(spec, run, out)
         print("writing tables")
         write_results(spec, run, out)
-    except (PlotError, chain_model.ModelError, KeyError) as error:
+    except (PlotError, chain_model.ModelError, measure.MeasureError, KeyError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1125,8 +1125,8 @@ def receiver_table(periods=12, shift=0, late=0, flips=(), undecided=(), word_clo
     end = ref[-1] + 0.8 * PERIOD
     out = input_wave(ref)
     corners = {"supply": constant(SUPPLY), "ref": pulse_train(ref, PERIOD / 2), "out": out, "vctrl": constant(0.9)}
-    for k, name in enumerate(TAP_NAMES):
-        corners[name] = pulse_train(ref + (k + 1) * TAP_STEP, PERIOD / 2)
+    for k in range(32):
+        corners[f"clk{k}"] = pulse_train(ref + (k + 1) * TAP_STEP, PERIOD / 2)
 
     # words clocked half a period after the next ref edge, plus logic delay
     word_edges = ref[1:] + PERIOD / 2 + 1e-9
