@@ -1,9 +1,9 @@
 aegtrimchain datasheet
 ======================
 
-aegtrimchain is the DC-coupled differential receive gain chain of an impulse-UWB ranging receiver on SKY130. It takes the 100 ohm differential antenna straight onto its pins, gives 27 to 28.5 dB of gain over 500 MHz or more at maximum gain, and drives the input pair of the slicer bank. An enable pin powers the gain stages down between pulses, so that a receiver at 1 Mpulse/s can run the chain for 40 ns of each microsecond for about 1 mW. There are no coupling capacitors. Each of the two gain stages carries a PMOS triode trim bank across its load resistors, and a test mode lets a production tester trim the chain's offset to within 3 mV at the slicer inputs through a pad buffer and its own comparator.
+aegtrimchain is the DC-coupled differential receive gain chain of an impulse-UWB ranging receiver on SKY130. It takes the 100 ohm differential antenna straight onto its pins, gives 27 to 28.5 dB of gain over 480 MHz or more at maximum gain, and drives a bank of 32 slicers clocked by a delay-locked loop on the 60 MHz system clock, which hands the back end one 32-bit word of samples at 1.92 GS/s each reference period. An enable pin powers the gain stages down between pulses, so that a receiver at 1 Mpulse/s can run the chain for 40 ns of each microsecond for about 1 mW. There are no coupling capacitors. Each of the two gain stages carries a PMOS triode trim bank across its load resistors, and a test mode lets a production tester trim the chain's offset to within 3 mV at the slicer inputs through a pad buffer and its own comparator.
 
-The chain contains a shunt-feedback TIA that matches the antenna, two resistor-loaded variable-gain stages (VGA1, VGA2) with seven equal steps of about 1.4 dB each, a unity-gain buffer (BUF) to the slicers, pass-gate taps after VGA1 and BUF with a source-follower pad buffer, a constant-gm bias reference, and the test-mode logic. The core (VGA1, VGA2, both taps and BUF) is drawn and every figure below that involves it comes from its extracted layout. The TIA, pad buffer and bias block are schematics with estimated wire loads, and the logic is synthesisable SystemVerilog. Every figure in this datasheet comes from the sign-off run of commit 6fa6df0 (``.ci/run`` on a clean clone) unless another run is named beside it.
+The chain contains a shunt-feedback TIA that matches the antenna, two resistor-loaded variable-gain stages (VGA1, VGA2) with seven equal steps of about 1.4 dB each, a unity-gain buffer (BUF) to the slicers, pass-gate taps after VGA1 and BUF with a source-follower pad buffer, a constant-gm bias reference, and the test-mode logic. The core (VGA1, VGA2, both taps and BUF) is drawn and every figure below that involves it comes from its extracted layout. The TIA, pad buffer and bias block and the whole sampler (delay line, PFD, charge pump, bias and slicer bank) are schematics with estimated wire loads, and both logic blocks are synthesisable SystemVerilog. Every figure in this datasheet comes from the sign-off run of commit ba401f1 (``.ci/run`` on a clean clone) unless another run is named beside it.
 
 .. image:: core_layout.png
    :alt: Drawn core, VGA1 on the left, then tap1, VGA2, BUF and tap2
@@ -40,7 +40,7 @@ Pins
      - 1 runs the gain stages, 0 powers them down for duty-cycled reception
    * - test_en, tclk, rst_n
      - digital in
-     - test mode, 50 MHz test clock, reset (active low)
+     - test mode, 50 MHz test clock, reset (active low), which also restarts the DLL
    * - cmp
      - digital in
      - tester decision, 1 when obsp is above obsn
@@ -53,6 +53,18 @@ Pins
    * - code1[5:0], code2[5:0]
      - digital out
      - trim codes, bit 5 is the sign (1 selects the bank on the n side)
+   * - vdds
+     - supply
+     - the sampler's own supply, 1.71 to 1.89 V, which keeps the slicers' and delay line's switching currents off vdd
+   * - ref
+     - digital in
+     - 60 MHz system clock, CMOS levels
+   * - word[31:0]
+     - digital out
+     - the 32 samples of one reference period, bit k from slicer k, 1 when outp was above outn
+   * - word_clk
+     - digital out
+     - tap 15, the clock on which word changes
 
 Normal operation
 ----------------
@@ -72,6 +84,74 @@ The next figure carries the specification's pulse (2 ns at half height, 750 ps e
 
 .. image:: pulse.png
    :alt: Pulse at the chain output, model and transistors
+
+Receiver sampling
+-----------------
+
+A bank of 32 StrongARM slicers samples outp and outn at 1.92 GS/s. Slicer k is clocked by tap k of a delay-locked loop on ref, and tap k lies (k + 1)/32 of a reference period after the ref edge that entered the line, so the 32 taps of one period are 520.8 ps apart at 60 MHz. The same numbering from 0 to 31 serves delay cells, taps, slicers and word bits. Retiming logic captures slicers 0 to 15 on tap 23 and slicers 16 to 31 on tap 7 of the next period, and loads word on tap 15 of the next period, so that every register samples a slicer output that has been held for at least a quarter period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - delay (32)
+     - two current-starved inverters in series, nfet starved from vctrl and pfet from vcp, and a tap buffer of two inverters that drives one slicer's clock
+   * - dll_bias
+     - vcp from a pfet diode fed by a copy of the starving nfet, so that the pull-up and pull-down currents match
+   * - pfd
+     - two resettable flip-flops on the rising edges of ref and tap 31, and a start-up gate that arms the ref side only after the first DN pulse
+   * - cpump
+     - up and down currents copied from the starved current and switched at the sources, four times larger while a PFD pulse is longer than about 0.9 ns, a pfet that pulls vctrl to vdds while rst_n is low, and a 2.1 pF loop capacitor of nfet gate
+   * - bank
+     - 32 slicers on outp and outn with 35 fF of bank wire a side
+   * - sampler_ctrl
+     - the retiming logic, synthesisable SystemVerilog
+
+Timing. word_clk is tap 15, and rises about half a period after each ref edge. word changes just after that edge and then holds for a whole period, so you should take word on the falling edge of word_clk. The word loaded on the word_clk edge of period n + 1 holds the samples of period n, taken at taps 0 to 31 after ref edge n. A sample therefore reaches word 0.5 to 1.5 periods (8 to 25 ns) after it is taken, tap 31 first and tap 0 last. Each slicer takes its sample about 0.28 ns after its tap at tt, the delay of its tap buffer (0.23 ns) and of its own decision, which is the same for every slicer and leaves the samples 520.8 ps apart.
+
+Start-up. While rst_n is low the PFD is held in reset and vctrl is pulled to the fastest delay, 5.4 to 7.4 ns for the whole line over the corners. After rst_n rises, the first tap-31 edge arms the PFD, and the loop lengthens the line until tap 31 lines up with the next ref edge. Because the line starts below one period and is driven only towards it, it cannot lock at two periods. Discard the words of the first 50 reference cycles after rst_n rises. The DLL runs from vdds whatever en is. While the chain wakes (wake_settle, at most 15 ns after en rises) its output carries the wake transient, so the samples of the first 15 ns after en rises, about 29 taps, are not valid.
+
+Input load. The bank adds about 130 fF to each of outp and outn (the slicers' input gates with the tails off, and the bank wire), which lowers the chain's bandwidth by about 4%. Every row of the chain is signed off with the bank as BUF's load.
+
+The sampler of this release is signed off at tt for the receiver row and at every corner for the DLL rows, on the matched circuit. Its slicers' offsets over mismatch, the duty-cycled DLL and the drawn sampler come in a later release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sampler figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Lock, reference cycles from rst_n until tap 31 stays within 50 ps of ref
+     - at most 50
+     - 14
+     - 15
+     - 11
+   * - Worst tap k distance from (k + 1) T / 32 after ref over the last 10 cycles (ps)
+     - at most 100
+     - 42.9
+     - 51.4
+     - 59.8
+   * - Power from vdds, DLL and bank running (mW)
+     - at most 1
+     - 0.60
+     - 0.52
+     - 0.79
+   * - Tap-31 error after 15 cycles over its first error after rst_n
+     - at most 0.5
+     - 0.009
+     - 0.005
+     - 0.002
+   * - Word bits against the sign of the input at their tap, 4 mV pulses on -1 mV of DC EMF
+     - 0 errors at tt
+     - 0 (280 bits judged in 9 words)
+     -
+     -
+
+.. image:: dll_lock.png
+   :alt: Tap 31 against ref after rst_n rises at tt, ss_cold and ff_hot
 
 Power-down for duty-cycled reception
 ------------------------------------
@@ -146,7 +226,7 @@ The tester must meet these conditions, which the residual rows below are run wit
 - The comparator's decision must be settled by the rising tclk edge that follows it, and cmp must be 1 when obsp is above obsn.
 - obsp and obsn carry up to 5 pF each. Each trial allows 3 test clocks for the chain, the trace, the pad buffer and the comparator to settle before cmp is read through a two-flop synchroniser, so the comparator must decide within about one test clock.
 - The pad buffer drives each pad through about 230 ohm with about 3.8 pF on chip, which with 5 pF of pad and probe places a pole near 50 MHz. A 16-step trial has settled to within 0.1 mV when the first read is taken. A lighter probe raises the pole and the noise and shortens the settling.
-- Receiver noise of about 0.43 mV rms reaches the comparator at tt, against 0.62 mV without the pole. Most of what remains is flicker noise below 10 MHz, which no pole that settles within a test clock can remove. The majority of 3 reads takes the noise that changes from read to read down to about three quarters of its rms.
+- Receiver noise of about 0.40 mV rms reaches the comparator at tt, against 0.62 mV without the pole (release 0.4's load of one slicer). Most of what remains is flicker noise below 10 MHz, which no pole that settles within a test clock can remove. The majority of 3 reads takes the noise that changes from read to read down to about three quarters of its rms.
 
 .. image:: offset_trim.png
    :alt: Offset before and after trim over the mismatch seeds
@@ -183,7 +263,7 @@ Crossed corners
 
 The sign-off corners pair slow transistors with low supply, cold and high passives, and fast transistors with high supply, heat and low passives. ``make crossed`` runs each block's shortest bench once more at eight other combinations that the supply and temperature ranges and the PDK's corners allow, outside sign-off. These are slow transistors hot, slow and cold at high supply, slow and cold with low passives, fast and hot at low supply, fast and cold, fast and hot with high passives, and the two skewed corners. The S11, TIA loop, gain, start-up, power, pulse and noise benches run once at each, the wake bench with two mismatch samples, and the trim bench with two mismatch seeds at each. At ss_cold_rlow, where a triode finger shunts the smallest share of its load, the trim bench runs all 10 seeds and the mismatch bench its 30 samples.
 
-The crossed runs are of release 0.4 and were not repeated with release 0.5's observation filter and 3-read search. In the run of ``make crossed`` on commit 48e4535, every row that holds at every corner held at every crossing, and so did the three residual offset rows and both trim range rows, which hold at tt, ss_cold and ff_hot. The tightest figures are the wake settling (14.5 ns at ff_hot_rhigh on a mismatch sample, against 15 ns), the bandwidth (478 MHz at ss_hot) and the noise figure (10.94 dB at ff_hot_low). At ss_cold_rlow the trim ranges cover 4.10 sigma (stage 1) and 4.30 sigma (stage 2) of the offsets that the searches must remove, and the largest stage-2 code over 40 trim runs is -20 of 31. At ff_hot_low the chain draws 14.1 mW with en high and 0.66 mW with en low, which the power rows do not judge because they hold at tt.
+The crossed runs are of release 0.4 and were not repeated with release 0.5's observation filter, 3-read search and slicer bank. In the run of ``make crossed`` on commit 48e4535, every row that holds at every corner held at every crossing, and so did the three residual offset rows and both trim range rows, which hold at tt, ss_cold and ff_hot. The tightest figures are the wake settling (14.5 ns at ff_hot_rhigh on a mismatch sample, against 15 ns), the bandwidth (478 MHz at ss_hot) and the noise figure (10.94 dB at ff_hot_low). At ss_cold_rlow the trim ranges cover 4.10 sigma (stage 1) and 4.30 sigma (stage 2) of the offsets that the searches must remove, and the largest stage-2 code over 40 trim runs is -20 of 31. At ff_hot_low the chain draws 14.1 mW with en high and 0.66 mW with en low, which the power rows do not judge because they hold at tt.
 
 .. include:: crossed.rst
 

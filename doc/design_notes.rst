@@ -296,3 +296,131 @@ Offset after a room-temperature trim
 ------------------------------------
 
 ``make drift`` on commit 80f7352 trimmed 10 seeds at 27 C and held their codes at -40 and 85 C. One seed (code1 -6, code2 0) reached -3.63 mV at -40 C, over the 3 mV that the residual row holds at the trim temperature, and the worst at 85 C was 2.14 mV. The codes null the offset at 27 C only, and the banks' pfet triode fingers, the res_high_po loads and the pairs' gm/Id each follow temperature in their own way. No run has separated these shares, and nothing was changed in this release. The figure is a stretch row of corners/drift.toml that gates nothing, and the datasheet states what a user should expect.
+
+Delay line range
+----------------
+
+Each delay cell is two current-starved inverters (inverter pfet 1 um and nfet 0.5 um at 0.15 um, starving nfet 2/0.5 um on vcn and pfet 4/0.5 um on vcp) followed by a tap buffer, with vcn taken straight from vctrl and vcp from a pfet diode fed by a copy of the starving nfet. The line of 32 cells, loaded by the bank's clock inputs and the PFD's tap input, was swept with vctrl held by a source (a 48 ns transient at each setting, reltol = 1e-3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line delay (ns)
+     - vctrl 0.70 V
+     - 0.75 V
+     - 0.80 V
+     - 0.85 V
+     - 0.90 V
+     - 1.00 V
+     - vdds
+   * - tt (1.80 V)
+     - over 46
+     - 33.95
+     - 19.97
+     - 13.74
+     - 10.49
+     - 7.55
+     - 5.45
+   * - ss_cold (1.71 V)
+     - over 46
+     - over 46
+     - 38.05
+     - 22.05
+     - 15.02
+     - 9.87
+     - 7.39
+   * - ff_hot (1.89 V)
+     - 44.13
+     - 24.17
+     - 15.24
+     - 10.90
+     - 8.52
+     - 6.29
+     - 5.42
+
+The fastest line at ss_cold is 7.39 ns, inside the 10 ns that reset must leave below one period. At ff_hot the starving nfet's threshold is 0.56 V, and 0.2 V above it the line is about 22 ns, a little short of the 25 ns planned, but the line still reaches 44 ns at 0.70 V and locks at 0.79 V. The loop locks 0.18 to 0.23 V above the threshold at every corner (0.822, 0.884 and 0.789 V), where the line is steep.
+
+Loop gain at lock
+-----------------
+
+The line's slope at lock is 121, 119 and 147 ns/V at tt, ss_cold and ff_hot, about twice the 60 ns/V that the plan assumed. The pump copies the starved current (nfet 0.5/0.5 um and pfet 0.72/0.5 um against the 2/0.5 and 4/0.5 um starving devices) and gives 4.4, 4.5 and 5.0 uA at lock, and the loop capacitor (an nfet of 54/5 um in 6 fingers with the bias gate) measures 2.07, 2.11 and 2.04 pF at lock from a 1 MHz AC run. The starving gates of the 64 inverters add an estimated 0.4 pF, which was not measured. G = Kdl Icp / C is therefore 0.26, 0.25 and 0.37 without those gates and about 0.22, 0.22 and 0.31 with them, inside 0.1 to 0.5 at every corner. The pump runs 3.8 to 4.2 times larger while a PFD pulse is longer than the delay of four starved inverters on the same bias, 0.83 to 0.97 ns at lock and longer when the line is slow. While boosted at ff_hot G reaches about 1.4, and that loop overshoots tap 31 by 1.1 ns for one cycle before it settles.
+
+Static phase error
+------------------
+
+With the ref and tap inputs of the PFD built alike, the closed loop settled with tap 31 87 ps early at tt and 97 ps early at ss_cold, outside the 50 ps lock window. Two causes were found. A pump source left floating between pulses drained about 1 fC a cycle into vctrl when it next switched on, worth about 200 ps. Each idle source is now parked by the opposite phase, the up source to a replica of vctrl. The larger share comes from the edges. Tap 31 leaves a starved cell with a 0.55 to 0.71 ns edge against about 0.2 ns on ref, so its input inverter switches about 80 ps later for the same crossing of half supply. About 9 fF of gate load on the ref side after its input inverter slows the ref path to match, and both pins still present one delay-cell input. With a ramp on the tap input shaped like tap 31's edge, the net charge a cycle at lock is +0.022, +0.044 and -0.096 fC, a static error of 5 ps early, 10 ps early and 19 ps late.
+
+The start-up gate first armed the ref flip-flop from the tap clock. Releasing rst_n within about 40 ps of a tap edge armed it without a DN pulse, and the loop then received a 5.8 ns UP pulse every cycle and stayed at its fastest setting. The arm flip-flop is now clocked by dn, so it can only arm after a DN pulse has started, and a matching flip-flop on up keeps both outputs equally loaded. A sweep of the release in 10 to 20 ps steps at tt and ss_cold always gave DN first.
+
+Control voltage wander in the simulator
+---------------------------------------
+
+At ngspice's default reltol of 1e-3 the locked loop wandered by up to about 170 ps from cycle to cycle, while at 1e-4 and 3e-4 it converged smoothly. The loop capacitor integrates every solver error on vctrl, and a relative tolerance of 1e-3 on 0.82 V at 120 ns/V is up to about 100 ps of line delay each step. The dll deck therefore acquires at 1e-3 for the first eight cycles after reset, whose errors are still 167 to 644 ps at every corner, and measures at 3e-4 from there (``stop when``, ``delete all``, ``option reltol=3e-4``, ``resume``). At 3e-4 the errors of the last cycles differ from those at 1e-4 by up to about 30 ps in a DLL-alone run at tt. dll_loop's row and the receiver's judgements do not depend on tens of picoseconds, so both run at 1e-3. The sampler's transients use KLU, which took 55 s against 99 s for Sparse on the same short run of the dll deck, with the same time points.
+
+Profile of the dll deck
+-----------------------
+
+Before the sampler's rows were written, 20.5 reference periods of the dll deck (the line, PFD, pump and bias with the whole bank, about 1190 MOSFETs) were run at tt with ``signoff sim ... dll --corner tt --at cycles=18``, at reltol = 3e-4 with KLU throughout. The run took 567.5 s of CPU for 16778 time points and 77553 solver iterations, that is 818 points a period, 4.6 iterations a point and 7.3 ms an iteration, or 28 s a period. The plan's estimate of about 1000 points a period at 14 to 16 ms a point was close on points and about twice as high on the cost of a point. A DLL-alone run (the line with the bank's clock inputs only) at the same tolerance took 632 points and 7 s a period, and at reltol = 1e-3 about 250 points and 4.5 s.
+
+The same run showed tap 31 settling about 80 ps early, outside the lock window (see static phase error above), and gave 0.60 mW from vdds.
+
+From this profile the benches were set as follows, against the 60 CPU-minutes of the sampler's budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Length
+     - Tolerance
+     - Runs
+     - Estimate (CPU-minutes)
+   * - dll
+     - 30.5 periods, lock by cycle 18 and 10 cycles after it
+     - 1e-3 for 8 cycles, then 3e-4
+     - 3 corners
+     - 36
+   * - dll_loop
+     - 16.5 periods
+     - 1e-3
+     - 3 corners and 3 fault runs
+     - 8
+   * - receiver
+     - 20 periods of the DLL alone, then 13.3 periods of the whole receiver
+     - 1e-3
+     - tt
+     - 14
+
+In the sign-off of commit ba401f1 the dll runs took 501, 497 and 492 s of analysis at tt, ss_cold and ff_hot, the dll_loop runs 48 to 52 s, the three runs of the PFD fault 30 to 48 s and the receiver's whole-receiver transient 564 s (15676 time points for 13.3 periods), about 38 CPU-minutes of analysis in all without the receiver's DLL-alone lock, which was not timed. These are ngspice's own analysis times, without parsing and the post scripts.
+
+Bank as BUF's load
+------------------
+
+The 32 slicers of the bank with their clocks low load each of outp and outn with 128 to 133 fF differentially (121 fF in common mode), about 35 fF of it bank wire, rather than the 200 fF that the plan assumed. With its tail off a slicer's pair sits in subthreshold, its tail node near 1.4 V for a 1.7 V input, so each input gate shows about 2.9 fF rather than 5 fF. The benches whose clocks are idle or that clock one slicer load BUF with slicer 0 in full and the input stage alone of the other 31 (the pair, the tail device off and the reset pfets on the pair's drains, with the bank wire). bank_load compares that load's admittance with the whole bank's over 10 MHz to 2 GHz, and the worst difference is 0.060, 0.085 and 0.043% at tt, ss_cold and ff_hot.
+
+The 31 idle stages are one stage with m = 31 on each kit device. Written out as 31 stages they made every transient about 40% slower (17.7 s against 25.3 s of device evaluation in the pulse deck at tt). They share one mismatch draw, which moves only their small-signal load and never a DC level. In ngspice 45 an ``m`` on the X line of a subcircuit was silently ignored when the subcircuit was defined ahead of the instance, which left the load about three times too small, so ``m`` sits on the device lines. bank_load would show a relapse as a 68% error.
+
+With the bank the chain's bandwidth at maximum gain fell by about 3.7% at every corner (563 to 542 MHz at tt, 504 to 486 at ss_cold, 643 to 620 at ff_hot, from the sign-off of commit 6fa6df0 to that of ba401f1), and the gain, S11, noise figure, steps, power and loop margin stayed within the last digit printed. The core's own bench now loads the core with the whole bank too.
+
+Lock time
+---------
+
+The plan's cycle-by-cycle model locked after 71, 87 and 59 cycles at a fixed 5 uA and in 20 to 42 cycles with the boost. On the transistors the line starts 9.2 to 12.2 ns short of a period, and the pump, which copies the starved current, runs at tens of microamps near the fastest setting. In the dll bench (the whole bank) tap 31 reached within 0.6 ns of ref six cycles after reset, overshot by up to 0.26 ns at tt and ss_cold and 1.08 ns at ff_hot, and stayed within 50 ps from cycle 15, 14 and 14 in a ``signoff sim`` of the deck before its tolerance switch moved from five to eight cycles, and from cycle 14, 15 and 11 in the sign-off of commit ba401f1. The last approach shrinks the error by about a quarter each cycle, as G predicts. The lock row allows 50 cycles. The dll deck runs 28 cycles after reset, so a loop that took longer than 18 cycles to lock would fail the bench as unlocked rather than pass the row.
+
+Receiver judged at the slicers' clocks
+--------------------------------------
+
+The receiver bench first judged each word bit by the input at the edge of its delay cell's output. At tt it judged 280 bits in 9 words and found one error, bit 12 of one word at +10.4 mV on the falling edge of a pulse, which moves about 55 mV/ns there. Each slicer is clocked through its cell's tap buffer, whose first inverter sees the starved cell's 0.6 ns edge, so the slicer's clock crosses half supply 232 ps after the cell's output at tt. A sweep of a ramp through zero past a slicer on its own tap buffer put the decision 30 to 60 ps after that clock edge. The slicer had therefore sampled about 0.28 ns after the cell's edge, where the input was already below zero. The bench now judges every bit at the edge of the clock that its slicer receives, with the same 10 mV threshold. A bit judged there has at least 180 ps before the input can cross zero on the steepest edge of the pattern, against the slicer's 30 to 60 ps. A word shifted by one tap moves every judged instant by 520.8 ps and still fails (``tests/test_measure.py``). Every slicer samples the same 0.28 ns after its tap, so the samples stay evenly spaced, and the datasheet gives that latency.
+
+Open items of the sampler
+-------------------------
+
+- The pump's current sources are small (0.5/0.5 um and 0.72/0.5 um). From the kit's matching constants their up and down currents may differ by 15 to 20% (one sigma), which over a reset pulse of 0.24 to 0.42 ns is about 50 ps of static error. No mismatch sample of the DLL has been run. Larger sources or a shorter reset pulse may be needed when the sampler is signed off over mismatch.
+- Above about 1.05 V the parked up source conducts backwards and sinks up to 19 uA at vdds. It only speeds the descent from the reset level, and it is why vctrl sits 35 to 48 mV below vdds while rst_n is low.
+- Far from lock the up and down currents differ widely (-45% at 1.2 V and +112% at 0.6 V at tt), which changes only the acquisition.
+- The ref path's extra gate load matches tap 31's edge as the line delivers it with the bank's clock loads, and a 200 ps edge on ref through 50 ohm. A much slower ref edge, from a pad or a long route, moves the static error.
+- Each slicer samples about 0.28 ns after its tap at tt. Aligning the slicers' clocks rather than the cells' outputs to ref would remove that latency, but would move the PFD's tap input to a tap buffer's output, whose edge is far sharper.
+
+CI time with the sampler
+------------------------
+
+The ``.ci/run`` of commit ba401f1 on a clean clone with an empty HOME, under ``/usr/bin/time``, passed in 1640 s (27 minutes) wall with 8745 s of user and 182 s of system time (149 CPU-minutes) on 8 cores. It ended SIGNOFF PASS on both configurations, 33 of 33 items of the chain's specification rows in 1452 s and 5 of 5 faults in 121 s, with 182 pytest cases. That is within the 30 minutes and 260 CPU-minutes of the budget. The same run without the sampler, of commit 8ae860f, took 133 CPU-minutes, so the sampler and the bank load cost about 16 CPU-minutes of user and system time more, far less than the 38 CPU-minutes of the sampler's own analyses. CPU time on this machine moves with the load of other runs, and the runs of commit 8ae860f and ba401f1 were not made under the same load. No 2-core machine was tried.

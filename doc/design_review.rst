@@ -146,12 +146,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - After rst_n the delay line starts 7 to 12 ns short of a period, and the control voltage must slew about 1 V on 2 pF while each reference cycle delivers at most 60 to 80 fC at 5 uA. A cycle-by-cycle model locks after 71 cycles at tt, 87 at ss_cold and 59 at ff_hot, so a 40-cycle lock row fails at every corner.
      - dll_lock fails at every corner
      - The charge pump runs four times larger while a PFD pulse is wider than about 1 ns (20 to 42 cycles in the model), its current copies the starved current so that the loop gain moves less over the corners, the loop gain lies between 0.1 and 0.5 at lock, and dll_lock allows 50 cycles.
-     - ``dll`` at every corner, with the sampler (not built yet)
+     - ``dll`` at every corner (dll_lock); the lock time and loop gain at each corner in the design notes
    * - 28
      - At about 1000 time points a reference period and 14 to 16 ms a point, the dll bench takes about 15 CPU-minutes a corner and the receiver about 30, so with the PFD fault rerun at every corner the sampler costs 117 to 130 CPU-minutes against the 40 planned.
      - CI over its budget, and over 120 minutes on 2 cores
      - The sampler's benches are sized from a profile of 20 reference periods of the dll deck, the planted fault is aimed at a 15-cycle dll_loop bench, and the receiver deck locks the DLL alone first and starts the whole receiver from that control voltage. The sampler is budgeted at 60 CPU-minutes.
-     - CI and CPU time in the design notes, with the sampler (not built yet)
+     - The profile of the dll deck and the CI and CPU time in the design notes; ``dll_loop`` with the planted PFD fault
    * - 29
      - Release 0.4's sign-off spent about 400 CPU-minutes, 264 of them in the 120 trim runs and 67 in the wake bench, so a 200 CPU-minute budget could not close. A 3-read majority costs two wait cycles plus two or three reads a decision, so stage 2 takes 50 to 62 test clocks, not 40.
      - The budget could not close, and CI on a 2-core machine would exceed its limit
@@ -166,4 +166,4 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Bits judged only near a pulse's peak pass a word shifted by one tap, because a shifted bit still samples within about 1 ns of the peak of a 2 ns pulse, and bits away from pulses see no input and are not judged.
      - receiver_errors could not catch a one-tap slip
      - One numbering from 0 to 31 serves cells, taps, slicers and word bits. The receiver bench plants -1 mV of DC EMF so that idle bits are decided, and judges every bit whose input at its own tap's edge exceeds 10 mV in magnitude.
-     - ``receiver``, with the sampler (not built yet)
+     - ``receiver`` at tt; ``tests/test_measure.py`` (a word shifted by one tap)

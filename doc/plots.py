@@ -245,7 +245,9 @@ def worst(row, values):
 
 
 # Where each bench's figures come from
-SOURCES = {"model": "model, fitted on the extracted core", "logic": "RTL in Icarus", "flow": "routed logic"}
+SOURCES = {"model": "model, fitted on the extracted core", "logic": "RTL in Icarus", "flow": "routed logic",
+           "bank_load": "slicer schematic", "dll": "sampler schematic", "dll_loop": "sampler schematic",
+           "receiver": "extracted core, sampler schematic"}
 
 
 def rows_table(values, corners):

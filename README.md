@@ -1,11 +1,16 @@
 # aegtrimchain
 
-aegtrimchain is a DC-coupled differential receive gain chain for the impulse-UWB receiver of a low-rate ranging radio, on SKY130 (nfet_01v8, pfet_01v8 and res_high_po, 1.71 to 1.89 V, -40 to 85 C). A shunt-feedback TIA matches the 100 ohm differential antenna, two resistor-loaded variable-gain stages set their gain from static pins through seven thermometer-decoded degeneration branches in equal steps of about 1.4 dB, and a resistor-loaded unity-gain pair drives the slicers. There are no coupling capacitors. Each gain stage instead carries a PMOS triode trim bank across its load resistors, and a test mode trims both stages in production by successive approximation through pass-gate taps, a source-follower pad buffer and the tester's comparator.
+aegtrimchain is a DC-coupled differential receive gain chain for the impulse-UWB receiver of a low-rate ranging radio, on SKY130 (nfet_01v8, pfet_01v8 and res_high_po, 1.71 to 1.89 V, -40 to 85 C). A shunt-feedback TIA matches the 100 ohm differential antenna, two resistor-loaded variable-gain stages set their gain from static pins through seven thermometer-decoded degeneration branches in equal steps of about 1.4 dB, and a resistor-loaded unity-gain pair drives the slicers. There are no coupling capacitors. Each gain stage instead carries a PMOS triode trim bank across its load resistors, and a test mode trims both stages in production by successive approximation through pass-gate taps, a source-follower pad buffer and the tester's comparator. A bank of 32 slicers, clocked by the taps of a delay-locked loop on the 60 MHz system clock, samples the chain at 1.92 GS/s and hands one 32-bit word a reference period to the back end.
 
 ```
+ ref 60 MHz --> DLL: delay cells 0..31, PFD on tap 31, charge pump, bias --> tap k --> clock of slicer k
+                                                                                 |
+ outp/outn (BUF) ------------------------------------------------> bank of 32 slicers --> sampler_ctrl --> word[31:0], word_clk
+                                                                                          (tap 23, tap 7, tap 15)
+
             pad 1.1 pF each
  inp/inn --->+-----+   +------+       +------+   +-----+
-             | TIA +-->| VGA1 +--+--->| VGA2 +-->| BUF +--+--> outp/outn --> slicer
+             | TIA +-->| VGA1 +--+--->| VGA2 +-->| BUF +--+--> outp/outn --> slicer bank
              +-----+   +--^---+  |    +--^---+   +-----+  |
                   gain1, trim1  tap1  gain2, trim2      tap2
                                  +------ obs trace -------+   (grounded when obs_en is low)
@@ -19,38 +24,44 @@ aegtrimchain is a DC-coupled differential receive gain chain for the impulse-UWB
 
 ## Results
 
-The chain is at transistor level with the core (both gain stages, both taps and BUF) drawn in Magic and simulated extracted with capacitance only, the TIA, pad buffer and bias block as schematics with estimated wire and pad loads, the trim logic co-simulated in ngspice through d_cosim and Verilator, the logic's own bench, reset test and OpenROAD flow, and a Python model of the stages fitted at each corner. Release 0.4 added power-down for duty-cycled reception and a trim range of at least 4 sigma of the offset that each search must remove. Release 0.5 filters the observation path, decides each stage-2 trim bit on 3 reads, and brings the whole sign-off within 30 minutes and 200 CPU-minutes on 8 cores. Every figure below comes from the `.ci/run` of commit 6fa6df0 on a clean clone (`signoff run` of both configurations, which ended SIGNOFF PASS on both). "Extracted" marks figures of the chain with the extracted core, "model" the Python model. The residual offsets are the worst of 10 fixed mismatch seeds at each corner (20 runs for the two comparator offsets), with receiver noise added at the tester comparator. The full tables, plots and the model's figures are in the [datasheet](doc/datasheet.rst).
+The receiver's sampler (the DLL, the bank of 32 slicers and the retiming logic, release 0.5) is at transistor level as schematics with estimated wire loads, and its logic is co-simulated in ngspice through d_cosim and Verilator. The chain is at transistor level with the core (both gain stages, both taps and BUF) drawn in Magic and simulated extracted with capacitance only, the TIA, pad buffer and bias block as schematics with estimated wire and pad loads, the trim logic co-simulated the same way, the logic's own bench, reset test and OpenROAD flow, and a Python model of the stages fitted at each corner. Every chain bench loads BUF with the slicer bank. Release 0.4 added power-down for duty-cycled reception and a trim range of at least 4 sigma of the offset that each search must remove. Release 0.5 filters the observation path, decides each stage-2 trim bit on 3 reads, brings the sign-off within its CPU budget, and adds the sampler, signed off at tt for the whole receiver and at every corner for the DLL. Every figure below comes from the `.ci/run` of commit ba401f1 on a clean clone (`signoff run` of both configurations, which ended SIGNOFF PASS on both). "Extracted" marks figures of the chain with the extracted core, "schematic" figures of the sampler alone, and "model" the Python model. The residual offsets are the worst of 10 fixed mismatch seeds at each corner (20 runs for the two comparator offsets), with receiver noise added at the tester comparator. The full tables, plots and the model's figures are in the [datasheet](doc/datasheet.rst).
 
 | Row | Limit | From | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
+| Receiver word errors, 4 mV pulses on -1 mV of DC EMF (judged bits), project row | 0 at tt | extracted chain, schematic sampler | 0 (280) | | |
+| DLL lock, reference cycles from rst_n until tap 31 stays within 50 ps, project row | at most 50 | schematic | 14 | 15 | 11 |
+| Worst tap distance from (k + 1) T / 32 after ref (ps), project row | at most 100 | schematic | 42.9 | 51.4 | 59.8 |
+| Power from vdds with the DLL and bank running (mW), project row | at most 1 | schematic | 0.60 | 0.52 | 0.79 |
+| Tap-31 error after 15 cycles over its first error, project row | at most 0.5 | schematic | 0.009 | 0.005 | 0.002 |
+| Bench load against the whole bank's input admittance (%), project row | at most 2 | schematic | 0.06 | 0.08 | 0.04 |
 | Maximum gain (dB) | at least 23 | extracted | 28.1 | 27.1 | 28.4 |
 | Gain span (dB) | at least 14 | extracted | 20.2 | 20.0 | 20.1 |
-| Largest and smallest gain step (dB), project rows | at most 2.0, at least 1.0 | extracted | 1.52, 1.36 | 1.47, 1.36 | 1.56, 1.33 |
-| Bandwidth at maximum gain (MHz) | at least 350 (stretch 500 at tt) | extracted | 563 | 504 | 643 |
+| Largest and smallest gain step (dB), project rows | at most 2.0, at least 1.0 | extracted | 1.52, 1.36 | 1.47, 1.36 | 1.56, 1.34 |
+| Bandwidth at maximum gain (MHz) | at least 350 (stretch 500 at tt) | extracted | 542 | 486 | 620 |
 | S11, 10 to 300 MHz (dB) | at most -9 | extracted | -20.5 | -21.8 | -16.2 |
 | S11, 10 to 600 MHz (dB), stretch | at most -10 at tt | extracted | -16.1 | | |
 | Noise figure at 100 MHz (dB) | at most 12 | extracted | 9.90 | 9.31 | 10.44 |
-| Residual offset after trim (mV) | at most 3 | extracted | 0.93 | 1.18 | 1.71 |
-| Residual offset through a balun (mV), project row | at most 3 | extracted | 1.50 | 1.14 | 2.25 |
-| Residual offset with 1 mV of comparator offset either way (mV), project row | at most 3 | extracted | 1.57 | 1.18 | 1.71 |
+| Residual offset after trim (mV) | at most 3 | extracted | 0.93 | 1.18 | 1.06 |
+| Residual offset through a balun (mV), project row | at most 3 | extracted | 1.51 | 1.20 | 1.53 |
+| Residual offset with 1 mV of comparator offset either way (mV), project row | at most 3 | extracted | 1.45 | 1.52 | 1.65 |
 | Stage 1 trim range (sigma of the tap1 offset), project row | at least 4 | extracted, 30 samples | 5.58 | 4.97 | 6.05 |
 | Stage 2 trim range (sigma of the offset left after stage 1), project row | at least 4 | extracted, 30 samples | 5.91 | 5.29 | 6.88 |
 | Power, test mode off (mW) | at most 13 at tt | extracted | 11.4 | 7.5 | 16.8 |
 | Power with en low (mW), project row | at most 0.7 at tt | extracted | 0.56 | 0.42 | 0.75 |
-| Wake settling to 1 mV after en rises (ns), 10 mismatch samples, project row | at most 15 | extracted | 12.2 | 13.3 | 10.9 |
+| Wake settling to 1 mV after en rises (ns), 10 mismatch samples, project row | at most 15 | extracted | 12.3 | 13.3 | 10.9 |
 | Pulse errors in en windows, project row | 0 | extracted | 0 | 0 | 0 |
 | Pulse reception errors | 0 | extracted | 0 | 0 | 0 |
 | Whole circuit with logic, errors | 0 at tt | extracted | 0 | | |
 | TIA loop phase margin (deg) | at least 45 | extracted | 81.9 | 81.8 | 82.2 |
 | Bias start-up, settled within 2% after the ramp (us) | at most 2 | extracted | 0 | 0 | 0 |
 | Model gain error (dB) | at most 1 | model | 0.01 | 0.01 | 0.01 |
-| Model bandwidth (MHz), project row | at least 350 | model | 674 | 597 | 778 |
+| Model bandwidth (MHz), project row | at least 350 | model | 645 | 573 | 741 |
 | Core gain at code 7 (dB), core row | at least 16 | extracted core alone | 18.7 | 18.3 | 18.6 |
-| Core bandwidth (MHz), core row | at least 500 | extracted core alone | 648 | 591 | 722 |
+| Core bandwidth into the bank (MHz), core row | at least 500 | extracted core alone | 620 | 565 | 691 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | RTL in Icarus | 0, 0 | | |
 | Routing violations, setup and hold slack (ns), slow and fast with 5% derate | 0, at least 0 | routed logic | 0, 9.04, 0.16 | | |
 
-The trim range rows hold the sigma of each sample's untrimmed offset over its full-bank swing at most 0.25, which is a range of at least 4 sigma. Power at ss_cold and ff_hot comes from `make power-corners` on commit 0f18ba4, because both power rows hold at tt only. With en high for 40 ns of every microsecond the chain averages 0.99 mW at tt. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended. The receiver noise at the tester comparator is 0.43, 0.39 and 0.44 mV rms at tt, ss_cold and ff_hot, and the searches of the trim runs took 91 to 94 test clocks. After one trim at 27 C the offset at the BUF output moves to at most 3.63 mV at -40 C and 2.14 mV at 85 C over 10 seeds (`make drift` on commit 80f7352), so one seed in ten exceeds 3 mV in the cold. The residual row holds at the trim temperature. All five planted faults (the TIA feedback resistors drawn ten times long, a TIA wire load with the wrong unit prefix, the TIA tail switch's gate tied to vdd, two trim bits with swapped labels in the layout, and the swapped searches reading cmp straight) are caught. `signoff/pending` lists the drift figure, which gates nothing, and the parts of the receiver's sampler (release 0.5), which are not built yet. No row of the specification is listed there.
+The sampler's rows are the project's own, from the architecture. Each DLL row holds at every corner on the matched circuit, and the receiver row holds at tt, where every word bit whose input exceeds 10 mV at its slicer's clock edge is judged against the sign of that input. The bank hangs about 130 fF on each of outp and outn, which took about 4% off the chain's bandwidth. The trim range rows hold the sigma of each sample's untrimmed offset over its full-bank swing at most 0.25, which is a range of at least 4 sigma. Power at ss_cold and ff_hot comes from `make power-corners` on commit 0f18ba4, because both power rows hold at tt only. With en high for 40 ns of every microsecond the chain averages 0.99 mW at tt. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended. The receiver noise at the tester comparator is 0.40, 0.35 and 0.42 mV rms at tt, ss_cold and ff_hot, and the searches of the trim runs took 91 to 94 test clocks. After one trim at 27 C the offset at the BUF output moves to at most 3.63 mV at -40 C and 2.14 mV at 85 C over 10 seeds (`make drift` on commit 80f7352), so one seed in ten exceeds 3 mV in the cold. The residual row holds at the trim temperature. All six planted faults (the TIA feedback resistors drawn ten times long, a TIA wire load with the wrong unit prefix, the TIA tail switch's gate tied to vdd, two trim bits with swapped labels in the layout, the swapped searches reading cmp straight, and the PFD's up and down outputs swapped at the charge pump) are caught. `signoff/pending` lists the drift figure, which gates nothing, and the sampler logic's own bench, reset test and flow, which are not built yet. No row of the specification is listed there.
 
 ## Use
 
@@ -68,9 +79,9 @@ Run the tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make typical` runs every bench once at tt. `signoff sim` draws no fewer than two mismatch samples, so the trim and wake rows take two seeds there, and the mismatch bench runs its 30 short DC samples because its rows judge a sigma. It takes about 5 minutes and 17 CPU-minutes on 8 cores.
+`make typical` runs every bench once at tt. `signoff sim` draws no fewer than two mismatch samples, so the trim and wake rows take two seeds there, and the mismatch bench runs its 30 short DC samples because its rows judge a sigma. Before the sampler it took about 5 minutes and 17 CPU-minutes on 8 cores. In the sign-off of commit ba401f1 the dll run at tt took 501 s of analysis and the receiver's whole-receiver transient 564 s, after its DLL-alone lock, which was not timed, so allow about 15 minutes.
 
-`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, the model bench, the logic bench and reset test, and the OpenROAD flow of the logic. `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. The `.ci/run` of commit 6fa6df0 on a clean clone with an empty HOME took 1023 s (17 minutes) wall and 116 CPU-minutes (6792 s user and 180 s system) on 8 cores, most of it in the 120 trim runs. The `.ci/run` of commit 8ae860f, with the same circuits, took 1258 s (21 minutes) wall and 133 CPU-minutes (7760 s user and 197 s system) and gave the same figures.
+`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, the sampler's rows, the model bench, the logic bench and reset test, and the OpenROAD flow of the logic. `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. The `.ci/run` of commit 6fa6df0 on a clean clone with an empty HOME took 1023 s (17 minutes) wall and 116 CPU-minutes (6792 s user and 180 s system) on 8 cores, most of it in the 120 trim runs. The `.ci/run` of commit 8ae860f, with the same circuits, took 1258 s (21 minutes) wall and 133 CPU-minutes (7760 s user and 197 s system) and gave the same figures. With the sampler, the `.ci/run` of commit ba401f1 on a clean clone with an empty HOME took 1640 s (27 minutes) wall and 149 CPU-minutes (8745 s user and 182 s system) on 8 cores, within the 30 minutes and 260 CPU-minutes of the budget.
 
 | Target | Does |
 |---|---|
@@ -87,13 +98,13 @@ make check
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One hand-written subcircuit a file (`tia`, `vga1`, `vga2`, `buf`, `tap`, `padbuf`, `bias`, `slicer`) and the parents `core.spice` and `chain.spice` |
+| `cells/` | One hand-written subcircuit a file (`tia`, `vga1`, `vga2`, `buf`, `tap`, `padbuf`, `bias`, `slicer`, and the sampler's `delay`, `dll_bias`, `pfd` and `cpump`) and the parents `core.spice`, `chain.spice`, `bank.spice`, `dll.spice` and `sampler.spice` |
 | `layout/` | `core.tcl` and `vga.tcl`, which draw the core in Magic from the PDK's device generators, `draw.tcl`, the painting procedures that both share, and `render.py`, which draws its picture |
-| `rtl/` | `trim_ctrl.sv`, the test-mode logic |
+| `rtl/` | `trim_ctrl.sv`, the test-mode logic, and `sampler_ctrl.sv`, the sampler's retiming logic |
 | `tb/` | the logic's self-checking bench around a plant of the chain, its list of known misses, and the reset test |
 | `flow/` | the OpenROAD flow configuration, constraints and script for the logic |
 | `model/` | `chain_model.py`, the stage model, and `fit.py`, which fits it from block runs at each corner and takes each device's mismatch from the PDK's statistical models |
-| `benches/` | ngspice decks, the shared bench fixture, the cosim wrapper and `measure.py`, which turns each deck's data into figures |
+| `benches/` | ngspice decks, the shared bench fixture, the cosim wrappers, `measure.py`, which turns each deck's data into figures, and `receiver.py`, which locks the DLL alone and then runs the whole receiver from its control voltage |
 | `signoff/` | The two configurations, the locked limits and the pending list |
 | `corners/` | `crossed.toml`, the sign-off configuration with eight crossed corners added, for `make crossed` |
 | `tests/` | pytest for the measurements and the model, own test inputs in `tests/cases/`, planted circuit, layout and logic faults in `tests/faults/` |
@@ -110,13 +121,17 @@ make check
 | obsp, obsn | analog out | pad buffer outputs to the tester |
 | gain1[2:0], gain2[2:0] | digital in | static gain codes, 7 is maximum gain |
 | en | digital in | 1 runs the gain stages, 0 powers them down for duty-cycled reception |
-| test_en, tclk, rst_n | digital in | test mode, 50 MHz test clock, reset (active low) |
+| test_en, tclk, rst_n | digital in | test mode, 50 MHz test clock, reset (active low), which also restarts the DLL |
 | cmp | digital in | tester decision, 1 when obsp is above obsn |
 | load, code1_in[5:0], code2_in[5:0] | digital in | restore stored codes after reset, sampled on tclk while test_en is low |
 | swap | digital out | crosses the trace at the pad buffer input during the second search of each stage |
 | stage_en | digital out | stage enable to every gain-stage tail switch, en forced high in test mode and in reset |
 | done | digital out | both trim codes are found and held |
 | code1[5:0], code2[5:0] | digital out | trim codes, bit 5 is the sign (1 selects the bank on the n side) |
+| vdds | supply | the sampler's own supply, 1.71 to 1.89 V |
+| ref | digital in | 60 MHz system clock, CMOS levels |
+| word[31:0] | digital out | the 32 samples of one reference period, bit k from slicer k, 1 when outp was above outn |
+| word_clk | digital out | tap 15, the clock on which word changes; take word on its falling edge |
 
 ## Trim in production
 
