@@ -424,3 +424,8 @@ CI time with the sampler
 ------------------------
 
 The ``.ci/run`` of commit ba401f1 on a clean clone with an empty HOME, under ``/usr/bin/time``, passed in 1640 s (27 minutes) wall with 8745 s of user and 182 s of system time (149 CPU-minutes) on 8 cores. It ended SIGNOFF PASS on both configurations, 33 of 33 items of the chain's specification rows in 1452 s and 5 of 5 faults in 121 s, with 182 pytest cases. That is within the 30 minutes and 260 CPU-minutes of the budget. The same run without the sampler, of commit 8ae860f, took 133 CPU-minutes, so the sampler and the bank load cost about 16 CPU-minutes of user and system time more, far less than the 38 CPU-minutes of the sampler's own analyses. CPU time on this machine moves with the load of other runs, and the runs of commit 8ae860f and ba401f1 were not made under the same load. No 2-core machine was tried.
+
+Sampler logic in co-simulation
+------------------------------
+
+The sampler logic first went through d_cosim with one 36-bit input vector and one 33-bit output vector, as the trim logic does with 24 bits each way, and read word as 80000000 or 00000000 whatever its inputs. ngspice's Verilator shim sets and reads port bits with a shift of a 32-bit integer, so a port wider than 32 bits is scrambled. The wrapper now has a 4-bit control input (rst_n and the three capture clocks) and the 32-bit q, and a 1-bit word_clk and the 32-bit word out. Verilator lists ports by width class and keeps their order within a class, so the pins run rst_n, tap23, tap15, tap7, q[31] to q[0] in and word_clk, word[31] to word[0] out, the order of the single vectors that were planned. A deck that drove distinct patterns on every q bit read every word back right, and an Icarus run of the logic with 32 taps 520.8 ps apart found every word equal to the samples of exactly one period. Neither check is committed. The logic's own self-checking bench, reset test and flow are listed in signoff/pending as not built yet.
