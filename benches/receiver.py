@@ -23,6 +23,8 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 def inline(path, seen=()):
     """Deck text with every .include of the project pasted in, as signoff does for decks."""
     path = path.resolve()
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: missing")
     if path in seen:
         raise measure.MeasureError(f"{path}: included twice")
     lines = []

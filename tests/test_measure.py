@@ -1202,3 +1202,37 @@ def test_receiver_missing_or_garbled_table_fails(tmp_path):
     (tmp_path / "receiver.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError, match=":26:"):
         measure.measure_receiver(tmp_path)
+
+
+# Receiver bench set-up
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import receiver  # noqa: E402
+
+
+def test_receiver_lock_gives_control_voltage(tmp_path, capsys):
+    write_table(tmp_path / "receiver_lock.txt", loop_table(decay(-4e-9, 0.5, 22)))
+    assert receiver.locked_control(tmp_path) == pytest.approx(0.9)
+    assert figures(capsys)["lock_error_ps"] < 1
+
+
+@pytest.mark.parametrize("error", [300e-12, -300e-12])
+def test_receiver_unlocked_dll_fails(tmp_path, error):
+    write_table(tmp_path / "receiver_lock.txt", loop_table(np.full(22, error)))
+    with pytest.raises(measure.MeasureError, match="not locked"):
+        receiver.locked_control(tmp_path)
+
+
+def test_receiver_inline_pastes_includes_and_root(tmp_path):
+    (tmp_path / "part.spice").write_text("* part\nrpart a b 1k\n.model m d_cosim simulation=\"$ROOT/x.so\"\n")
+    (tmp_path / "deck.spice").write_text("* deck\n.include part.spice\n.end\n")
+    text = receiver.inline(tmp_path / "deck.spice")
+    assert ".include" not in text
+    assert "rpart a b 1k" in text
+    assert f"simulation=\"{receiver.ROOT}/x.so\"" in text
+
+
+def test_receiver_inline_missing_include_fails(tmp_path):
+    (tmp_path / "deck.spice").write_text("* deck\n.include absent.spice\n.end\n")
+    with pytest.raises(measure.MeasureError, match="missing"):
+        receiver.inline(tmp_path / "deck.spice")
