@@ -423,7 +423,7 @@ Open items of the sampler
 CI time with the sampler
 ------------------------
 
-The ``.ci/run`` of commit ba401f1 on a clean clone with an empty HOME, under ``/usr/bin/time``, passed in 1640 s (27 minutes) wall with 8745 s of user and 182 s of system time (149 CPU-minutes) on 8 cores. It ended SIGNOFF PASS on both configurations, 33 of 33 items of the chain's specification rows in 1452 s and 5 of 5 faults in 121 s, with 182 pytest cases. That is within the 30 minutes and 260 CPU-minutes of the budget. The same run without the sampler, of commit 8ae860f, took 133 CPU-minutes, so the sampler and the bank load cost about 16 CPU-minutes of user and system time more, far less than the 38 CPU-minutes of the sampler's own analyses. CPU time on this machine moves with the load of other runs, and the runs of commit 8ae860f and ba401f1 were not made under the same load. No 2-core machine was tried.
+The ``.ci/run`` of commit ba401f1 on a clean clone with an empty HOME, under ``/usr/bin/time``, passed in 1640 s (27 minutes) wall with 8745 s of user and 182 s of system time (149 CPU-minutes) on 8 cores. It ended SIGNOFF PASS on both configurations, 33 of 33 items of the chain's specification rows in 1452 s and 5 of 5 faults in 121 s, with 182 pytest cases. That is within the 30 minutes and 260 CPU-minutes of the budget. The same run without the sampler, of commit 8ae860f, took 133 CPU-minutes, so the sampler and the bank load cost about 16 CPU-minutes of user and system time more, far less than the 38 CPU-minutes of the sampler's own analyses. CPU time on this machine moves with the load of other runs, and the runs of commit 8ae860f and ba401f1 were not made under the same load. A second ``.ci/run`` on a clean clone, of commit ec879db (tests of the receiver bench's set-up, a clean failure for a missing include, and documents after ba401f1), passed in 1592 s (27 minutes) wall with 8117 s of user and 186 s of system time (138 CPU-minutes), SIGNOFF PASS on both configurations with every sampler figure the same and 187 pytest cases. No 2-core machine was tried. From the CPU time alone such a machine would need about 70 to 75 minutes, inside CI's limit of 120 minutes.
 
 Sampler logic in co-simulation
 ------------------------------
