@@ -13,8 +13,9 @@ rref refdrive ref 50
 vreset rst_n 0 pwl(0 0 {start + 1.5*period} 0 {start + 1.5*period + 200p} {vdd})
 
 * bank inputs at BUF's output common mode through its load, 10 mV apart
-vinp inpdrive 0 {vdd - 0.35 + 0.005}
-vinn inndrive 0 {vdd - 0.35 - 0.005}
+* BUF's loads drop about 0.1 V (1.70 V at tt in the chain's operating point), as in bank_load.
+vinp inpdrive 0 {vdd - 0.1 + 0.005}
+vinn inndrive 0 {vdd - 0.1 - 0.005}
 rinp inpdrive inp 330
 rinn inndrive inn 330
 

@@ -27,13 +27,13 @@ xftap vdds vss tapc tapb reset_tap qtap pfd_flop
 * The balance flip-flop loads up as the arm flip-flop loads dn, so both sides keep one delay.
 xfarm vdds vss dn dnb reset_arm arm pfd_flop
 xfbal vdds vss up upb reset_arm balance pfd_flop
-xrarmp reset_arm rst_n vdds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrarmn reset_arm rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrarmp reset_arm rst_n vdds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a delay cell's inverter, rst_n is slow
+xrarmn reset_arm rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a delay cell's inverter, rst_n is slow
 
 * split each output into phases that cross together
 * Each pump side switches on one phase and parks on the other, the up side switching on upb and the down side on dn, so the phases must cross together or the two pulse widths differ.
-xupap upa qref vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xupan upa qref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupap upa qref vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the output stage and both reset gates
+xupan upa qref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, equal edges
 xupp up upa vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset gate, pump switch and boost delay
 xupn up upa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset gate, pump switch and boost delay
 xupgn upb vdds upa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, as slow as the inverter beside it
@@ -43,8 +43,8 @@ xupkn1 up upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 xupkp2 upb up vdds vdds sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, pulls the two crossings together
 xupkn2 upb up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, pulls the two crossings together
 
-xdnap dna qtap vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdnan dna qtap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnap dna qtap vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as upa
+xdnan dna qtap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as upa
 xdnp dn dna vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset gate, pump switch and boost delay
 xdnn dn dna vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset gate, pump switch and boost delay
 xdngn dnb vdds dna vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, as slow as the inverter beside it
