@@ -3,7 +3,7 @@ aegtrimchain datasheet
 
 aegtrimchain is the DC-coupled differential receive gain chain of an impulse-UWB ranging receiver on SKY130. It takes the 100 ohm differential antenna straight onto its pins, gives 27 to 28.5 dB of gain over 480 MHz or more at maximum gain, and drives a bank of 32 slicers clocked by a delay-locked loop on the 60 MHz system clock, which hands the back end one 32-bit word of samples at 1.92 GS/s each reference period. An enable pin powers the gain stages down between pulses, so that a receiver at 1 Mpulse/s can run the chain for 40 ns of each microsecond for about 1 mW. There are no coupling capacitors. Each of the two gain stages carries a PMOS triode trim bank across its load resistors, and a test mode lets a production tester trim the chain's offset to within 3 mV at the slicer inputs through a pad buffer and its own comparator.
 
-The chain contains a shunt-feedback TIA that matches the antenna, two resistor-loaded variable-gain stages (VGA1, VGA2) with seven equal steps of about 1.4 dB each, a unity-gain buffer (BUF) to the slicers, pass-gate taps after VGA1 and BUF with a source-follower pad buffer, a constant-gm bias reference, and the test-mode logic. The core (VGA1, VGA2, both taps and BUF) is drawn and every figure below that involves it comes from its extracted layout. The TIA, pad buffer and bias block and the whole sampler (delay line, PFD, charge pump, bias and slicer bank) are schematics with estimated wire loads, and both logic blocks are synthesisable SystemVerilog. Every figure in this datasheet comes from the sign-off run of commit ba401f1 (``.ci/run`` on a clean clone) unless another run is named beside it.
+The chain contains a shunt-feedback TIA that matches the antenna, two resistor-loaded variable-gain stages (VGA1, VGA2) with seven equal steps of about 1.4 dB each, a unity-gain buffer (BUF) to the slicers, pass-gate taps after VGA1 and BUF with a source-follower pad buffer, a constant-gm bias reference, and the test-mode logic. The core (VGA1, VGA2, both taps and BUF) is drawn and every figure below that involves it comes from its extracted layout. The TIA, pad buffer and bias block and the whole sampler (delay line, PFD, charge pump, bias and slicer bank) are schematics with estimated wire loads, and both logic blocks are synthesisable SystemVerilog. Every figure in this datasheet comes from the sign-off run of commit 3f65cfe (``.ci/run`` on a clean clone) unless another run is named beside it.
 
 .. image:: core_layout.png
    :alt: Drawn core, VGA1 on the left, then tap1, VGA2, BUF and tap2
@@ -127,18 +127,18 @@ The sampler of this release is signed off at tt for the receiver row and at ever
    * - Lock, reference cycles from rst_n until tap 31 stays within 50 ps of ref
      - at most 50
      - 14
-     - 15
-     - 11
+     - 13
+     - 12
    * - Worst tap k distance from (k + 1) T / 32 after ref over the last 10 cycles (ps)
      - at most 100
-     - 42.9
-     - 51.4
-     - 59.8
+     - 43.3
+     - 50.7
+     - 60.5
    * - Power from vdds, DLL and bank running (mW)
      - at most 1
-     - 0.60
-     - 0.52
-     - 0.79
+     - 0.62
+     - 0.54
+     - 0.80
    * - Tap-31 error after 15 cycles over its first error after rst_n
      - at most 0.5
      - 0.009

@@ -270,7 +270,7 @@ The levers, in the order they were tried:
 
 ``make typical`` runs every bench once at tt, with two seeds for the trim and wake rows (``signoff sim`` refuses a single sample) and the mismatch bench's 30 DC samples, whose rows judge a sigma that two seeds cannot give. A first version ran every bench in one call with two samples, which ran the unsampled benches on two mismatch draws as well and failed trim_coverage_stage1 on a sigma of two samples (0.37 against 0.25, where the 30 samples give 0.18). On the circuits of commit 6fa6df0 it took 283 s wall and 17 CPU-minutes on 8 cores, most of the wall time in the system bench, whose two transients run one after the other.
 
-The ``.ci/run`` of commit 6fa6df0 on a clean clone with an empty HOME passed in 1023 s (17 minutes) wall on 8 cores, with 6792 s of user and 180 s of system time (116 CPU-minutes), against release 0.4's 3219 s and about 400 CPU-minutes. It ended SIGNOFF PASS on both configurations (27 of 27 rows and 4 of 4 faults on the chain) with 128 pytest cases. The chain's specification rows took 884 s of it and its faults 88 s. Every row kept its seeds, samples and corners. A second ``.ci/run`` on a clean clone, of commit 8ae860f (comments and documents later, the same circuits), passed in 1258 s (21 minutes) wall with 7760 s of user and 197 s of system time (133 CPU-minutes), with every figure the same as in the run of 6fa6df0. Both are within the 30 minutes and 200 CPU-minutes of the budget. No 2-core machine was tried. From the CPU time alone such a machine would need about 58 minutes, and less where each run is faster on a less loaded machine, which is inside CI's limit of 120 minutes. The sign-off with the sampler may take 260 CPU-minutes, so 144 remain, of which the sampler's benches are budgeted at 60.
+The ``.ci/run`` of commit 6fa6df0 on a clean clone with an empty HOME passed in 1023 s (17 minutes) wall on 8 cores, with 6792 s of user and 180 s of system time (116 CPU-minutes), against release 0.4's 3219 s and about 400 CPU-minutes. It ended SIGNOFF PASS on both configurations (27 of 27 rows and 4 of 4 faults on the chain) with 128 pytest cases. The chain's specification rows took 884 s of it and its faults 88 s. Every row kept its seeds, samples and corners. A second ``.ci/run`` on a clean clone, of commit 8ae860f (comments and documents later, the same circuits), passed in 1258 s (21 minutes) wall with 7760 s of user and 197 s of system time (133 CPU-minutes), with every figure the same as in the run of 6fa6df0. Both are within the 30 minutes and 200 CPU-minutes of the budget. The review of the change before release found that the dll deck held the bank's inputs at vdd - 0.35 V (1.45 V at tt) while BUF's output sits at about vdd - 0.1 V (1.70 V at tt, the figure that bank_load uses), so the slicers' pairs ran at the wrong bias. The deck now drives them at vdd - 0.1 V. The ``.ci/run`` of commit 3f65cfe with that fix passed in 1569 s (26 minutes) wall with 8212 s of user and 175 s of system time (140 CPU-minutes), SIGNOFF PASS on both configurations and 187 pytest cases. Only the dll rows moved: lock 14, 13 and 12 cycles (was 14, 15 and 11), tap error 43.3, 50.7 and 60.5 ps (was 42.9, 51.4 and 59.8) and power from vdds 0.62, 0.54 and 0.80 mW (was 0.60, 0.52 and 0.79) at tt, ss_cold and ff_hot. No 2-core machine was tried. From the CPU time alone such a machine would need about 58 minutes, and less where each run is faster on a less loaded machine, which is inside CI's limit of 120 minutes. The sign-off with the sampler may take 260 CPU-minutes, so 144 remain, of which the sampler's benches are budgeted at 60.
 
 Observation pole
 ----------------
@@ -404,7 +404,7 @@ With the bank the chain's bandwidth at maximum gain fell by about 3.7% at every 
 Lock time
 ---------
 
-The plan's cycle-by-cycle model locked after 71, 87 and 59 cycles at a fixed 5 uA and in 20 to 42 cycles with the boost. On the transistors the line starts 9.2 to 12.2 ns short of a period, and the pump, which copies the starved current, runs at tens of microamps near the fastest setting. In the dll bench (the whole bank) tap 31 reached within 0.6 ns of ref six cycles after reset, overshot by up to 0.26 ns at tt and ss_cold and 1.08 ns at ff_hot, and stayed within 50 ps from cycle 15, 14 and 14 in a ``signoff sim`` of the deck before its tolerance switch moved from five to eight cycles, and from cycle 14, 15 and 11 in the sign-off of commit ba401f1. The last approach shrinks the error by about a quarter each cycle, as G predicts. The lock row allows 50 cycles. The dll deck runs 28 cycles after reset, so a loop that took longer than 18 cycles to lock would fail the bench as unlocked rather than pass the row.
+The plan's cycle-by-cycle model locked after 71, 87 and 59 cycles at a fixed 5 uA and in 20 to 42 cycles with the boost. On the transistors the line starts 9.2 to 12.2 ns short of a period, and the pump, which copies the starved current, runs at tens of microamps near the fastest setting. In the dll bench (the whole bank) tap 31 reached within 0.6 ns of ref six cycles after reset, overshot by up to 0.26 ns at tt and ss_cold and 1.08 ns at ff_hot, and stayed within 50 ps from cycle 15, 14 and 14 in a ``signoff sim`` of the deck before its tolerance switch moved from five to eight cycles, from cycle 14, 15 and 11 in the sign-off of commit ba401f1, and from cycle 14, 13 and 12 in that of 3f65cfe, whose bank inputs sit at BUF's output common mode. The last approach shrinks the error by about a quarter each cycle, as G predicts. The lock row allows 50 cycles. The dll deck runs 28 cycles after reset, so a loop that took longer than 18 cycles to lock would fail the bench as unlocked rather than pass the row.
 
 Receiver judged at the slicers' clocks
 --------------------------------------
@@ -423,7 +423,7 @@ Open items of the sampler
 CI time with the sampler
 ------------------------
 
-The ``.ci/run`` of commit ba401f1 on a clean clone with an empty HOME, under ``/usr/bin/time``, passed in 1640 s (27 minutes) wall with 8745 s of user and 182 s of system time (149 CPU-minutes) on 8 cores. It ended SIGNOFF PASS on both configurations, 33 of 33 items of the chain's specification rows in 1452 s and 5 of 5 faults in 121 s, with 182 pytest cases. That is within the 30 minutes and 260 CPU-minutes of the budget. The same run without the sampler, of commit 8ae860f, took 133 CPU-minutes, so the sampler and the bank load cost about 16 CPU-minutes of user and system time more, far less than the 38 CPU-minutes of the sampler's own analyses. CPU time on this machine moves with the load of other runs, and the runs of commit 8ae860f and ba401f1 were not made under the same load. A second ``.ci/run`` on a clean clone, of commit ec879db (tests of the receiver bench's set-up, a clean failure for a missing include, and documents after ba401f1), passed in 1592 s (27 minutes) wall with 8117 s of user and 186 s of system time (138 CPU-minutes), SIGNOFF PASS on both configurations with every sampler figure the same and 187 pytest cases. No 2-core machine was tried. From the CPU time alone such a machine would need about 70 to 75 minutes, inside CI's limit of 120 minutes.
+The ``.ci/run`` of commit ba401f1 on a clean clone with an empty HOME, under ``/usr/bin/time``, passed in 1640 s (27 minutes) wall with 8745 s of user and 182 s of system time (149 CPU-minutes) on 8 cores. It ended SIGNOFF PASS on both configurations, 33 of 33 items of the chain's specification rows in 1452 s and 5 of 5 faults in 121 s, with 182 pytest cases. That is within the 30 minutes and 260 CPU-minutes of the budget. The same run without the sampler, of commit 8ae860f, took 133 CPU-minutes, so the sampler and the bank load cost about 16 CPU-minutes of user and system time more, far less than the 38 CPU-minutes of the sampler's own analyses. CPU time on this machine moves with the load of other runs, and the runs of commit 8ae860f and ba401f1 were not made under the same load. A second ``.ci/run`` on a clean clone, of commit ec879db (tests of the receiver bench's set-up, a clean failure for a missing include, and documents after ba401f1), passed in 1592 s (27 minutes) wall with 8117 s of user and 186 s of system time (138 CPU-minutes), SIGNOFF PASS on both configurations with every sampler figure the same and 187 pytest cases. The review of the change before release found that the dll deck held the bank's inputs at vdd - 0.35 V (1.45 V at tt) while BUF's output sits at about vdd - 0.1 V (1.70 V at tt, the figure that bank_load uses), so the slicers' pairs ran at the wrong bias. The deck now drives them at vdd - 0.1 V. The ``.ci/run`` of commit 3f65cfe with that fix passed in 1569 s (26 minutes) wall with 8212 s of user and 175 s of system time (140 CPU-minutes), SIGNOFF PASS on both configurations and 187 pytest cases. Only the dll rows moved: lock 14, 13 and 12 cycles (was 14, 15 and 11), tap error 43.3, 50.7 and 60.5 ps (was 42.9, 51.4 and 59.8) and power from vdds 0.62, 0.54 and 0.80 mW (was 0.60, 0.52 and 0.79) at tt, ss_cold and ff_hot. No 2-core machine was tried. From the CPU time alone such a machine would need about 70 to 75 minutes, inside CI's limit of 120 minutes.
 
 Sampler logic in co-simulation
 ------------------------------

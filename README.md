@@ -24,14 +24,14 @@ aegtrimchain is a DC-coupled differential receive gain chain for the impulse-UWB
 
 ## Results
 
-The receiver's sampler (the DLL, the bank of 32 slicers and the retiming logic, release 0.5) is at transistor level as schematics with estimated wire loads, and its logic is co-simulated in ngspice through d_cosim and Verilator. The chain is at transistor level with the core (both gain stages, both taps and BUF) drawn in Magic and simulated extracted with capacitance only, the TIA, pad buffer and bias block as schematics with estimated wire and pad loads, the trim logic co-simulated the same way, the logic's own bench, reset test and OpenROAD flow, and a Python model of the stages fitted at each corner. Every chain bench loads BUF with the slicer bank. Release 0.4 added power-down for duty-cycled reception and a trim range of at least 4 sigma of the offset that each search must remove. Release 0.5 filters the observation path, decides each stage-2 trim bit on 3 reads, brings the sign-off within its CPU budget, and adds the sampler, signed off at tt for the whole receiver and at every corner for the DLL. Every figure below comes from the `.ci/run` of commit ba401f1 on a clean clone (`signoff run` of both configurations, which ended SIGNOFF PASS on both). "Extracted" marks figures of the chain with the extracted core, "schematic" figures of the sampler alone, and "model" the Python model. The residual offsets are the worst of 10 fixed mismatch seeds at each corner (20 runs for the two comparator offsets), with receiver noise added at the tester comparator. The full tables, plots and the model's figures are in the [datasheet](doc/datasheet.rst).
+The receiver's sampler (the DLL, the bank of 32 slicers and the retiming logic, release 0.5) is at transistor level as schematics with estimated wire loads, and its logic is co-simulated in ngspice through d_cosim and Verilator. The chain is at transistor level with the core (both gain stages, both taps and BUF) drawn in Magic and simulated extracted with capacitance only, the TIA, pad buffer and bias block as schematics with estimated wire and pad loads, the trim logic co-simulated the same way, the logic's own bench, reset test and OpenROAD flow, and a Python model of the stages fitted at each corner. Every chain bench loads BUF with the slicer bank. Release 0.4 added power-down for duty-cycled reception and a trim range of at least 4 sigma of the offset that each search must remove. Release 0.5 filters the observation path, decides each stage-2 trim bit on 3 reads, brings the sign-off within its CPU budget, and adds the sampler, signed off at tt for the whole receiver and at every corner for the DLL. Every figure below comes from the `.ci/run` of commit 3f65cfe on a clean clone (`signoff run` of both configurations, which ended SIGNOFF PASS on both). "Extracted" marks figures of the chain with the extracted core, "schematic" figures of the sampler alone, and "model" the Python model. The residual offsets are the worst of 10 fixed mismatch seeds at each corner (20 runs for the two comparator offsets), with receiver noise added at the tester comparator. The full tables, plots and the model's figures are in the [datasheet](doc/datasheet.rst).
 
 | Row | Limit | From | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | Receiver word errors, 4 mV pulses on -1 mV of DC EMF (judged bits), project row | 0 at tt | extracted chain, schematic sampler | 0 (280) | | |
-| DLL lock, reference cycles from rst_n until tap 31 stays within 50 ps, project row | at most 50 | schematic | 14 | 15 | 11 |
-| Worst tap distance from (k + 1) T / 32 after ref (ps), project row | at most 100 | schematic | 42.9 | 51.4 | 59.8 |
-| Power from vdds with the DLL and bank running (mW), project row | at most 1 | schematic | 0.60 | 0.52 | 0.79 |
+| DLL lock, reference cycles from rst_n until tap 31 stays within 50 ps, project row | at most 50 | schematic | 14 | 13 | 12 |
+| Worst tap distance from (k + 1) T / 32 after ref (ps), project row | at most 100 | schematic | 43.3 | 50.7 | 60.5 |
+| Power from vdds with the DLL and bank running (mW), project row | at most 1 | schematic | 0.62 | 0.54 | 0.80 |
 | Tap-31 error after 15 cycles over its first error, project row | at most 0.5 | schematic | 0.009 | 0.005 | 0.002 |
 | Bench load against the whole bank's input admittance (%), project row | at most 2 | schematic | 0.06 | 0.08 | 0.04 |
 | Maximum gain (dB) | at least 23 | extracted | 28.1 | 27.1 | 28.4 |
@@ -79,9 +79,9 @@ Run the tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make typical` runs every bench once at tt. `signoff sim` draws no fewer than two mismatch samples, so the trim and wake rows take two seeds there, and the mismatch bench runs its 30 short DC samples because its rows judge a sigma. Before the sampler it took about 5 minutes and 17 CPU-minutes on 8 cores. In the sign-off of commit ba401f1 the dll run at tt took 501 s of analysis and the receiver's whole-receiver transient 564 s, after its DLL-alone lock, which was not timed, so allow about 15 minutes.
+`make typical` runs every bench once at tt. `signoff sim` draws no fewer than two mismatch samples, so the trim and wake rows take two seeds there, and the mismatch bench runs its 30 short DC samples because its rows judge a sigma. Before the sampler it took about 5 minutes and 17 CPU-minutes on 8 cores. In the sign-off of commit ba401f1 the dll run at tt took 501 s of analysis (497 s in that of 3f65cfe) and the receiver's whole-receiver transient 564 s, after its DLL-alone lock, which was not timed, so allow about 15 minutes.
 
-`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, the sampler's rows, the model bench, the logic bench and reset test, and the OpenROAD flow of the logic. `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. The `.ci/run` of commit 6fa6df0 on a clean clone with an empty HOME took 1023 s (17 minutes) wall and 116 CPU-minutes (6792 s user and 180 s system) on 8 cores, most of it in the 120 trim runs. The `.ci/run` of commit 8ae860f, with the same circuits, took 1258 s (21 minutes) wall and 133 CPU-minutes (7760 s user and 197 s system) and gave the same figures. With the sampler, the `.ci/run` of commit ba401f1 on a clean clone with an empty HOME took 1640 s (27 minutes) wall and 149 CPU-minutes (8745 s user and 182 s system) on 8 cores, within the 30 minutes and 260 CPU-minutes of the budget. The `.ci/run` of commit ec879db, with the same circuits, took 1592 s (27 minutes) wall and 138 CPU-minutes (8117 s user and 186 s system) and gave the same figures.
+`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, the sampler's rows, the model bench, the logic bench and reset test, and the OpenROAD flow of the logic. `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. The `.ci/run` of commit 6fa6df0 on a clean clone with an empty HOME took 1023 s (17 minutes) wall and 116 CPU-minutes (6792 s user and 180 s system) on 8 cores, most of it in the 120 trim runs. The `.ci/run` of commit 8ae860f, with the same circuits, took 1258 s (21 minutes) wall and 133 CPU-minutes (7760 s user and 197 s system) and gave the same figures. With the sampler, the `.ci/run` of commit ba401f1 on a clean clone with an empty HOME took 1640 s (27 minutes) wall and 149 CPU-minutes (8745 s user and 182 s system) on 8 cores, within the 30 minutes and 260 CPU-minutes of the budget. The `.ci/run` of commit ec879db, with the same circuits, took 1592 s (27 minutes) wall and 138 CPU-minutes (8117 s user and 186 s system) and gave the same figures. The `.ci/run` of commit 3f65cfe, whose dll bench biases the bank's inputs at BUF's output common mode, took 1569 s (26 minutes) wall and 140 CPU-minutes (8212 s user and 175 s system), and only the dll rows' figures moved.
 
 | Target | Does |
 |---|---|
