@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import sampler_measure
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
@@ -59,7 +60,7 @@ def locked_control(folder):
     table = measure.read_table(folder / "receiver_lock.txt", ["time", "supply", "ref", "rst_n", "vctrl", "tap31"])
     supply = float(table["supply"][-1])
     ref_edges = measure.rising_edges(table["time"], table["ref"], supply / 2)
-    _, errors = measure.loop_errors(ref_edges, measure.rising_edges(table["time"], table["tap31"], supply / 2))
+    _, errors = sampler_measure.loop_errors(ref_edges, measure.rising_edges(table["time"], table["tap31"], supply / 2))
     last = float(np.max(np.abs(errors[-LOCK_CYCLES:])))
     measure.emit("lock_error_ps", last * 1e12)
     if last >= LOCK_LIMIT_S:
@@ -79,7 +80,7 @@ def main():
         measure.emit("vctrl_lock_v", vctrl)
         body = re.sub(r"vctrl_lock=\S+", f"vctrl_lock={vctrl:.6f}", inline(BENCHES / "receiver.spice"))
         run(folder, "receiver", body)
-        measure.measure_receiver(folder)
+        sampler_measure.measure_receiver(folder)
     except measure.MeasureError as error:
         print(f"receiver: {error}", file=sys.stderr)
         return 1

@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import chain_model  # noqa: E402
 import measure  # noqa: E402
+import sampler_measure  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -190,12 +191,12 @@ def plot_dll(spec, run, out):
         data = table(spec / "dll" / corner / "dll.txt", ["time", "supply", "ref", "rst_n", "xs.xdll.tap31"])
         half = data["supply"][-1] / 2
         ref = measure.rising_edges(data["time"], data["ref"], half)
-        release = measure.reset_release(data["time"], data["rst_n"], data["supply"][-1])
-        times, errors = measure.loop_errors(ref, measure.rising_edges(data["time"], data["xs.xdll.tap31"], half))
+        release = sampler_measure.reset_release(data["time"], data["rst_n"], data["supply"][-1])
+        times, errors = sampler_measure.loop_errors(ref, measure.rising_edges(data["time"], data["xs.xdll.tap31"], half))
         after = times > release
         cycles = np.arange(1, np.count_nonzero(after) + 1)
         axis.plot(cycles, np.abs(errors[after]) * 1e12, marker=".", color=COLOURS[corner], label=corner)
-    axis.axhline(measure.LOCK_WINDOW_S * 1e12, color="grey", linestyle="--", linewidth=0.8)
+    axis.axhline(sampler_measure.LOCK_WINDOW_S * 1e12, color="grey", linestyle="--", linewidth=0.8)
     axis.set_yscale("log")
     axis.set_ylim(bottom=1)
     axis.set_xlabel("reference cycles after rst_n rises")

@@ -1,0 +1,452 @@
+"""Sampler bench measurements against signals with known answers"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import receiver  # noqa: E402
+import sampler_measure  # noqa: E402
+from test_measure import figures, write_table  # noqa: E402
+
+
+# Delay-locked loop
+
+PERIOD = 16.667e-9
+TAP_STEP = PERIOD / 32
+EDGE = 200e-12
+SUPPLY = 1.8
+START = 2e-9
+TAP_NAMES = [f"xs.xdll.tap{k}" for k in range(32)]
+
+# ref edges in the dll and dll_loop bench runs
+BENCH_EDGES = 29
+LOOP_EDGES = 18
+
+
+def constant(level):
+    return np.array([0.0]), np.array([level])
+
+
+def pulse_train(rises, width, supply=SUPPLY):
+    """Corners of trapezoid pulses whose rising edges cross half supply at the given times."""
+    times = np.ravel([(rise - EDGE / 2, rise + EDGE / 2, rise + width - EDGE / 2, rise + width + EDGE / 2)
+                      for rise in rises])
+    return times, np.tile([0.0, supply, supply, 0.0], len(rises))
+
+
+def sample(corners, end):
+    """Sample at every corner of every wave, which holds piecewise-linear waves exactly."""
+    grid = [np.arange(0.0, end, 0.5e-9), [end]]
+    grid += [times[(times > 0) & (times < end)] for times, _ in corners.values()]
+    time = np.unique(np.round(np.concatenate(grid) / 1e-15)) * 1e-15
+    return {"time": time, **{name: np.interp(time, times, levels) for name, (times, levels) in corners.items()}}
+
+
+def reset_wave(rises):
+    times, levels = [0.0], [0.0]
+    for at in rises:
+        times += [at - EDGE / 2, at + EDGE / 2, at + PERIOD / 4 - EDGE / 2, at + PERIOD / 4 + EDGE / 2]
+        levels += [0.0, SUPPLY, SUPPLY, 0.0]
+
+    # the last rise stays high
+    if rises:
+        del times[-2:], levels[-2:]
+    return np.array(times), np.array(levels)
+
+
+def dll_table(errors, offsets=None, current=None, resets=(1.5,), lost=()):
+    """DLL run with one entry of errors per ref edge j: tap 31 edge j against ref edge j + 1."""
+    errors = np.asarray(errors, dtype=float)
+    ref = START + PERIOD * np.arange(errors.size)
+    end = ref[-1] + PERIOD / 2
+    corners = {"supply": constant(SUPPLY), "ref": pulse_train(ref, PERIOD / 2),
+               "rst_n": reset_wave([START + at * PERIOD for at in resets]),
+               "vctrl": (np.array([START, end]), np.array([0.2, 0.9])),
+               "current": current if current is not None else constant(0.3e-3)}
+
+    # taps spread the loop error evenly
+    for k, name in enumerate(TAP_NAMES):
+        rises = ref + (k + 1) * (PERIOD + errors) / 32 + (offsets or {}).get(k, 0.0)
+        rises = np.delete(rises, [cycle for tap, cycle in lost if tap == k])
+        corners[name] = pulse_train(rises, PERIOD / 2)
+    return sample(corners, end)
+
+
+def loop_table(errors, resets=(1.5,)):
+    table = dll_table(errors, resets=resets)
+    names = ("time", "supply", "ref", "rst_n", "vctrl")
+    return {**{name: table[name] for name in names}, "tap31": table["xs.xdll.tap31"]}
+
+
+def decay(first, ratio, edges):
+    """Error held through reset, then shrinking by ratio every cycle."""
+    return np.concatenate(([first], first * ratio ** np.arange(edges - 1)))
+
+
+def loop_cycles(tmp_path, capsys, errors):
+    write_table(tmp_path / "dll_loop.txt", loop_table(errors))
+    sampler_measure.measure_dll_loop(tmp_path)
+    return figures(capsys)["cycles"]
+
+
+@pytest.mark.parametrize("first, ratio, locked", [(-3e-9, 0.7, 13), (2e-9, 0.5, 7), (-0.2e-9, 0.1, 2)])
+def test_dll_lock_counts_cycles_from_reset(tmp_path, capsys, first, ratio, locked):
+    errors = decay(first, ratio, BENCH_EDGES)
+    write_table(tmp_path / "dll.txt", dll_table(errors))
+    sampler_measure.measure_dll(tmp_path)
+    values = figures(capsys)
+    assert values["lock_cycles"] == locked
+    assert values["final_error_ps"] < 1.0
+
+    # tap 31 carries the whole loop error, worst at the first of its last ten edges
+    assert values["tap_error_ps"] == pytest.approx(abs(errors[-11]) * 1e12, rel=1e-3, abs=1e-3)
+    assert values["vctrl_v"] == pytest.approx(0.9)
+
+
+def test_dll_locked_from_reset_is_one_cycle(tmp_path, capsys):
+    write_table(tmp_path / "dll.txt", dll_table(np.full(BENCH_EDGES, -20e-12)))
+    sampler_measure.measure_dll(tmp_path)
+    values = figures(capsys)
+    assert values["lock_cycles"] == 1
+    assert values["final_error_ps"] == pytest.approx(20, rel=1e-4)
+    assert values["tap_error_ps"] == pytest.approx(20, rel=1e-3)
+
+
+@pytest.mark.parametrize("excursion", [60e-12, -60e-12])
+def test_lock_cycle_needs_last_ten_inside(excursion):
+    times = np.arange(1.0, 31.0)
+    errors = np.full(30, 10e-12)
+    errors[19] = excursion
+    assert sampler_measure.lock_cycle(0.5, times, errors) == 21
+    assert sampler_measure.lock_cycle(5.5, times, errors) == 16
+    errors[20] = excursion
+    assert sampler_measure.lock_cycle(0.5, times, errors) is None
+    assert sampler_measure.lock_cycle(5.5, times, errors) is None
+    with pytest.raises(measure.MeasureError, match="10 needed"):
+        sampler_measure.lock_cycle(21.5, times, errors)
+
+
+def test_dll_excursion_before_or_in_last_ten_cycles(tmp_path, capsys):
+    errors = np.full(BENCH_EDGES, 10e-12)
+    errors[:3] = 2e-9
+
+    # last excursion at the 15th comparison after reset
+    errors[16] = -60e-12
+    write_table(tmp_path / "dll.txt", dll_table(errors))
+    sampler_measure.measure_dll(tmp_path)
+    assert figures(capsys)["lock_cycles"] == 17
+
+    # another inside the last ten
+    errors[22] = 60e-12
+    write_table(tmp_path / "dll.txt", dll_table(errors))
+    with pytest.raises(measure.MeasureError, match="still outside"):
+        sampler_measure.measure_dll(tmp_path)
+
+
+def test_dll_static_error_never_locks(tmp_path, capsys):
+    errors = np.full(62, 80e-12)
+    write_table(tmp_path / "dll.txt", dll_table(errors))
+    with pytest.raises(measure.MeasureError, match="still outside"):
+        sampler_measure.measure_dll(tmp_path)
+    values = figures(capsys)
+    assert "lock_cycles" not in values
+    assert values["final_error_ps"] == pytest.approx(80, rel=1e-4)
+    assert values["tap_error_ps"] == pytest.approx(80, rel=1e-3)
+
+
+def test_dll_static_error_fails_in_bench_run(tmp_path, capsys):
+    write_table(tmp_path / "dll.txt", dll_table(np.full(BENCH_EDGES, 80e-12)))
+    with pytest.raises(measure.MeasureError, match="still outside"):
+        sampler_measure.measure_dll(tmp_path)
+    assert "lock_cycles" not in figures(capsys)
+
+
+@pytest.mark.parametrize("offsets, worst", [
+    ({2: 37e-12, 29: -61e-12}, 61),
+    ({2: -61e-12, 29: 37e-12}, 61),
+    ({0: 45e-12}, 45),
+    ({30: -45e-12}, 45),
+])
+def test_dll_tap_error_takes_worst_tap(tmp_path, capsys, offsets, worst):
+    write_table(tmp_path / "dll.txt", dll_table(np.zeros(BENCH_EDGES), offsets))
+    sampler_measure.measure_dll(tmp_path)
+    values = figures(capsys)
+    assert values["tap_error_ps"] == pytest.approx(worst, rel=1e-3)
+    assert values["lock_cycles"] == 1
+
+
+@pytest.mark.parametrize("shift", [TAP_STEP, -TAP_STEP])
+def test_dll_tap_off_by_one_interval_is_caught(tmp_path, capsys, shift):
+    write_table(tmp_path / "dll.txt", dll_table(np.zeros(BENCH_EDGES), {12: shift}))
+    with pytest.raises(measure.MeasureError, match="out of order"):
+        sampler_measure.measure_dll(tmp_path)
+
+
+def test_dll_tap_off_by_most_of_an_interval_is_caught(tmp_path, capsys):
+    write_table(tmp_path / "dll.txt", dll_table(np.zeros(BENCH_EDGES), {12: 0.8 * TAP_STEP}))
+    sampler_measure.measure_dll(tmp_path)
+    assert figures(capsys)["tap_error_ps"] == pytest.approx(0.8 * TAP_STEP * 1e12, rel=1e-3)
+
+
+def test_dll_tap_error_only_over_last_cycles(tmp_path, capsys):
+    errors = np.zeros(BENCH_EDGES)
+    errors[:BENCH_EDGES - 13] = 1e-9
+    write_table(tmp_path / "dll.txt", dll_table(errors, {7: 25e-12}))
+    sampler_measure.measure_dll(tmp_path)
+    assert figures(capsys)["tap_error_ps"] == pytest.approx(25, rel=1e-3)
+
+
+def supply_current(amps, spike):
+    """5 mA while acquiring, then amps with a 1 ns triangle of spike amps 5 ns after every ref edge."""
+    settled = START + (BENCH_EDGES - 13) * PERIOD
+    times, levels = [0.0, settled, settled + 1e-9], [5e-3, 5e-3, amps]
+    for edge in START + PERIOD * np.arange(BENCH_EDGES - 12, BENCH_EDGES):
+        times += [edge + 5e-9, edge + 5.5e-9, edge + 6e-9]
+        levels += [amps, amps + spike, amps]
+    return np.array(times), np.array(levels)
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_dll_power_is_current_times_supply(tmp_path, capsys, scale):
+    write_table(tmp_path / "dll.txt", dll_table(np.zeros(BENCH_EDGES), current=supply_current(scale * 0.2e-3, 0.0)))
+    sampler_measure.measure_dll(tmp_path)
+    assert figures(capsys)["vdds_power_mw"] == pytest.approx(scale * 0.2e-3 * SUPPLY * 1e3, rel=2e-3)
+
+
+def test_dll_power_averages_whole_periods(tmp_path, capsys):
+    write_table(tmp_path / "dll.txt", dll_table(np.zeros(BENCH_EDGES), current=supply_current(0.2e-3, 4e-3)))
+    sampler_measure.measure_dll(tmp_path)
+    amps = 0.2e-3 + 0.5 * 4e-3 * 1e-9 / PERIOD
+    assert figures(capsys)["vdds_power_mw"] == pytest.approx(amps * SUPPLY * 1e3, rel=2e-3)
+
+
+def test_dll_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        sampler_measure.measure_dll(tmp_path)
+    table = dll_table(np.zeros(BENCH_EDGES))
+    write_table(tmp_path / "dll.txt", {name: wave for name, wave in table.items() if name != "xs.xdll.tap17"})
+    with pytest.raises(measure.MeasureError, match="no column xs.xdll.tap17"):
+        sampler_measure.measure_dll(tmp_path)
+    write_table(tmp_path / "dll.txt", table)
+    lines = (tmp_path / "dll.txt").read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    (tmp_path / "dll.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match=":41:"):
+        sampler_measure.measure_dll(tmp_path)
+
+
+@pytest.mark.parametrize("resets", [(), (1.5, 4.5)])
+def test_dll_reset_not_rising_once_fails(tmp_path, resets):
+    write_table(tmp_path / "dll.txt", dll_table(np.zeros(BENCH_EDGES), resets=resets))
+    with pytest.raises(measure.MeasureError, match="reset rises"):
+        sampler_measure.measure_dll(tmp_path)
+
+
+@pytest.mark.parametrize("tap, cycle", [(4, 0), (4, 14), (20, 20), (31, 14)])
+def test_dll_lost_tap_edge_fails(tmp_path, tap, cycle):
+    write_table(tmp_path / "dll.txt", dll_table(np.zeros(BENCH_EDGES), lost=[(tap, cycle)]))
+    with pytest.raises(measure.MeasureError):
+        sampler_measure.measure_dll(tmp_path)
+
+
+# Loop direction
+
+@pytest.mark.parametrize("first", [-4e-9, 4e-9])
+def test_dll_loop_ratio_of_shrinking_error(tmp_path, capsys, first):
+    write_table(tmp_path / "dll_loop.txt", loop_table(decay(first, 0.8, LOOP_EDGES)))
+    sampler_measure.measure_dll_loop(tmp_path)
+    values = figures(capsys)
+    assert values["cycles"] >= 15
+    last = first * 0.8 ** (values["cycles"] - 1)
+    assert values["first_error_ns"] == pytest.approx(first * 1e9, rel=1e-4)
+    assert values["last_error_ns"] == pytest.approx(last * 1e9, rel=1e-3)
+    assert values["error_ratio"] == pytest.approx(0.8 ** (values["cycles"] - 1), rel=1e-3)
+
+
+@pytest.mark.parametrize("first, final, ratio", [(-2e-9, 0.5e-9, 0.25), (0.3e-9, 0.3e-9, 1.0), (-1e-9, -3e-9, 3.0)])
+def test_dll_loop_ratio_keeps_magnitudes(tmp_path, capsys, first, final, ratio):
+    errors = np.concatenate((np.full(2, first), np.linspace(first, final, 7)[1:], np.full(LOOP_EDGES - 8, final)))
+    write_table(tmp_path / "dll_loop.txt", loop_table(errors))
+    sampler_measure.measure_dll_loop(tmp_path)
+    values = figures(capsys)
+    assert values["first_error_ns"] == pytest.approx(first * 1e9, rel=1e-4)
+    assert values["last_error_ns"] == pytest.approx(final * 1e9, rel=1e-4)
+    assert values["error_ratio"] == pytest.approx(ratio, rel=1e-4)
+
+
+def test_dll_loop_compares_last_tap_edge(tmp_path, capsys):
+    errors = np.full(LOOP_EDGES, 0.1e-9)
+    errors[LOOP_EDGES - 2] = 0.4e-9
+    write_table(tmp_path / "dll_loop.txt", loop_table(errors))
+    sampler_measure.measure_dll_loop(tmp_path)
+    assert figures(capsys)["last_error_ns"] == pytest.approx(0.4, rel=1e-4)
+
+
+@pytest.mark.parametrize("resets", [(), (1.5, 3.5)])
+def test_dll_loop_reset_not_rising_once_fails(tmp_path, resets):
+    write_table(tmp_path / "dll_loop.txt", loop_table(decay(-4e-9, 0.8, LOOP_EDGES), resets))
+    with pytest.raises(measure.MeasureError, match="reset rises"):
+        sampler_measure.measure_dll_loop(tmp_path)
+
+
+def test_dll_loop_missing_tap_or_short_run_fails(tmp_path):
+    table = loop_table(decay(-4e-9, 0.8, LOOP_EDGES))
+    write_table(tmp_path / "dll_loop.txt", {name: wave for name, wave in table.items() if name != "tap31"})
+    with pytest.raises(measure.MeasureError, match="no column tap31"):
+        sampler_measure.measure_dll_loop(tmp_path)
+    write_table(tmp_path / "dll_loop.txt", loop_table(decay(-4e-9, 0.8, 4)))
+    with pytest.raises(measure.MeasureError, match="15 needed"):
+        sampler_measure.measure_dll_loop(tmp_path)
+
+
+# Receiver words
+
+BASE_V = -12e-3
+# (period, first tap, last tap, level) on the input, edges midway between taps; tap 32 is tap 0 of the next period
+SEGMENTS = [(1, 10, 13, 35e-3), (4, 5, 8, 35e-3), (5, 20, 23, -60e-3), (6, 29, 32, 35e-3), (8, 12, 14, 4e-3),
+            (9, 2, 5, -60e-3)]
+
+# words of periods 3 to 9, less the three taps under the 4 mV segment
+JUDGED_WORDS = 7
+JUDGED_BITS = JUDGED_WORDS * 32 - 3
+
+
+def input_wave(ref):
+    times, levels = [0.0], [BASE_V]
+    for period, first, last, level in SEGMENTS:
+        if period >= ref.size:
+            continue
+        opening = ref[period] + (first + 0.5) * TAP_STEP
+        closing = ref[period] + (last + 1.5) * TAP_STEP
+        times += [opening - 50e-12, opening + 50e-12, closing - 50e-12, closing + 50e-12]
+        levels += [BASE_V, level, level, BASE_V]
+    return np.array(times), np.array(levels)
+
+
+def register(changes, levels):
+    times, values, held = [0.0], [0.0], 0.0
+    for change, level in zip(changes, levels):
+        times += [change - EDGE / 2, change + EDGE / 2]
+        values += [held, level]
+        held = level
+    return np.array(times), np.array(values)
+
+
+def receiver_table(periods=12, shift=0, late=0, flips=(), undecided=(), word_clock=True):
+    """Word bit k of word n is the sign of the input at tap k + shift of period n - late."""
+    ref = START + PERIOD * np.arange(periods)
+    end = ref[-1] + 0.8 * PERIOD
+    out = input_wave(ref)
+    corners = {"supply": constant(SUPPLY), "ref": pulse_train(ref, PERIOD / 2), "out": out, "vctrl": constant(0.9)}
+    for k in range(32):
+        corners[f"clk{k}"] = pulse_train(ref + (k + 1) * TAP_STEP, PERIOD / 2)
+
+    # words clocked half a period after the next ref edge, plus logic delay
+    word_edges = ref[1:] + PERIOD / 2 + 1e-9
+    corners["word_clk"] = pulse_train(word_edges, PERIOD / 2) if word_clock else constant(0.0)
+    for k in range(32):
+        decided = np.where(np.interp(ref + (k + 1 + shift) * TAP_STEP, *out) > 0, SUPPLY, 0.0)
+        levels = [decided[n - late] if n >= late else 0.0 for n in range(word_edges.size)]
+        for n, bit in flips:
+            if bit == k:
+                levels[n] = SUPPLY - levels[n]
+        for n, bit in undecided:
+            if bit == k:
+                levels[n] = SUPPLY / 2
+        corners[f"word{k}"] = register(word_edges + 150e-12, levels)
+    return sample(corners, end)
+
+
+def test_receiver_words_match_input_sign(tmp_path, capsys):
+    write_table(tmp_path / "receiver.txt", receiver_table())
+    sampler_measure.measure_receiver(tmp_path)
+    values = figures(capsys)
+    assert values == {"words": JUDGED_WORDS, "judged_bits": JUDGED_BITS, "errors": 0}
+
+
+def test_receiver_bits_one_tap_over_are_errors():
+    assert sampler_measure.judge_words(receiver_table(shift=1), SUPPLY) == (5, JUDGED_BITS, JUDGED_WORDS)
+
+
+def test_receiver_word_a_period_late_is_wrong():
+    assert sampler_measure.judge_words(receiver_table(late=1), SUPPLY) == (19, JUDGED_BITS, JUDGED_WORDS)
+
+
+def test_receiver_inverted_bits_are_all_wrong():
+    flips = [(n, k) for n in range(11) for k in range(32)]
+    assert sampler_measure.judge_words(receiver_table(flips=flips), SUPPLY) == (JUDGED_BITS, JUDGED_BITS, JUDGED_WORDS)
+
+
+@pytest.mark.parametrize("flips, errors", [
+    ([(4, 6)], 1),
+    ([(5, 21), (9, 0)], 2),
+    ([(3, 31), (9, 31)], 2),
+    ([(8, 13)], 0),
+    ([(2, 6)], 0),
+])
+def test_receiver_flipped_bits_counted(flips, errors):
+    assert sampler_measure.judge_words(receiver_table(flips=flips), SUPPLY) == (errors, JUDGED_BITS, JUDGED_WORDS)
+
+
+def test_receiver_undecided_bit_fails():
+    with pytest.raises(measure.MeasureError, match="word bit 10 undecided"):
+        sampler_measure.judge_words(receiver_table(undecided=[(5, 10)]), SUPPLY)
+
+    # a bit under a small input is not judged, so it may sit anywhere
+    assert sampler_measure.judge_words(receiver_table(undecided=[(8, 13)]), SUPPLY) == (0, JUDGED_BITS, JUDGED_WORDS)
+
+
+@pytest.mark.parametrize("periods, word_clock", [(5, True), (12, False)])
+def test_receiver_without_complete_word_fails(periods, word_clock):
+    with pytest.raises(measure.MeasureError, match="no complete word"):
+        sampler_measure.judge_words(receiver_table(periods=periods, word_clock=word_clock), SUPPLY)
+
+
+def test_receiver_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        sampler_measure.measure_receiver(tmp_path)
+    table = receiver_table()
+    write_table(tmp_path / "receiver.txt", {name: wave for name, wave in table.items() if name != "word17"})
+    with pytest.raises(measure.MeasureError, match="no column word17"):
+        sampler_measure.measure_receiver(tmp_path)
+    write_table(tmp_path / "receiver.txt", table)
+    lines = (tmp_path / "receiver.txt").read_text().splitlines()
+    lines[25] = " ".join(lines[25].split()[:-1])
+    (tmp_path / "receiver.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match=":26:"):
+        sampler_measure.measure_receiver(tmp_path)
+
+
+# Receiver bench set-up
+
+
+def test_receiver_lock_gives_control_voltage(tmp_path, capsys):
+    write_table(tmp_path / "receiver_lock.txt", loop_table(decay(-4e-9, 0.5, 22)))
+    assert receiver.locked_control(tmp_path) == pytest.approx(0.9)
+    assert figures(capsys)["lock_error_ps"] < 1
+
+
+@pytest.mark.parametrize("error", [300e-12, -300e-12])
+def test_receiver_unlocked_dll_fails(tmp_path, error):
+    write_table(tmp_path / "receiver_lock.txt", loop_table(np.full(22, error)))
+    with pytest.raises(measure.MeasureError, match="not locked"):
+        receiver.locked_control(tmp_path)
+
+
+def test_receiver_inline_pastes_includes_and_root(tmp_path):
+    (tmp_path / "part.spice").write_text("* part\nrpart a b 1k\n.model m d_cosim simulation=\"$ROOT/x.so\"\n")
+    (tmp_path / "deck.spice").write_text("* deck\n.include part.spice\n.end\n")
+    text = receiver.inline(tmp_path / "deck.spice")
+    assert ".include" not in text
+    assert "rpart a b 1k" in text
+    assert f"simulation=\"{receiver.ROOT}/x.so\"" in text
+
+
+def test_receiver_inline_missing_include_fails(tmp_path):
+    (tmp_path / "deck.spice").write_text("* deck\n.include absent.spice\n.end\n")
+    with pytest.raises(measure.MeasureError, match="missing"):
+        receiver.inline(tmp_path / "deck.spice")
