@@ -1,13 +1,29 @@
 #!/usr/bin/env bash
-# Stock OpenROAD flow for trim_ctrl
+# Stock OpenROAD flow for one logic block
 
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
-results=$work/results/sky130hd/trim_ctrl/base
-reports=$work/reports/sky130hd/trim_ctrl/base
-logs=$work/logs/sky130hd/trim_ctrl/base
+design=${1:-trim_ctrl}
+
+# Pick the design's configuration, constraints and run folder
+if [[ $design == trim_ctrl ]]; then
+  folder=build/flow
+  config=$root/flow/config.mk
+  sdc=$root/flow/constraint.sdc
+else
+  folder=build/flow_$design
+  config=$root/flow/$design.mk
+  sdc=$root/flow/$design.sdc
+fi
+for file in "$config" "$sdc"; do
+  [[ -f $file ]] || { echo "flow: no ${file#"$root"/} for $design" >&2; exit 1; }
+done
+
+work=$root/$folder
+results=$work/results/sky130hd/$design/base
+reports=$work/reports/sky130hd/$design/base
+logs=$work/logs/sky130hd/$design/base
 library=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # Check a figure and print it
@@ -23,10 +39,10 @@ figure() {
 # Run the flow from a clean folder
 rm -rf "$work"
 mkdir -p "$work"
-echo "flow: running OpenROAD-flow-scripts into build/flow (log in build/flow/flow.log)"
+echo "flow: running OpenROAD-flow-scripts into $folder (log in $folder/flow.log)"
 start=$SECONDS
 if ! (cd "$work" && make -f "$FLOW_HOME/Makefile" \
-    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
+    DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=2 \
     OPENROAD_EXE="$(command -v openroad)" OPENSTA_EXE="$(command -v sta)" \
     YOSYS_EXE="$(command -v yosys)" finish) > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log" >&2
@@ -66,7 +82,7 @@ PYTHON
 
 # Time the routed design at both corners
 echo "flow: timing 6_final.odb at the slow and fast corners"
-RESULTS_DIR=$results TRIM_CTRL_SDC=$root/flow/constraint.sdc \
+RESULTS_DIR=$results TIMING_SDC=$sdc \
   SLOW_LIB=$library/sky130_fd_sc_hd__ss_100C_1v60.lib \
   FAST_LIB=$library/sky130_fd_sc_hd__ff_n40C_1v95.lib \
   TIMING_REPORT=$work/slack.txt \
@@ -74,7 +90,7 @@ RESULTS_DIR=$results TRIM_CTRL_SDC=$root/flow/constraint.sdc \
   || { tail -n 20 "$work/timing.log" >&2; echo "flow: timing failed" >&2; exit 1; }
 # Fail on any warning, because an unmatched name or an unconstrained path leaves the slack incomplete
 if grep -i '^warning\|^\[warning' "$work/timing.log" >&2; then
-  echo "flow: timing gave warnings (see build/flow/timing.log)" >&2
+  echo "flow: timing gave warnings (see $folder/timing.log)" >&2
   exit 1
 fi
 grep '_slack_' "$work/slack.txt"

@@ -1,4 +1,4 @@
-# Timing of the routed trim_ctrl
+# Timing of a routed block
 
 set results $::env(RESULTS_DIR)
 
@@ -18,7 +18,7 @@ read_spef -corner fast $results/6_final.spef
 
 # Apply the constraints against the built tree
 set ::clock_tree_built 1
-source $::env(TRIM_CTRL_SDC)
+source $::env(TIMING_SDC)
 
 # Report every check that lacks a constraint
 check_setup -verbose

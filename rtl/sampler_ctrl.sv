@@ -12,20 +12,28 @@ module sampler_ctrl (
 
   logic [15:0] early_half;
   logic [15:0] late_half;
+  logic        early_valid;
 
   // Each half is taken at least a quarter period after its last slicer decided and before its first
   // slicer decides again, so no register samples a latch output that is still resolving.
 
   // Capture slicers 0 to 15
   always_ff @(posedge tap23 or negedge rst_n) begin
-    if (!rst_n) early_half <= '0;
-    else        early_half <= q[15:0];
+    if (!rst_n) begin
+      early_half  <= '0;
+      early_valid <= 1'b0;
+    end else begin
+      early_half  <= q[15:0];
+      early_valid <= 1'b1;
+    end
   end
 
   // Capture slicers 16 to 31 in the next period
+  // A release between tap 23 and tap 7 would otherwise pair a cleared early half with a live late
+  // half, so the late half stays clear until its period's early half has been taken.
   always_ff @(posedge tap7 or negedge rst_n) begin
-    if (!rst_n) late_half <= '0;
-    else        late_half <= q[31:16];
+    if (!rst_n)           late_half <= '0;
+    else if (early_valid) late_half <= q[31:16];
   end
 
   // Load both halves
