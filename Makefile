@@ -2,8 +2,8 @@
 
 CONFIG := signoff/aegtrimchain.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac s11 noise stb startup power wake wake_pulse pulse bank_load mismatch trim system dll dll_loop receiver
-SAMPLED := trim wake mismatch
+BENCHES := ac s11 noise stb startup power wake wake_pulse pulse bank_load mismatch trim system dll dll_mismatch dll_loop receiver
+SAMPLED := trim wake mismatch dll_mismatch
 COSIM := build/cosim/trim_cosim.so build/cosim/sampler_cosim.so
 LAYOUT := build/layout/core.gds
 CROSSED := $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('corners/crossed.toml', 'rb'))['corner']))")
@@ -11,7 +11,7 @@ BLOCK_BENCHES := s11 stb ac startup power pulse wake_pulse noise
 # Crossing with the largest trim codes in the two-sample run
 CROSSED_TRIM := ss_cold_rlow
 
-.PHONY: all cosim layout picture lint test flow logic power-corners crossed drift signoff typical check clean
+.PHONY: all cosim layout picture lint test flow logic power-corners crossed drift dll-mismatch signoff typical check clean
 
 all: cosim
 
@@ -53,10 +53,12 @@ test:
 # Logic through the stock OpenROAD flow, with its figures
 flow:
 	bash flow/run.sh
+	bash flow/run.sh sampler_ctrl
 
 # Logic bench and reset test in Icarus
 logic:
 	bash tb/run.sh
+	bash tb/run.sh sampler_ctrl
 
 signoff: cosim layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -90,6 +92,14 @@ crossed: cosim layout
 drift: cosim layout
 	-signoff sim corners/drift.toml drift --corner tt --samples 10 --out build/drift
 	python3 doc/drift.py build/drift "make drift on commit $$(git rev-parse --short HEAD)"
+
+# DLL tap timing on 10 mismatch samples at ss_cold and ff_hot, outside sign-off, into
+# doc/dll_mismatch.rst. A sample over the limit must reach the table, so make goes on past
+# signoff's exit status.
+dll-mismatch:
+	-signoff sim $(CONFIG) dll_mismatch --corner ss_cold --samples 10 --at edge=1n --out build/dll_mismatch/ss_cold
+	-signoff sim $(CONFIG) dll_mismatch --corner ff_hot --samples 10 --at edge=1n --out build/dll_mismatch/ff_hot
+	python3 doc/dll_mismatch.py build/dll_mismatch "make dll-mismatch on commit $$(git rev-parse --short HEAD)"
 
 check: lint cosim test signoff
 

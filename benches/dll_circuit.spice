@@ -1,6 +1,6 @@
 * DLL with the bank's clock inputs
 .include ../cells/dll.spice
-.param period=16.667n start=2n
+.param period=16.667n start=2n edge=200p
 
 * slicer clock input, its tail switch and four reset pfets
 .subckt clock_load vdds vss clk
@@ -13,10 +13,9 @@ xmrdp vdds clk vdds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 
 vdds vdds 0 {vdd}
 
-* 60 MHz reference through 50 ohm, reset released between ref edges
-vref refdrive 0 pulse(0 {vdd} {start} 200p 200p {period/2 - 200p} {period})
+* 60 MHz reference through 50 ohm
+vref refdrive 0 pulse(0 {vdd} {start} {edge} {edge} {period/2 - edge} {period})
 rref refdrive ref 50
-vreset rst_n 0 pwl(0 0 {start + 1.5*period} 0 {start + 1.5*period + 200p} {vdd})
 
 xd vdds 0 ref rst_n clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 clk9 clk10 clk11 clk12 clk13 clk14 clk15 clk16 clk17 clk18 clk19 clk20 clk21 clk22 clk23 clk24 clk25 clk26 clk27 clk28 clk29 clk30 clk31 dll
 xload0 vdds 0 clk0 clock_load

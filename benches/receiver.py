@@ -57,10 +57,10 @@ def run(folder, name, body):
 
 
 def locked_control(folder):
-    table = measure.read_table(folder / "receiver_lock.txt", ["time", "supply", "ref", "rst_n", "vctrl", "tap31"])
+    table = measure.read_table(folder / "receiver_lock.txt", ["time", "supply", "ref", "rst_n", "vctrl", "refd", "tap31"])
     supply = float(table["supply"][-1])
-    ref_edges = measure.rising_edges(table["time"], table["ref"], supply / 2)
-    _, errors = sampler_measure.loop_errors(ref_edges, measure.rising_edges(table["time"], table["tap31"], supply / 2))
+    refd_edges = measure.rising_edges(table["time"], table["refd"], supply / 2)
+    _, errors = sampler_measure.loop_errors(refd_edges, measure.rising_edges(table["time"], table["tap31"], supply / 2))
     last = float(np.max(np.abs(errors[-LOCK_CYCLES:])))
     measure.emit("lock_error_ps", last * 1e12)
     if last >= LOCK_LIMIT_S:

@@ -6,7 +6,7 @@
 .include ../cells/dll.spice
 .include ../cells/sampler.spice
 .param gain1=7 gain2=7 code1=0 code2=0
-.param amplitude=4m offset=-1m lead=34n period=16.667n start=2n vctrl_lock=0.9
+.param amplitude=4m offset=-1m lead=34n period=16.667n start=2n vctrl_lock=0.9 ahead=8m
 .tran 0.1n 222n
 
 vdd vdd 0 {vdd}
@@ -29,13 +29,17 @@ cwon outn 0 10f
 cobsp obsp 0 5p
 cobsn obsn 0 5p
 
-* 60 MHz reference, and a reset shorter than the first ref edge
+* 60 MHz reference, and a reset of the logic shorter than the first ref edge
+* A reset this short leaves the DLL running, because vctrl stays far below the PFD's reset threshold.
 vref refdrive 0 pulse(0 {vdd} {start} 200p 200p {period/2 - 200p} {period})
 rref refdrive ref 50
 vreset rst_n 0 pwl(0 0 100p 0 300p {vdd})
 
-* Start the loop capacitor at the control voltage of the DLL locked alone
-.ic v(xs.xdll.vctrl)={vctrl_lock}
+* start the DLL near lock with tap 31 ahead, the PFD idle and its gate closed
+* The line starts empty, so the first refd edge has no tap-31 edge to meet and the closed gate drops it.
+* vctrl starts 8 mV above the DLL-alone lock voltage, which puts tap 31 about 1 ns ahead of the second
+* refd edge, more than the gate needs to arm.
+.ic v(xs.xdll.vctrl)={vctrl_lock + ahead} v(xs.xdll.xpfd.qref)=0 v(xs.xdll.xpfd.qtap)=0 v(xs.xdll.xpfd.arm)=0
 xs vdds 0 ref rst_n outp outn q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22
 + q23 q24 q25 q26 q27 q28 q29 q30 q31 tap7 tap15 tap23 sampler
 xlogic vdds 0 rst_n tap7 tap15 tap23 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
@@ -47,7 +51,7 @@ xlogic vdds 0 rst_n tap7 tap15 tap23 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdds ref outp outn xs.xdll.vctrl word_clk word0 word1 word2 word3 word4 word5 word6 word7 word8 word9
+save vdds vdds#branch ref outp outn xs.xdll.vctrl word_clk word0 word1 word2 word3 word4 word5 word6 word7 word8 word9
 + word10 word11 word12 word13 word14 word15 word16 word17 word18 word19 word20 word21 word22 word23 word24
 + word25 word26 word27 word28 word29 word30 word31 xs.clk0 xs.clk1 xs.clk2 xs.clk3 xs.clk4 xs.clk5 xs.clk6 tap7
 + xs.clk8 xs.clk9 xs.clk10 xs.clk11 xs.clk12 xs.clk13 xs.clk14 tap15 xs.clk16 xs.clk17 xs.clk18 xs.clk19
@@ -58,6 +62,7 @@ rusage totiter traniter tranpoints time
 let supply = v(vdds)
 let out = v(outp) - v(outn)
 let vctrl = v(xs.xdll.vctrl)
+let current = -i(vdds)
 * name each slicer's clock by its number
 let clk0 = v(xs.clk0)
 let clk1 = v(xs.clk1)
@@ -91,7 +96,7 @@ let clk28 = v(xs.clk28)
 let clk29 = v(xs.clk29)
 let clk30 = v(xs.clk30)
 let clk31 = v(xs.clk31)
-wrdata receiver.txt supply ref out vctrl word_clk word0 word1 word2 word3 word4 word5 word6 word7 word8 word9
+wrdata receiver.txt supply ref out vctrl current word_clk word0 word1 word2 word3 word4 word5 word6 word7 word8 word9
 + word10 word11 word12 word13 word14 word15 word16 word17 word18 word19 word20 word21 word22 word23 word24
 + word25 word26 word27 word28 word29 word30 word31 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 clk9 clk10
 + clk11 clk12 clk13 clk14 clk15 clk16 clk17 clk18 clk19 clk20 clk21 clk22 clk23 clk24 clk25 clk26 clk27 clk28

@@ -14,6 +14,7 @@ TAP_COUNT = 32
 LOCK_WINDOW_S = 50e-12
 TAIL_CYCLES = 10
 LOOP_CYCLES = 15
+RESTART_CYCLES = 10
 
 
 def reset_release(time, reset, supply):
@@ -88,22 +89,55 @@ def mean_over_cycles(time, wave, edges):
     return np.trapezoid(wave[span], time[span]) / (edges[-1] - edges[0])
 
 
-def measure_dll(folder):
-    taps = [f"xs.xdll.tap{k}" for k in range(TAP_COUNT)]
-    table = read_table(folder / "dll.txt", ["time", "supply", "ref", "rst_n", "vctrl", "current"] + taps)
+def later(edges, moment):
+    return edges[edges > moment]
+
+
+def line_edges(table, supply):
+    """Rising edges of refd and of every tap over the whole run. Pairing from the start ties each tap
+    edge to the refd edge that launched it, whatever the line's delay at the reset release. A tap edge
+    ahead of refd's first edge comes from the line's own start-up, where the dll deck's operating point
+    leaves the cells of an empty loop capacitor undriven, and is dropped."""
+    time = table["time"]
+    refd = rising_edges(time, table["refd"], supply / 2)
+    if refd.size < 2:
+        raise MeasureError("refd has fewer than two edges")
+    taps = [rising_edges(time, table[f"tap{k}"], supply / 2) for k in range(TAP_COUNT)]
+    return refd, [later(edges, refd[0]) for edges in taps]
+
+
+def latency(pin_edges, tap_edges, tail=TAIL_CYCLES):
+    """Mean delay from the ref pin to a tap over the last cycles."""
+    launched, edges = paired_edges(pin_edges, tap_edges[tap_edges > pin_edges[0]])
+    if edges.size < tail:
+        raise MeasureError(f"{edges.size} cycles from the ref pin, {tail} needed")
+    return float(np.mean(edges[-tail:] - launched[-tail:]))
+
+
+def reset_width(time, hold, supply, release):
+    """Time from the start, with rst_n low, until the PFD's own reset asserts."""
+    edges = rising_edges(time, hold, supply / 2)
+    if edges.size == 0 or edges[0] >= release:
+        raise MeasureError("the PFD's reset never asserted while rst_n was low")
+    return edges[0]
+
+
+def dll_columns():
+    return ["time", "supply", "ref", "vctrl", "refd"] + [f"tap{k}" for k in range(TAP_COUNT)]
+
+
+def measure_dll(folder, name="dll.txt"):
+    table = read_table(folder / name, dll_columns() + ["rst_n", "hold"])
     time = table["time"]
     supply = float(table["supply"][-1])
-    ref_edges = rising_edges(time, table["ref"], supply / 2)
     release = reset_release(time, table["rst_n"], supply)
-    tap_edges = [rising_edges(time, table[name], supply / 2) for name in taps]
-    ref_times, errors = loop_errors(ref_edges, tap_edges[-1])
+    emit("reset_width_ns", reset_width(time, table["hold"], supply, release) * 1e9)
+    refd, taps = line_edges(table, supply)
+    ref_times, errors = loop_errors(refd, taps[-1])
     emit("final_error_ps", abs(errors[-1]) * 1e12)
-    emit("tap_error_ps", tap_errors(ref_edges, tap_edges) * 1e12)
-    last = ref_edges[-(TAIL_CYCLES + 1):]
-    current = mean_over_cycles(time, table["current"], last)
-    if current <= 0:
-        raise MeasureError("no current drawn from vdds")
-    emit("vdds_power_mw", current * supply * 1e3)
+    emit("tap_error_ps", tap_errors(refd, taps) * 1e12)
+    pin = later(rising_edges(time, table["ref"], supply / 2), release)
+    emit("latency_ns", latency(pin, taps[0]) * 1e9)
     emit("vctrl_v", float(table["vctrl"][-1]))
     cycles = lock_cycle(release, ref_times, errors)
     if cycles is None:
@@ -111,20 +145,33 @@ def measure_dll(folder):
     emit("lock_cycles", cycles)
 
 
+def measure_dll_mismatch(folder):
+    measure_dll(folder, "dll_mismatch.txt")
+
+
 def measure_dll_loop(folder):
-    table = read_table(folder / "dll_loop.txt", ["time", "supply", "ref", "rst_n", "vctrl", "tap31"])
+    table = read_table(folder / "dll_loop.txt", ["time", "supply", "ref", "rst_n", "vctrl", "refd", "tap31"])
     time = table["time"]
     supply = float(table["supply"][-1])
-    ref_edges = rising_edges(time, table["ref"], supply / 2)
-    release = reset_release(time, table["rst_n"], supply)
-    ref_times, errors = loop_errors(ref_edges, rising_edges(time, table["tap31"], supply / 2))
-    errors = errors[ref_times > release]
-    if errors.size < LOOP_CYCLES:
-        raise MeasureError(f"{errors.size} cycles after reset, {LOOP_CYCLES} needed")
-    emit("first_error_ns", errors[0] * 1e9)
-    emit("last_error_ns", errors[-1] * 1e9)
-    emit("cycles", errors.size)
-    emit("error_ratio", abs(errors[-1]) / abs(errors[0]))
+    releases = rising_edges(time, table["rst_n"], supply / 2)
+    if releases.size != 2:
+        raise MeasureError(f"reset rises {releases.size} times, twice expected (start and restart)")
+    release, restart = releases
+    refd = rising_edges(time, table["refd"], supply / 2)
+    ref_times, errors = loop_errors(refd, rising_edges(time, table["tap31"], supply / 2))
+    start = errors[(ref_times > release) & (ref_times < restart)]
+    if start.size < LOOP_CYCLES:
+        raise MeasureError(f"{start.size} cycles between reset and restart, {LOOP_CYCLES} needed")
+    emit("first_error_ns", start[0] * 1e9)
+    emit("last_error_ns", start[LOOP_CYCLES - 1] * 1e9)
+    emit("error_ratio", abs(start[LOOP_CYCLES - 1]) / abs(start[0]))
+    after = errors[ref_times > restart]
+    if after.size < RESTART_CYCLES:
+        raise MeasureError(f"{after.size} cycles after the restart, {RESTART_CYCLES} needed")
+    peak = float(np.max(np.abs(after[:RESTART_CYCLES])))
+    emit("restart_peak_ps", peak * 1e12)
+    emit("restart_last_ps", after[RESTART_CYCLES - 1] * 1e12)
+    emit("restart_ratio", abs(after[RESTART_CYCLES - 1]) / peak)
 
 
 # Receiver words
@@ -178,10 +225,16 @@ def judge_words(table, supply, settle=SETTLE_CYCLES, level=JUDGE_LEVEL_V):
 
 
 def measure_receiver(folder):
-    columns = ["time", "supply", "ref", "out", "vctrl", "word_clk"]
+    columns = ["time", "supply", "ref", "out", "vctrl", "current", "word_clk"]
     columns += [f"word{k}" for k in range(TAP_COUNT)] + [f"clk{k}" for k in range(TAP_COUNT)]
     table = read_table(folder / "receiver.txt", columns)
-    errors, judged, words = judge_words(table, float(table["supply"][-1]))
+    supply = float(table["supply"][-1])
+    last = rising_edges(table["time"], table["ref"], supply / 2)[-(TAIL_CYCLES + 1):]
+    current = mean_over_cycles(table["time"], table["current"], last)
+    if current <= 0:
+        raise MeasureError("no current drawn from vdds")
+    emit("vdds_power_mw", current * supply * 1e3)
+    errors, judged, words = judge_words(table, supply)
     emit("words", words)
     emit("judged_bits", judged)
     emit("errors", errors)
@@ -189,6 +242,7 @@ def measure_receiver(folder):
 
 MEASURES = {
     "dll": measure_dll,
+    "dll_mismatch": measure_dll_mismatch,
     "dll_loop": measure_dll_loop,
     "receiver": measure_receiver,
 }

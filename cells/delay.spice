@@ -2,16 +2,17 @@
 .subckt delay vdds vss in out clk vcn vcp
 
 * first starved inverter
-xsp1 up1 vcp vdds vdds sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet, equal starved current from vcp
+* A rising tap edge passes xin1 and xsn1, then xip2 and xsp2, so these four set the taps' mismatch. The other four time only the falling edge.
+xsp1 up1 vcp vdds vdds sky130_fd_pr__pfet_01v8 w=5.6 l=0.7 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ twice the nfet's W/L for equal starved current from vcp, twice the released area because at 8/1 um vcp's diode lagged the loop
 xip1 mid in up1 vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, so the starving device sets the current
-xin1 mid in dn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, equal edges
-xsn1 dn1 vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7.4 ns line at vcn = vdds at ss_cold, long for matching
+xin1 mid in dn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide against threshold mismatch, at 0.5 um the inverters set over half of the middle taps' spread
+xsn1 dn1 vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long against current mismatch, at 2/0.5 um the starving devices set a third of the middle taps' spread, 7.7 ns line at vcn = vdds at ss_cold
 
 * second starved inverter
-xsp2 up2 vcp vdds vdds sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet, equal starved current from vcp
+xsp2 up2 vcp vdds vdds sky130_fd_pr__pfet_01v8 w=5.6 l=0.7 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ as the first inverter's, this one times the rising tap edge
 xip2 out mid up2 vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the first inverter, both edges starved alike
-xin2 out mid dn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the first inverter, both edges starved alike
-xsn2 dn2 vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7.4 ns line at vcn = vdds at ss_cold, long for matching
+xin2 out mid dn2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the first inverter, both edges starved alike
+xsn2 dn2 vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the first inverter, both edges starved alike
 
 * tap buffer
 xbp1 tb out vdds vdds sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small load on the tap

@@ -3,8 +3,15 @@
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 clk9 clk10 clk11 clk12 clk13 clk14 clk15
 + clk16 clk17 clk18 clk19 clk20 clk21 clk22 clk23 clk24 clk25 clk26 clk27 clk28 clk29 clk30 clk31
 
+* pass ref through one more starved cell
+* The PFD then compares two edges of one shape whatever edge ref has, and every tap is timed from refd.
+* Tap 31 drives the PFD's input in place of a next cell, so it carries every tap's load. The line must
+* fold back so that the PFD sits beside both of its ends, because a few femtofarads of extra wire on tap 31
+* slow cell 31 alone by tens of picoseconds.
+xcellref vdds vss ref refd clkref vctrl vcp delay
+
 * delay line, tap k at the output of cell k
-xcell0 vdds vss ref tap0 clk0 vctrl vcp delay
+xcell0 vdds vss refd tap0 clk0 vctrl vcp delay
 xcell1 vdds vss tap0 tap1 clk1 vctrl vcp delay
 xcell2 vdds vss tap1 tap2 clk2 vctrl vcp delay
 xcell3 vdds vss tap2 tap3 clk3 vctrl vcp delay
@@ -38,7 +45,7 @@ xcell30 vdds vss tap29 tap30 clk30 vctrl vcp delay
 xcell31 vdds vss tap30 tap31 clk31 vctrl vcp delay
 
 * compare tap 31 with the next ref edge
-xpfd vdds vss ref tap31 rst_n up upb dn dnb pfd
+xpfd vdds vss refd tap31 rst_n vctrl up upb dn dnb pfd
 xpump vdds vss up upb dn dnb rst_n vctrl vcp cpump
 xbias vdds vss vctrl vcp dll_bias
 

@@ -1,16 +1,12 @@
 * phase-frequency detector
-.subckt pfd vdds vss ref tap rst_n up upb dn dnb
+.subckt pfd vdds vss ref tap rst_n vctrl up upb dn dnb
 
 * take ref and tap as a delay cell input does
+* Both inputs come from starved cells, the ref side from the cell ahead of the line, so the two edges have one shape.
 xirefp refb ref vdds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a delay cell's input, so tap 31 carries every tap's load
-xirefn refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a delay cell's input, so tap 31 carries every tap's load
+xirefn refb ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a delay cell's input, so tap 31 carries every tap's load
 xitapp tapb tap vdds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a delay cell's input, so tap 31 carries every tap's load
-xitapn tapb tap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a delay cell's input, so tap 31 carries every tap's load
-
-* slow the ref path to match the tap edge
-* Tap 31 arrives from a starved cell with a 0.7 ns edge, against 0.2 ns on ref, and leaves the tap inverter about 80 ps later. These gate loads delay the ref path to match, or the loop settles with tap 31 55 to 100 ps early.
-xslown vss refb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 9 fF while refb is high
-xslowp vdds refb vdds vdds sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 9 fF while refb is low
+xitapn tapb tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a delay cell's input, so tap 31 carries every tap's load
 
 * drive the clocks
 xcrefp refc refb vdds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one flip-flop, about 4 fF
@@ -27,13 +23,25 @@ xftap vdds vss tapc tapb reset_tap qtap pfd_flop
 * The balance flip-flop loads up as the arm flip-flop loads dn, so both sides keep one delay.
 xfarm vdds vss dn dnb reset_arm arm pfd_flop
 xfbal vdds vss up upb reset_arm balance pfd_flop
-xrarmp reset_arm rst_n vdds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a delay cell's inverter, rst_n is slow
-xrarmn reset_arm rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a delay cell's inverter, rst_n is slow
+* reset only after rst_n has held vctrl at the fast end
+* A short rst_n near lock must leave the flip-flops and the gate alone, or the first edge after the release could pair the wrong ref edge with tap 31 and slip a cycle. near falls once the reset pfet has pulled vctrl about two nfet thresholds up, 0.4 to 0.6 V above the lock voltage, where the line is well under a period at every corner.
+xnearp near vss vdds vdds sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA
+xnearn1 near vctrl nears vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on above two thresholds, which track the lock voltage
+xnearn2 nears nears vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, the second threshold
+xholdp1 holds rst_n vdds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp2 reset_arm near holds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn1 reset_arm rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xholdn2 reset_arm near vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrunp run reset_arm vdds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrunn run reset_arm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * split each output into phases that cross together
+* dna is held high while rst_n is low, so that dn and the pump's boost stay off and the reset pfet alone drives vctrl, whether or not the reset is long enough to reach the flip-flops. The up side carries the same gate, tied on, to keep both delays equal.
 * Each pump side switches on one phase and parks on the other, the up side switching on upb and the down side on dn, so the phases must cross together or the two pulse widths differ.
-xupap upa qref vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the output stage and both reset gates
-xupan upa qref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, equal edges
+xupap1 upa qref vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the output stage and both reset gates
+xupap2 upa vdds vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always off, the down side's gating pfet
+xupan1 upa qref upas vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series nfets doubled
+xupan2 upas vdds vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, the down side's gating nfet
 xupp up upa vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset gate, pump switch and boost delay
 xupn up upa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset gate, pump switch and boost delay
 xupgn upb vdds upa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, as slow as the inverter beside it
@@ -43,8 +51,10 @@ xupkn1 up upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 xupkp2 upb up vdds vdds sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, pulls the two crossings together
 xupkn2 upb up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, pulls the two crossings together
 
-xdnap dna qtap vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as upa
-xdnan dna qtap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as upa
+xdnap1 dna qtap vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as upa
+xdnap2 dna rst_n vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds dna high while rst_n is low
+xdnan1 dna qtap dnas vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series nfets doubled
+xdnan2 dnas rst_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while rst_n is low
 xdnp dn dna vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset gate, pump switch and boost delay
 xdnn dn dna vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset gate, pump switch and boost delay
 xdngn dnb vdds dna vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, as slow as the inverter beside it
@@ -64,10 +74,10 @@ xrrefn2 reset_ref dna rrefm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.
 xrrefn3 rrefm arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, the reset ends late
 xrtapp1 rtaps upa vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, the reset starts fast
 xrtapp2 reset_tap dna rtaps vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, the reset starts fast
-xrtapp3 reset_tap rst_n vdds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrtapp3 reset_tap run vdds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrtapn1 reset_tap upa rtapm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, the reset ends late
 xrtapn2 reset_tap dna rtapm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, the reset ends late
-xrtapn3 rtapm rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, the reset ends late
+xrtapn3 rtapm run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, the reset ends late
 
 * add wire loads
 cwrefb refb vss 2f
@@ -78,6 +88,9 @@ cwupa upa vss 1f
 cwdna dna vss 1f
 cwreset_ref reset_ref vss 2f
 cwreset_tap reset_tap vss 2f
+cwnear near vss 1f
+cwnears nears vss 1f
+cwrun run vss 1f
 cwup up vss 5f
 cwupb upb vss 5f
 cwdn dn vss 5f

@@ -409,7 +409,7 @@ The plan's cycle-by-cycle model locked after 71, 87 and 59 cycles at a fixed 5 u
 Receiver judged at the slicers' clocks
 --------------------------------------
 
-The receiver bench first judged each word bit by the input at the edge of its delay cell's output. At tt it judged 280 bits in 9 words and found one error, bit 12 of one word at +10.4 mV on the falling edge of a pulse, which moves about 55 mV/ns there. Each slicer is clocked through its cell's tap buffer, whose first inverter sees the starved cell's 0.6 ns edge, so the slicer's clock crosses half supply 232 ps after the cell's output at tt. A sweep of a ramp through zero past a slicer on its own tap buffer put the decision 30 to 60 ps after that clock edge. The slicer had therefore sampled about 0.28 ns after the cell's edge, where the input was already below zero. The bench now judges every bit at the edge of the clock that its slicer receives, with the same 10 mV threshold. A bit judged there has at least 180 ps before the input can cross zero on the steepest edge of the pattern, against the slicer's 30 to 60 ps. A word shifted by one tap moves every judged instant by 520.8 ps and still fails (``tests/test_measure.py``). Every slicer samples the same 0.28 ns after its tap, so the samples stay evenly spaced, and the datasheet gives that latency.
+The receiver bench first judged each word bit by the input at the edge of its delay cell's output. At tt it judged 280 bits in 9 words and found one error, bit 12 of one word at +10.4 mV on the falling edge of a pulse, which moves about 55 mV/ns there. Each slicer is clocked through its cell's tap buffer, whose first inverter sees the starved cell's 0.6 ns edge, so the slicer's clock crosses half supply 232 ps after the cell's output at tt. A sweep of a ramp through zero past a slicer on its own tap buffer put the decision 30 to 60 ps after that clock edge. The slicer had therefore sampled about 0.28 ns after the cell's edge, where the input was already below zero. The bench now judges every bit at the edge of the clock that its slicer receives, with the same 10 mV threshold. A bit judged there has at least 180 ps before the input can cross zero on the steepest edge of the pattern, against the slicer's 30 to 60 ps. A word shifted by one tap moves every judged instant by 520.8 ps and still fails (``tests/test_sampler_measure.py``). Every slicer samples the same 0.28 ns after its tap, so the samples stay evenly spaced, and the datasheet gives that latency.
 
 Open items of the sampler
 -------------------------
@@ -419,6 +419,37 @@ Open items of the sampler
 - Far from lock the up and down currents differ widely (-45% at 1.2 V and +112% at 0.6 V at tt), which changes only the acquisition.
 - The ref path's extra gate load matches tap 31's edge as the line delivers it with the bank's clock loads, and a 200 ps edge on ref through 50 ohm. A much slower ref edge, from a pad or a long route, moves the static error.
 - Each slicer samples about 0.28 ns after its tap at tt. Aligning the slicers' clocks rather than the cells' outputs to ref would remove that latency, but would move the PFD's tap input to a tap buffer's output, whose edge is far sharper.
+
+Reference edge and the cell ahead of the line
+---------------------------------------------
+
+The release 0.5 PFD slowed its ref path by about 9 fF so that a 200 ps ref edge crossed its input inverter as late as tap 31's starved edge, which left the loop 141 ps off with a 1 ns ref edge. ref now passes through one more starved cell, whose output refd feeds cell 0 and the PFD's ref input, and the 9 fF load is gone. Every tap is timed from refd.
+
+The first cut added a dummy cell after tap 31 and 5 fF of route on both PFD inputs, so that refd and tap 31 carried the same load. In ``signoff sim ... dll --corner tt --at edge=1n`` the loop locked in 14 cycles with tap 31 within 3 ps, but the worst tap was 342 ps off. Tap 30 was 331 ps early and tap 31 on time, because the extra load on tap 31 alone slowed cell 31 by about 330 ps. A starved cell drives about 10 fF a node, so each femtofarad there is worth about 40 ps. The dummy cell and the route capacitors are gone. Tap 31 now drives the PFD's input inverter in place of a next cell, which is the same inverter, so every tap carries the same load. refd carries one cell input more than tap 31, which changes only the edge's slope at the PFD. The line must be drawn folded, with the PFD beside both of its ends.
+
+Reset of the PFD and the start-up gate
+--------------------------------------
+
+A short rst_n near lock must not touch the PFD, because clearing the flip-flops and the gate there is what slipped the receiver at ss_cold. The PFD's own reset (``reset_arm``) is therefore the NOR of rst_n and a detector that falls once vctrl is near the fast end, and it clears the tap flip-flop and the arm flip-flop only then. The first detector was an inverter with a strong pfet and a weak, long nfet on vctrl. Its threshold was 1.13, 0.88 and 1.41 V at tt, ss_cold and ff_hot, which at ss_cold lies below the 0.884 V lock voltage. The detector is now two nfets of 4/0.5 um in series (the lower one a diode) against a weak pfet, which switches about two nfet thresholds up: 1.32, 1.44 and 1.22 V against lock voltages of 0.82, 0.88 and 0.79 V and reset levels of about 1.76, 1.67 and 1.85 V (DC sweep of the PFD alone).
+
+With the flip-flops no longer held by rst_n, the PFD kept pumping while rst_n was low. Started from vctrl at 0 V, vctrl rose to 1.35 V at tt within 27 ns, and at ss_cold reached 1.47 V and then fell back to 1.31 V with rst_n still low, because the line ran fast and the boosted down current outgrew the reset pfet. The PFD's first stage on the down side is now a NAND with rst_n, so dn and the pump's boost stay off while rst_n is low and the reset pfet alone drives vctrl. The up side carries the same gate with its input tied high, so both sides keep one delay.
+
+From vctrl at 0 V the detector trips after 20.9 ns at tt (``dll`` bench, reset_width_ns), too close to the 27 ns release that the dll deck had used, so the deck now releases rst_n 3.5 periods (60 ns) after the start. The datasheet gives the minimum rst_n width at each corner from this figure.
+
+Restart near lock
+-----------------
+
+The dll_loop deck locks from the fast end, then drops rst_n for 0.2 ns about 0.4 ns ahead of a refd edge. The reset pfet raises vctrl by about 10 mV, which puts tap 31 0.5 to 1.9 ns ahead of refd in the next cycle (0.73 ns at ss_cold), and the loop must take that back without a slip. With the new reset the PFD does not see the pulse. The same run with the release 0.5 PFD (its gate clocked by dn and cleared by rst_n through a small inverter) recovered too, to a ratio of 0.28 at ss_cold, because a 0.2 ns pulse is too short to clear that gate. The release 0.5 failure needed the gate cleared, as it was when the receiver deck computed its operating point with rst_n low. The receiver deck now starts the PFD idle and armed (``.ic`` on qref, qtap and arm), as a running loop would leave it, and its short rst_n resets only the retiming logic.
+
+Measurement of taps after the release
+-------------------------------------
+
+The first dll measurements trimmed every edge list at the reset release. A tap-31 edge launched before the release but arriving after it was then paired with the next refd edge, which fails the pairing or shifts a figure by a whole period whenever tap 31 lags refd at the release. At ss_cold tap 31's last edge before the release came only 0.37 ns ahead of it. The tests of the new measurements found this (``tests/test_sampler_measure.py``). Edges are now paired from the start of the run, where the line is empty, and the cycles after the release are selected afterwards. The receiver's lock check had also kept timing tap 31 from the ref pin, which reads refd's own 0.8 to 1 ns latency as error, and now reads refd.
+
+Sampler logic after reset
+-------------------------
+
+The sampler logic's own bench (``tb/sampler_tb.sv``) released rst_n at eleven phases of the period. When rst_n rose between tap 23 and the next tap 7, the late half took slicers 16 to 31 while the early half was still cleared, so the first word after the release held half a period beside zeros. A flag set by the first capture on tap 23 now holds the late half clear until then, and every word after a release is either cleared or one whole period. The flow timed the new flip-flop with positive slack at both corners.
 
 CI time with the sampler
 ------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a case that fails in the plan as first written, with the fix that the design now carries and the bench or test that covers it. A second reading of the revised plan gave findings 10 to 13. The plan was revised again for the second release and read once more with the first release's netlists, waveforms and figures, which gave findings 14 to 20. The plan for release 0.4 (power-down, the trim range against mismatch and a faster search) was read with the release 0.3 netlists and figures, and a 100-sample mismatch run of release 0.3 gave finding 26. The plan for release 0.5 (a sign-off within 200 CPU-minutes, then the slicer bank and its DLL) was read with a cycle-by-cycle model of the DLL and the measured split of the release 0.4 sign-off, which gave findings 27 to 31.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a case that fails in the plan as first written, with the fix that the design now carries and the bench or test that covers it. A second reading of the revised plan gave findings 10 to 13. The plan was revised again for the second release and read once more with the first release's netlists, waveforms and figures, which gave findings 14 to 20. The plan for release 0.4 (power-down, the trim range against mismatch and a faster search) was read with the release 0.3 netlists and figures, and a 100-sample mismatch run of release 0.3 gave finding 26. The plan for release 0.5 (a sign-off within 200 CPU-minutes, then the slicer bank and its DLL) was read with a cycle-by-cycle model of the DLL and the measured split of the release 0.4 sign-off, which gave findings 27 to 31. The plan for release 0.6 (the receiver over corners and mismatch) was read with runs of the release 0.5 circuits, which gave findings 32 to 40. Findings 32, 34, 36 and 37 concern the calibrated slicer bank, which is not built yet, and stand in ``signoff/pending`` with its parts.
 
 .. list-table::
    :header-rows: 1
@@ -166,4 +166,29 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Bits judged only near a pulse's peak pass a word shifted by one tap, because a shifted bit still samples within about 1 ns of the peak of a 2 ns pulse, and bits away from pulses see no input and are not judged.
      - receiver_errors could not catch a one-tap slip
      - One numbering from 0 to 31 serves cells, taps, slicers and word bits. The receiver bench plants -1 mV of DC EMF so that idle bits are decided, and judges every bit whose input at its own tap's edge exceeds 10 mV in magnitude.
-     - ``receiver`` at tt; ``tests/test_measure.py`` (a word shifted by one tap)
+     - ``receiver`` at every corner; ``tests/test_sampler_measure.py`` (a word shifted by one tap)
+   * - 33
+     - The PFD's ref path carried about 9 fF of gate load so that a 200 ps ref edge crossed its threshold as late as tap 31's starved edge. With a 1 ns ref edge the loop settled with tap 31 141 ps off and a worst tap error of 157 ps at tt, outside the 50 ps lock window.
+     - dll_tap_error and dll_lock fail for an ordinary clock source
+     - ref passes through one more starved cell (``xcellref``) whose output, refd, feeds both cell 0 and the PFD's ref input, so the PFD compares two edges of one shape. The 9 fF load is gone. Tap 31 drives the PFD's input in place of a next cell, so it carries every tap's load.
+     - ``dll`` at every corner with ref edges of 0.1 and 1 ns (dll_lock, dll_tap_error)
+   * - 35
+     - Counted from analysis times, the plan as first written cost about 308 CPU-minutes, and its lightest reading about 211, against 200 and CI's 120 minutes on 2 cores.
+     - CI over its budget
+     - The dll rows run on the DLL with the bank's clock inputs, dll_tap_error on 10 mismatch samples at tt starts from the matched lock voltage and measures at reltol 3e-4 only after four cycles, and the other corners' samples are a make target. Each new bench was profiled before its rows were written.
+     - CI and CPU time, and each bench's CPU time, in the design notes
+   * - 38
+     - One more starved cell in series puts every tap one cell after the ref pin, and a cell feeding only the PFD would leave 31 cells locked to a period, so that tap k lies (k + 1) x 16.8 ps off.
+     - dll_tap_error fails, or measures the wrong thing
+     - The extra cell is in series and feeds both cell 0 and the PFD. Every tap is timed from refd, and the datasheet gives the latency from the ref pin to tap 0 for 0.1 and 1 ns edges.
+     - ``dll`` (tap_error_ps from refd, latency_ns); ``tests/test_sampler_measure.py`` (refd against the pin)
+   * - 39
+     - The whole receiver at ss_cold, started from the DLL-alone lock voltage with a 0.2 ns rst_n, lost lock: the reset cleared the start-up gate, tap 31's first edge led ref by 0.39 ns and armed it too late to take that ref edge, and the loop slipped towards two periods.
+     - The receiver fails at ss_cold, and a restart near lock can slip a cycle
+     - The PFD's flip-flops and its gate are reset only once rst_n has pulled vctrl about two nfet thresholds up (0.4 to 0.6 V above the lock voltage, a line under 10 ns at every corner), so a short rst_n near lock leaves the loop running and the gate drops no ref edge. The pump's down side is held off while rst_n is low, so the reset pfet alone moves vctrl. The datasheet gives the minimum rst_n width from an empty loop capacitor at every corner.
+     - ``receiver`` at every corner; ``dll_loop`` (a 0.2 ns rst_n near lock, dll_restart) at every corner; ``dll`` (reset_width_ns from vctrl at 0 V)
+   * - 40
+     - Ten mismatch samples of the release 0.5 DLL at tt gave a worst tap error of 59 to 210 ps, seven of ten over the 100 ps row, and two samples never within the lock window.
+     - dll_tap_error and dll_lock fail on most dies
+     - SIZING_FIX
+     - ``dll_mismatch`` (dll_tap_error_mismatch, 10 samples at tt); ``make dll-mismatch`` at ss_cold and ff_hot; the shares in the design notes

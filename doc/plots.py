@@ -188,21 +188,23 @@ def plot_wake(spec, run, out):
 def plot_dll(spec, run, out):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
-        data = table(spec / "dll" / corner / "dll.txt", ["time", "supply", "ref", "rst_n", "xs.xdll.tap31"])
-        half = data["supply"][-1] / 2
-        ref = measure.rising_edges(data["time"], data["ref"], half)
-        release = sampler_measure.reset_release(data["time"], data["rst_n"], data["supply"][-1])
-        times, errors = sampler_measure.loop_errors(ref, measure.rising_edges(data["time"], data["xs.xdll.tap31"], half))
-        after = times > release
-        cycles = np.arange(1, np.count_nonzero(after) + 1)
-        axis.plot(cycles, np.abs(errors[after]) * 1e12, marker=".", color=COLOURS[corner], label=corner)
+        for edge, style in (("1n", "-"), ("100p", ":")):
+            data = table(spec / "dll" / f"{corner}_edge_{edge}" / "dll.txt", ["time", "supply", "rst_n", "refd", "tap31"])
+            half = data["supply"][-1] / 2
+            refd = measure.rising_edges(data["time"], data["refd"], half)
+            release = sampler_measure.reset_release(data["time"], data["rst_n"], data["supply"][-1])
+            times, errors = sampler_measure.loop_errors(refd, measure.rising_edges(data["time"], data["tap31"], half))
+            after = times > release
+            cycles = np.arange(1, np.count_nonzero(after) + 1)
+            axis.plot(cycles, np.abs(errors[after]) * 1e12, marker=".", linestyle=style, color=COLOURS[corner],
+                      label=f"{corner}, {edge}s ref edge")
     axis.axhline(sampler_measure.LOCK_WINDOW_S * 1e12, color="grey", linestyle="--", linewidth=0.8)
     axis.set_yscale("log")
     axis.set_ylim(bottom=1)
     axis.set_xlabel("reference cycles after rst_n rises")
-    axis.set_ylabel("|tap 31 - ref| (ps)")
+    axis.set_ylabel("|tap 31 - refd| (ps)")
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7, ncol=2)
     figure.suptitle("DLL lock with the slicer bank, 50 ps window dashed", fontsize=10)
     stamp(figure, run)
     figure.tight_layout()
@@ -248,7 +250,8 @@ def worst(row, values):
 # Where each bench's figures come from
 SOURCES = {"model": "model, fitted on the extracted core", "logic": "RTL in Icarus", "flow": "routed logic",
            "bank_load": "slicer schematic", "dll": "sampler schematic", "dll_loop": "sampler schematic",
-           "receiver": "extracted core, sampler schematic"}
+           "dll_mismatch": "sampler schematic, 10 mismatch samples", "receiver": "extracted core, sampler schematic",
+           "sampler_logic": "RTL in Icarus", "sampler_flow": "routed logic"}
 
 
 def rows_table(values, corners):
