@@ -2,8 +2,8 @@
 
 CONFIG := signoff/aegtrimchain.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac s11 noise stb startup power wake wake_pulse pulse bank_load mismatch trim system dll dll_mismatch dll_loop receiver
-SAMPLED := trim wake mismatch dll_mismatch
+BENCHES := ac s11 noise stb startup power wake wake_pulse pulse bank_load mismatch trim system dll dll_loop receiver
+SAMPLED := trim wake mismatch
 COSIM := build/cosim/trim_cosim.so build/cosim/sampler_cosim.so
 LAYOUT := build/layout/core.gds
 CROSSED := $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('corners/crossed.toml', 'rb'))['corner']))")
@@ -97,8 +97,8 @@ drift: cosim layout
 # doc/dll_mismatch.rst. A sample over the limit must reach the table, so make goes on past
 # signoff's exit status.
 dll-mismatch:
-	-signoff sim $(CONFIG) dll_mismatch --corner ss_cold --samples 10 --at edge=1n --out build/dll_mismatch/ss_cold
-	-signoff sim $(CONFIG) dll_mismatch --corner ff_hot --samples 10 --at edge=1n --out build/dll_mismatch/ff_hot
+	-signoff sim $(CONFIG) dll --corner ss_cold --samples 10 --at edge=1n --out build/dll_mismatch/ss_cold
+	-signoff sim $(CONFIG) dll --corner ff_hot --samples 10 --at edge=1n --out build/dll_mismatch/ff_hot
 	python3 doc/dll_mismatch.py build/dll_mismatch "make dll-mismatch on commit $$(git rev-parse --short HEAD)"
 
 check: lint cosim test signoff

@@ -126,8 +126,8 @@ def dll_columns():
     return ["time", "supply", "ref", "vctrl", "refd"] + [f"tap{k}" for k in range(TAP_COUNT)]
 
 
-def measure_dll(folder, name="dll.txt"):
-    table = read_table(folder / name, dll_columns() + ["rst_n", "hold"])
+def measure_dll(folder):
+    table = read_table(folder / "dll.txt", dll_columns() + ["rst_n", "hold"])
     time = table["time"]
     supply = float(table["supply"][-1])
     release = reset_release(time, table["rst_n"], supply)
@@ -143,10 +143,6 @@ def measure_dll(folder, name="dll.txt"):
     if cycles is None:
         raise MeasureError(f"tap 31 still outside {LOCK_WINDOW_S * 1e12:.0f} ps in the last {TAIL_CYCLES} cycles")
     emit("lock_cycles", cycles)
-
-
-def measure_dll_mismatch(folder):
-    measure_dll(folder, "dll_mismatch.txt")
 
 
 def measure_dll_loop(folder):
@@ -242,7 +238,6 @@ def measure_receiver(folder):
 
 MEASURES = {
     "dll": measure_dll,
-    "dll_mismatch": measure_dll_mismatch,
     "dll_loop": measure_dll_loop,
     "receiver": measure_receiver,
 }

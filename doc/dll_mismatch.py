@@ -17,7 +17,7 @@ LIMIT_PS = 100
 
 def sample_figures(folder, corner):
     """The figures of every sample's run at one corner, in sample order."""
-    bench = folder / corner / "spec" / "dll_mismatch"
+    bench = folder / corner / "spec" / "dll"
     samples = []
     for sample in range(1, SAMPLES + 1):
         found = sorted(bench.glob(f"{corner}*_sample_{sample}"))

@@ -249,8 +249,8 @@ def worst(row, values):
 
 # Where each bench's figures come from
 SOURCES = {"model": "model, fitted on the extracted core", "logic": "RTL in Icarus", "flow": "routed logic",
-           "bank_load": "slicer schematic", "dll": "sampler schematic", "dll_loop": "sampler schematic",
-           "dll_mismatch": "sampler schematic, 10 mismatch samples", "receiver": "extracted core, sampler schematic",
+           "bank_load": "slicer schematic", "dll": "DLL schematic, bank's clock inputs",
+           "dll_loop": "DLL schematic, bank's clock inputs", "receiver": "extracted core, sampler schematic",
            "sampler_logic": "RTL in Icarus", "sampler_flow": "routed logic"}
 
 

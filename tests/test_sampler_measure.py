@@ -28,7 +28,7 @@ LATENCY = 0.85e-9
 # tap 31 against refd with vctrl held at the fast end
 FAST_ERROR = -10.5e-9
 
-# ref edges in the dll, dll_mismatch and dll_loop bench runs
+# ref edges in the dll and dll_loop bench runs
 BENCH_EDGES = 31
 MISMATCH_EDGES = BENCH_EDGES
 LOOP_EDGES = 29
@@ -325,8 +325,8 @@ def mismatch_table(errors, offsets=None, lost=()):
     ({}, 12),
 ])
 def test_dll_mismatch_takes_worst_tap(tmp_path, capsys, offsets, worst):
-    write_table(tmp_path / "dll_mismatch.txt", mismatch_table(np.full(MISMATCH_EDGES, -12e-12), offsets))
-    sampler_measure.measure_dll_mismatch(tmp_path)
+    write_table(tmp_path / "dll.txt", mismatch_table(np.full(MISMATCH_EDGES, -12e-12), offsets))
+    sampler_measure.measure_dll(tmp_path)
     values = figures(capsys)
     assert values["tap_error_ps"] == pytest.approx(worst, rel=1e-3)
     assert values["final_error_ps"] == pytest.approx(12, rel=1e-3)
@@ -336,22 +336,22 @@ def test_dll_mismatch_takes_worst_tap(tmp_path, capsys, offsets, worst):
 def test_dll_mismatch_tap_error_only_over_last_cycles(tmp_path, capsys):
     errors = np.zeros(MISMATCH_EDGES)
     errors[:MISMATCH_EDGES - 11] = -0.3e-9
-    write_table(tmp_path / "dll_mismatch.txt", mismatch_table(errors, {9: -30e-12}))
-    sampler_measure.measure_dll_mismatch(tmp_path)
+    write_table(tmp_path / "dll.txt", mismatch_table(errors, {9: -30e-12}))
+    sampler_measure.measure_dll(tmp_path)
     assert figures(capsys)["tap_error_ps"] == pytest.approx(30, rel=1e-3)
 
 
 def test_dll_mismatch_missing_column_or_lost_edge_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
-        sampler_measure.measure_dll_mismatch(tmp_path)
+        sampler_measure.measure_dll(tmp_path)
     table = mismatch_table(np.zeros(MISMATCH_EDGES))
     for column in ("refd", "tap30"):
-        write_table(tmp_path / "dll_mismatch.txt", {name: wave for name, wave in table.items() if name != column})
+        write_table(tmp_path / "dll.txt", {name: wave for name, wave in table.items() if name != column})
         with pytest.raises(measure.MeasureError, match=f"no column {column}"):
-            sampler_measure.measure_dll_mismatch(tmp_path)
-    write_table(tmp_path / "dll_mismatch.txt", mismatch_table(np.zeros(MISMATCH_EDGES), lost=[(30, 8)]))
+            sampler_measure.measure_dll(tmp_path)
+    write_table(tmp_path / "dll.txt", mismatch_table(np.zeros(MISMATCH_EDGES), lost=[(30, 8)]))
     with pytest.raises(measure.MeasureError):
-        sampler_measure.measure_dll_mismatch(tmp_path)
+        sampler_measure.measure_dll(tmp_path)
 
 
 # Loop direction and restart
