@@ -36,7 +36,7 @@ run_bench() {
     local top=$1 finished=$2
     shift 2
     echo "compiling $top"
-    if ! iverilog -g2012 -o "$out/$top.vvp" "$root/tb/$top.sv" "$root/rtl/$design.sv" 2> "$out/$top.compile.log"; then
+    if ! iverilog -g2012 -I "$root/tb" -o "$out/$top.vvp" "$root/tb/$top.sv" "$root/rtl/$design.sv" 2> "$out/$top.compile.log"; then
         cat "$out/$top.compile.log" >&2
         echo "error: $top does not compile" >&2
         return 1

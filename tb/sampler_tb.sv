@@ -38,16 +38,7 @@ module sampler_tb;
   int     plant_seed = 1;
 
   // Case bookkeeping
-  string case_name = "startup";
-  int    case_errors = 0;
-  int    case_count = 0;
-  int    pass_count = 0;
-  int    miss_count = 0;
-  int    failure_count = 0;
-  int    listed_count = 0;
-  string listed_names [0:MAX_MISSES-1];
-  string listed_reasons [0:MAX_MISSES-1];
-  bit    listed_seen [0:MAX_MISSES-1];
+  `include "cases.svh"
   bit    monitoring = 1'b0;
 
   // Random draws
@@ -238,31 +229,6 @@ module sampler_tb;
     release_story = "";
   end
 
-  // Known misses
-  task automatic read_misses();
-    string path, line, name;
-    integer file;
-    int start;
-    if (!$value$plusargs("misses=%s", path)) $fatal(1, "no list of known misses given (+misses=FILE)");
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "can't read the list of known misses %s", path);
-    while ($fgets(line, file)) begin
-      while (line.len() > 0 && (line[line.len() - 1] == "\n" || line[line.len() - 1] == " "))
-        line = line.substr(0, line.len() - 2);
-      if (line.len() == 0 || line[0] == "#") continue;
-      if ($sscanf(line, "%s", name) != 1) continue;
-      if (listed_count == MAX_MISSES) $fatal(1, "more than %0d known misses listed", MAX_MISSES);
-      start = name.len();
-      while (start < line.len() && line[start] == " ") start++;
-      listed_names[listed_count] = name;
-      if (start >= line.len()) $fatal(1, "the known miss %s has no reason", name);
-      listed_reasons[listed_count] = line.substr(start, line.len() - 1);
-      listed_count++;
-    end
-    $fclose(file);
-    $display("%0d known misses listed in %s", listed_count, path);
-  endtask
-
   // Open and close a case
   task automatic begin_case(input string name);
     case_name = name;
@@ -271,25 +237,6 @@ module sampler_tb;
     read_count = 0;
   endtask
 
-  task automatic end_case(input string detail);
-    int listed;
-    listed = -1;
-    for (int index = 0; index < listed_count; index++)
-      if (listed_names[index] == case_name) listed = index;
-    if (listed >= 0) listed_seen[listed] = 1'b1;
-
-    if (case_errors == 0) begin
-      pass_count++;
-      if (listed >= 0) $display("  pass  %s  %s (listed as a miss, which can now be dropped)", case_name, detail);
-      else $display("  pass  %s  %s", case_name, detail);
-    end else if (listed >= 0) begin
-      miss_count++;
-      $display("  miss  %s  %s (listed: %s)", case_name, detail, listed_reasons[listed]);
-    end else begin
-      failure_count++;
-      $display("  FAIL  %s  %s", case_name, detail);
-    end
-  endtask
 
   // Wait for a point of the period: an offset from the ideal place of a tap (-1 for the ref edge),
   // or, at offset 0, the real edge of that tap in the same time step
@@ -320,7 +267,7 @@ module sampler_tb;
     set_plant(seed, limit, low, high);
     repeat (STEADY_READS) @(negedge word_clk);
     wait_point(-1, 2.0);
-    end_case($sformatf("%0d words; %s", read_count, plant_text()));
+    end_case($sformatf("%0d words; %s", read_count, plant_text()), 1'b0);
   endtask
 
   // rst_n pulled low at one point and released at another, at least low_time later
@@ -337,7 +284,7 @@ module sampler_tb;
     repeat (RELEASE_READS) @(negedge word_clk);
     wait_point(-1, 2.0);
     end_case($sformatf("low %s, high %s; reads after release: %s; %s", point_name(assert_tap, assert_offset),
-                       point_name(release_tap, release_offset), release_story, plant_text()));
+                       point_name(release_tap, release_offset), release_story, plant_text()), 1'b0);
   endtask
 
   task automatic steady_cases();
@@ -385,16 +332,12 @@ module sampler_tb;
     rst_n = 1'b1;
     repeat (RELEASE_READS) @(negedge word_clk);
     wait_point(-1, 2.0);
-    end_case($sformatf("released %s; reads after release: %s", point_name(7, 0.2), release_story));
+    end_case($sformatf("released %s; reads after release: %s", point_name(7, 0.2), release_story), 1'b0);
 
     steady_cases();
     reset_cases();
 
-    for (int index = 0; index < listed_count; index++)
-      if (!listed_seen[index]) begin
-        failure_count++;
-        $display("  FAIL  the listed miss %s names no case", listed_names[index]);
-      end
+    check_listed_misses();
     $display("sampler bench: %0d cases, %0d passed, %0d listed misses, %0d unlisted failures",
              case_count, pass_count, miss_count, failure_count);
     $display("failures = %0d", failure_count);
