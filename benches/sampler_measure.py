@@ -139,9 +139,14 @@ def measure_dll(folder):
     pin = later(rising_edges(time, table["ref"], supply / 2), release)
     emit("latency_ns", latency(pin, taps[0]) * 1e9)
     emit("vctrl_v", float(table["vctrl"][-1]))
+
+    # Leave lock_cycles out of a run that never locks, which fails the lock row and still lets a
+    # mismatch sample's tap error be judged.
     cycles = lock_cycle(release, ref_times, errors)
+    emit("locked", int(cycles is not None))
     if cycles is None:
-        raise MeasureError(f"tap 31 still outside {LOCK_WINDOW_S * 1e12:.0f} ps in the last {TAIL_CYCLES} cycles")
+        print(f"dll: tap 31 still outside {LOCK_WINDOW_S * 1e12:.0f} ps in the last {TAIL_CYCLES} cycles", file=sys.stderr)
+        return
     emit("lock_cycles", cycles)
 
 

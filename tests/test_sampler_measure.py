@@ -117,6 +117,7 @@ def test_dll_lock_counts_cycles_from_reset(tmp_path, capsys, first, ratio, locke
     sampler_measure.measure_dll(tmp_path)
     values = figures(capsys)
     assert values["lock_cycles"] == locked
+    assert values["locked"] == 1
     assert values["final_error_ps"] < 1.0
 
     # tap 31 carries the whole loop error, worst at the first of its last ten edges
@@ -160,8 +161,10 @@ def test_dll_excursion_before_or_in_last_ten_cycles(tmp_path, capsys):
     # another inside the last ten
     errors[22] = 60e-12
     write_table(tmp_path / "dll.txt", dll_table(errors))
-    with pytest.raises(measure.MeasureError, match="still outside"):
-        sampler_measure.measure_dll(tmp_path)
+    sampler_measure.measure_dll(tmp_path)
+    values = figures(capsys)
+    assert values["locked"] == 0
+    assert "lock_cycles" not in values
 
 
 STATIC_ERRORS = [-80e-12, 80e-12]
@@ -170,20 +173,22 @@ STATIC_ERRORS = [-80e-12, 80e-12]
 @pytest.mark.parametrize("error", STATIC_ERRORS)
 def test_dll_static_error_never_locks(tmp_path, capsys, error):
     write_table(tmp_path / "dll.txt", dll_table(np.full(62, error)))
-    with pytest.raises(measure.MeasureError, match="still outside"):
-        sampler_measure.measure_dll(tmp_path)
+    sampler_measure.measure_dll(tmp_path)
     values = figures(capsys)
+    assert values["locked"] == 0
     assert "lock_cycles" not in values
     assert values["final_error_ps"] == pytest.approx(80, rel=1e-4)
     assert values["tap_error_ps"] == pytest.approx(80, rel=1e-3)
 
 
 @pytest.mark.parametrize("error", STATIC_ERRORS)
-def test_dll_static_error_fails_in_bench_run(tmp_path, capsys, error):
+def test_dll_static_error_leaves_lock_out_of_bench_run(tmp_path, capsys, error):
     write_table(tmp_path / "dll.txt", dll_table(np.full(BENCH_EDGES, error)))
-    with pytest.raises(measure.MeasureError, match="still outside"):
-        sampler_measure.measure_dll(tmp_path)
-    assert "lock_cycles" not in figures(capsys)
+    sampler_measure.measure_dll(tmp_path)
+    values = figures(capsys)
+    assert values["locked"] == 0
+    assert "lock_cycles" not in values
+    assert values["tap_error_ps"] == pytest.approx(80, rel=1e-3)
 
 
 @pytest.mark.parametrize("offsets, worst", [
