@@ -93,13 +93,13 @@ def later(edges, moment):
     return edges[edges > moment]
 
 
-def line_edges(table, supply):
-    """Rising edges of refd and of every tap over the whole run. Pairing from the start ties each tap
-    edge to the refd edge that launched it, whatever the line's delay at the reset release. A tap edge
-    ahead of refd's first edge comes from the line's own start-up, where the dll deck's operating point
-    leaves the cells of an empty loop capacitor undriven, and is dropped."""
+def line_edges(table, supply, since=0.0):
+    """Rising edges of refd from a moment on, and of every tap from refd's first edge on. The dll deck
+    holds the line at its fast end, under half a period, through the last period of its reset, so every
+    tap edge after a refd edge taken there was launched by it or a later one. Earlier, while vctrl rises
+    from 0 V, the slow cells may swallow an edge."""
     time = table["time"]
-    refd = rising_edges(time, table["refd"], supply / 2)
+    refd = later(rising_edges(time, table["refd"], supply / 2), since)
     if refd.size < 2:
         raise MeasureError("refd has fewer than two edges")
     taps = [rising_edges(time, table[f"tap{k}"], supply / 2) for k in range(TAP_COUNT)]
@@ -132,7 +132,8 @@ def measure_dll(folder):
     supply = float(table["supply"][-1])
     release = reset_release(time, table["rst_n"], supply)
     emit("reset_width_ns", reset_width(time, table["hold"], supply, release) * 1e9)
-    refd, taps = line_edges(table, supply)
+    period = float(np.median(np.diff(rising_edges(time, table["ref"], supply / 2))))
+    refd, taps = line_edges(table, supply, release - period)
     ref_times, errors = loop_errors(refd, taps[-1])
     emit("final_error_ps", abs(errors[-1]) * 1e12)
     emit("tap_error_ps", tap_errors(refd, taps) * 1e12)

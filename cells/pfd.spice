@@ -23,12 +23,13 @@ xftap vdds vss tapc tapb reset_tap qtap pfd_flop
 * The balance flip-flop loads up as the arm flip-flop loads dn, so both sides keep one delay.
 xfarm vdds vss dn dnb reset_arm arm pfd_flop
 xfbal vdds vss up upb reset_arm balance pfd_flop
+
 * reset only after rst_n has held vctrl at the fast end
 * A short rst_n near lock must leave the flip-flops and the gate alone, or the first edge after the release could pair the wrong ref edge with tap 31 and slip a cycle. near falls once the reset pfet has pulled vctrl about two nfet thresholds up, 0.4 to 0.6 V above the lock voltage, where the line is well under a period at every corner.
-xnearp near vss vdds vdds sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA
+xnearp near vss vdds vdds sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, 1 to 3.4 uA with vctrl at the reset level
 xnearn1 near vctrl nears vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on above two thresholds, which track the lock voltage
 xnearn2 nears nears vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, the second threshold
-xholdp1 holds rst_n vdds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp1 holds rst_n vdds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR of rst_n and near, its pfets doubled
 xholdp2 reset_arm near holds vdds sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdn1 reset_arm rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xholdn2 reset_arm near vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -112,7 +112,7 @@ def decay(first, ratio, edges):
     (2e-9, 0.5, 8),
 ])
 def test_dll_lock_counts_cycles_from_reset(tmp_path, capsys, first, ratio, locked):
-    errors = decay(first, ratio, BENCH_EDGES)
+    errors = reset_at_fast_end(decay(first, ratio, BENCH_EDGES))
     write_table(tmp_path / "dll.txt", dll_table(errors))
     sampler_measure.measure_dll(tmp_path)
     values = figures(capsys)
@@ -170,9 +170,18 @@ def test_dll_excursion_before_or_in_last_ten_cycles(tmp_path, capsys):
 STATIC_ERRORS = [-80e-12, 80e-12]
 
 
+def reset_at_fast_end(errors):
+    """The dll deck's line runs at its fast end, with tap 31 ahead, through the two refd edges ahead of the
+    release, whatever follows. A lead of 4 ns keeps each step to the first error after the release under
+    half a period, as a slewing vctrl does."""
+    errors = np.array(errors, dtype=float)
+    errors[:2] = np.minimum(errors[:2], -4e-9)
+    return errors
+
+
 @pytest.mark.parametrize("error", STATIC_ERRORS)
 def test_dll_static_error_never_locks(tmp_path, capsys, error):
-    write_table(tmp_path / "dll.txt", dll_table(np.full(62, error)))
+    write_table(tmp_path / "dll.txt", dll_table(reset_at_fast_end(np.full(62, error))))
     sampler_measure.measure_dll(tmp_path)
     values = figures(capsys)
     assert values["locked"] == 0
@@ -183,7 +192,7 @@ def test_dll_static_error_never_locks(tmp_path, capsys, error):
 
 @pytest.mark.parametrize("error", STATIC_ERRORS)
 def test_dll_static_error_leaves_lock_out_of_bench_run(tmp_path, capsys, error):
-    write_table(tmp_path / "dll.txt", dll_table(np.full(BENCH_EDGES, error)))
+    write_table(tmp_path / "dll.txt", dll_table(reset_at_fast_end(np.full(BENCH_EDGES, error))))
     sampler_measure.measure_dll(tmp_path)
     values = figures(capsys)
     assert values["locked"] == 0
