@@ -3,7 +3,7 @@ aegtrimchain datasheet
 
 aegtrimchain is the DC-coupled differential receive gain chain of an impulse-UWB ranging receiver on SKY130. It takes the 100 ohm differential antenna straight onto its pins, gives 27 to 28.5 dB of gain over 480 MHz or more at maximum gain, and drives a bank of 32 slicers clocked by a delay-locked loop on the 60 MHz system clock, which hands the back end one 32-bit word of samples at 1.92 GS/s each reference period. An enable pin powers the gain stages down between pulses, so that a receiver at 1 Mpulse/s can run the chain for 40 ns of each microsecond for about 1 mW. There are no coupling capacitors. Each of the two gain stages carries a PMOS triode trim bank across its load resistors, and a test mode lets a production tester trim the chain's offset to within 3 mV at the slicer inputs through a pad buffer and its own comparator.
 
-The chain contains a shunt-feedback TIA that matches the antenna, two resistor-loaded variable-gain stages (VGA1, VGA2) with seven equal steps of about 1.4 dB each, a unity-gain buffer (BUF) to the slicers, pass-gate taps after VGA1 and BUF with a source-follower pad buffer, a constant-gm bias reference, and the test-mode logic. The core (VGA1, VGA2, both taps and BUF) is drawn and every figure below that involves it comes from its extracted layout. The TIA, pad buffer and bias block and the whole sampler (delay line, PFD, charge pump, bias and slicer bank) are schematics with estimated wire loads, and both logic blocks are synthesisable SystemVerilog. Every figure in this datasheet comes from the sign-off run of commit 3f65cfe (``.ci/run`` on a clean clone) unless another run is named beside it.
+The chain contains a shunt-feedback TIA that matches the antenna, two resistor-loaded variable-gain stages (VGA1, VGA2) with seven equal steps of about 1.4 dB each, a unity-gain buffer (BUF) to the slicers, pass-gate taps after VGA1 and BUF with a source-follower pad buffer, a constant-gm bias reference, and the test-mode logic. The core (VGA1, VGA2, both taps and BUF) is drawn and every figure below that involves it comes from its extracted layout. The TIA, pad buffer and bias block and the whole sampler (delay line, PFD, charge pump, bias and slicer bank) are schematics with estimated wire loads, and both logic blocks are synthesisable SystemVerilog. Every figure in this datasheet comes from the sign-off run of commit adb8594 (``.ci/run`` on a clean clone) unless another run is named beside it.
 
 .. image:: core_layout.png
    :alt: Drawn core, VGA1 on the left, then tap1, VGA2, BUF and tap2
@@ -40,7 +40,7 @@ Pins
      - 1 runs the gain stages, 0 powers them down for duty-cycled reception
    * - test_en, tclk, rst_n
      - digital in
-     - test mode, 50 MHz test clock, reset (active low), which also restarts the DLL
+     - test mode, 50 MHz test clock, reset (active low), which also restarts the DLL when held low for 60 ns or more
    * - cmp
      - digital in
      - tester decision, 1 when obsp is above obsn
@@ -88,33 +88,69 @@ The next figure carries the specification's pulse (2 ns at half height, 750 ps e
 Receiver sampling
 -----------------
 
-A bank of 32 StrongARM slicers samples outp and outn at 1.92 GS/s. Slicer k is clocked by tap k of a delay-locked loop on ref, and tap k lies (k + 1)/32 of a reference period after the ref edge that entered the line, so the 32 taps of one period are 520.8 ps apart at 60 MHz. The same numbering from 0 to 31 serves delay cells, taps, slicers and word bits. Retiming logic captures slicers 0 to 15 on tap 23 and slicers 16 to 31 on tap 7 of the next period, and loads word on tap 15 of the next period, so that every register samples a slicer output that has been held for at least a quarter period.
+A bank of 32 StrongARM slicers samples outp and outn at 1.92 GS/s. Slicer k is clocked by tap k of a delay-locked loop on ref. ref first passes through one more starved cell, like those of the line, whose output refd feeds cell 0 and the PFD's ref input, so that the PFD compares two edges of one shape whatever edge ref has. Tap k lies (k + 1)/32 of a reference period after refd, so the 32 taps of one period are 520.8 ps apart at 60 MHz. The same numbering from 0 to 31 serves delay cells, taps, slicers and word bits. Retiming logic captures slicers 0 to 15 on tap 23 and slicers 16 to 31 on tap 7 of the next period, and loads word on tap 15 of the next period, so that every register samples a slicer output that has been held for at least a quarter period.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Contents
-   * - delay (32)
-     - two current-starved inverters in series, nfet starved from vctrl and pfet from vcp, and a tap buffer of two inverters that drives one slicer's clock
+   * - delay (33)
+     - two current-starved inverters in series (inverters 1/0.15 and 2/0.15 um, nfet starved from vctrl through 4/1 um and pfet from vcp through 5.6/0.7 um) and a tap buffer of two inverters that drives one slicer's clock. One cell ahead of the line turns ref into refd
    * - dll_bias
-     - vcp from a pfet diode fed by a copy of the starving nfet, so that the pull-up and pull-down currents match
+     - vcp from a pfet diode fed by a copy of 1.5 times the starving nfet, so that the pull-up and pull-down currents match and vcp follows the loop
    * - pfd
-     - two resettable flip-flops on the rising edges of ref and tap 31, and a start-up gate that arms the ref side only after the first DN pulse
+     - two resettable flip-flops on the rising edges of refd and tap 31, a start-up gate that arms the refd side only after the first DN pulse, and a reset of its own that acts only once rst_n has pulled vctrl near the fast end
    * - cpump
-     - up and down currents copied from the starved current and switched at the sources, four times larger while a PFD pulse is longer than about 0.9 ns, a pfet that pulls vctrl to vdds while rst_n is low, and a 2.1 pF loop capacitor of nfet gate
+     - up and down currents of about 5 uA copied from the starved current and switched at the sources, four times larger while a PFD pulse is longer than about 0.8 ns, a pfet that pulls vctrl to vdds while rst_n is low, and a 50 um2 nfet capacitor, which with the 64 starving gates gives about 2.7 pF on vctrl
    * - bank
      - 32 slicers on outp and outn with 35 fF of bank wire a side
    * - sampler_ctrl
      - the retiming logic, synthesisable SystemVerilog
 
-Timing. word_clk is tap 15, and rises about half a period after each ref edge. word changes just after that edge and then holds for a whole period, so you should take word on the falling edge of word_clk. The word loaded on the word_clk edge of period n + 1 holds the samples of period n, taken at taps 0 to 31 after ref edge n. A sample therefore reaches word 0.5 to 1.5 periods (8 to 25 ns) after it is taken, tap 31 first and tap 0 last. Each slicer takes its sample about 0.28 ns after its tap at tt, the delay of its tap buffer (0.23 ns) and of its own decision, which is the same for every slicer and leaves the samples 520.8 ps apart.
+Timing. word_clk is tap 15, and rises about half a period after each refd edge. word changes just after that edge and then holds for a whole period, so you should take word on the falling edge of word_clk. The word loaded on the word_clk edge of period n + 1 holds the samples of period n, taken at taps 0 to 31 after refd edge n. A sample therefore reaches word 0.5 to 1.5 periods (8 to 25 ns) after it is taken, tap 31 first and tap 0 last. Each slicer takes its sample about 0.28 ns after its tap at tt, the delay of its tap buffer and of its own decision, which is the same for every slicer and leaves the samples 520.8 ps apart.
 
-Start-up. While rst_n is low the PFD is held in reset and vctrl is pulled to the fastest delay, 5.4 to 7.4 ns for the whole line over the corners. After rst_n rises, the first tap-31 edge arms the PFD, and the loop lengthens the line until tap 31 lines up with the next ref edge. Because the line starts below one period and is driven only towards it, it cannot lock at two periods. Discard the words of the first 50 reference cycles after rst_n rises. The DLL runs from vdds whatever en is. While the chain wakes (wake_settle, at most 15 ns after en rises) its output carries the wake transient, so the samples of the first 15 ns after en rises, about 29 taps, are not valid.
+Reference input. Drive ref with CMOS levels at 60 MHz and edges of 0.1 to 1 ns. The delay from ref crossing half supply to tap 0 crossing half supply is one cell for refd and one for tap 0, and moves a little with the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latency from ref to tap 0 (ns)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.1 ns ref edge
+     - 1.17
+     - 1.13
+     - 1.16
+   * - 1 ns ref edge
+     - 1.16
+     - 1.15
+     - 1.19
+
+Start-up and reset. Hold rst_n low for at least 60 ns, as the dll bench does. The reset pfet then pulls vctrl to the fast end, where the whole line is at most 7.7 ns (ss_cold), and once vctrl is about 0.5 V above its lock voltage the PFD and its start-up gate are reset. After rst_n rises, the first tap-31 edge arms the gate, and the loop lengthens the line until tap 31 lines up with the next refd edge. Because the line starts below one period and is driven only towards it, it cannot lock at two periods. Discard the words of the first 50 reference cycles after rst_n rises. A shorter rst_n pulse resets the retiming logic but leaves the DLL running, and the loop takes back the small step that the reset pfet gives vctrl (about 10 mV for a 0.2 ns pulse) within a few cycles. The DLL runs from vdds whatever en is. While the chain wakes (wake_settle, at most 15 ns after en rises) its output carries the wake transient, so the samples of the first 15 ns after en rises, about 29 taps, are not valid. The table below gives the time that each corner needs from the worst state, an empty loop capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rst_n
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Time from an empty loop capacitor until the PFD's reset asserts (ns)
+     - 21.5
+     - 35.6
+     - 15.6
 
 Input load. The bank adds about 130 fF to each of outp and outn (the slicers' input gates with the tails off, and the bank wire), which lowers the chain's bandwidth by about 4%. Every row of the chain is signed off with the bank as BUF's load.
 
-The sampler of this release is signed off at tt for the receiver row and at every corner for the DLL rows, on the matched circuit. Its slicers' offsets over mismatch, the duty-cycled DLL and the drawn sampler come in a later release.
+Over mismatch. The delay cells' inverters and starving devices and the pump's sources are sized so that every tap holds 100 ps on mismatch samples. The sign-off runs the dll bench on 10 samples at tt with a 1 ns ref edge, and ``make dll-mismatch`` runs 10 samples at ss_cold and ff_hot. Tap 31's static error spreads over about 100 ps from sample to sample, mostly from the pump's up and down mismatch, so some samples (one of 10 at tt, three of 10 at ss_cold) hold their taps within 100 ps while tap 31 stays 47 to 65 ps off, outside the 50 ps lock window.
+
+In the sign-off run the 10 samples at tt hold every tap within 32 to 75 ps of (k + 1) T / 32 after refd (1 ns ref edge). The samples at ss_cold and ff_hot are in the table below.
+
+.. include:: dll_mismatch.rst
+
+The slicers' own offsets over mismatch (about 15 mV sigma), the duty-cycled DLL and the drawn sampler come in later releases. The DLL rows are signed off on the DLL with the bank's clock inputs, whose taps lie within 3.1 ps of those with the whole bank at tt, and the receiver and sampler power rows on the whole receiver.
 
 .. list-table::
    :header-rows: 1
@@ -124,34 +160,46 @@ The sampler of this release is signed off at tt for the receiver row and at ever
      - tt
      - ss_cold
      - ff_hot
-   * - Lock, reference cycles from rst_n until tap 31 stays within 50 ps of ref
+   * - Lock, reference cycles from rst_n until tap 31 stays within 50 ps of refd, worst of 0.1 and 1 ns edges
      - at most 50
+     - 17
      - 14
-     - 13
-     - 12
-   * - Worst tap k distance from (k + 1) T / 32 after ref over the last 10 cycles (ps)
+     - 16
+   * - Worst tap k distance from (k + 1) T / 32 after refd over the last 10 cycles, worst of both edges (ps)
      - at most 100
-     - 43.3
-     - 50.7
-     - 60.5
-   * - Power from vdds, DLL and bank running (mW)
-     - at most 1
-     - 0.62
-     - 0.54
-     - 0.80
+     - 38.4
+     - 12.6
+     - 38.0
+   * - The same on 10 mismatch samples, 1 ns edge (ps)
+     - at most 100
+     - 75.4
+     - 
+     - 
    * - Tap-31 error after 15 cycles over its first error after rst_n
      - at most 0.5
-     - 0.009
-     - 0.005
-     - 0.002
-   * - Word bits against the sign of the input at their tap, 4 mV pulses on -1 mV of DC EMF
-     - 0 errors at tt
-     - 0 (280 bits judged in 9 words)
-     -
-     -
+     - 0.00031
+     - 0.0019
+     - 0.0053
+   * - Tap-31 error 10 cycles after a 0.2 ns rst_n near lock over its largest (largest, ps)
+     - at most 0.5
+     - 0.031 (1251)
+     - 0.086 (739)
+     - 0.004 (1698)
+   * - Word bits against the sign of the input at their tap, 4 mV pulses on -1 mV of DC EMF (judged bits)
+     - 0 errors
+     - 0 (282)
+     - 0 (280)
+     - 0 (279)
+   * - Power from vdds, DLL and bank running in the whole receiver (mW)
+     - at most 1
+     - 0.72
+     - 0.64
+     - 0.93
 
 .. image:: dll_lock.png
-   :alt: Tap 31 against ref after rst_n rises at tt, ss_cold and ff_hot
+   :alt: Tap 31 against refd after rst_n rises at tt, ss_cold and ff_hot, ref edges of 0.1 and 1 ns
+
+The sampler's retiming logic passes its self-checking bench (every word equal to the 32 samples of exactly one period over 1600 words, with tap skews up to 100 ps and slicers settling 0.3 to 1 ns after their taps, and releases of rst_n at eleven phases of the period), its reset test, and the stock OpenROAD flow on sky130hd with no routing violation. Its worst setup slack is 0.56 ns and its worst hold slack 0.41 ns over the slow and fast libraries with a 5% derate.
 
 Power-down for duty-cycled reception
 ------------------------------------

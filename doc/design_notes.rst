@@ -300,7 +300,7 @@ Offset after a room-temperature trim
 Delay line range
 ----------------
 
-Each delay cell is two current-starved inverters (inverter pfet 1 um and nfet 0.5 um at 0.15 um, starving nfet 2/0.5 um on vcn and pfet 4/0.5 um on vcp) followed by a tap buffer, with vcn taken straight from vctrl and vcp from a pfet diode fed by a copy of the starving nfet. The line of 32 cells, loaded by the bank's clock inputs and the PFD's tap input, was swept with vctrl held by a source (a 48 ns transient at each setting, reltol = 1e-3).
+This section and the next three describe the release 0.5 cells, whose devices were later resized against mismatch (see DLL over mismatch). Each delay cell is two current-starved inverters (inverter pfet 1 um and nfet 0.5 um at 0.15 um, starving nfet 2/0.5 um on vcn and pfet 4/0.5 um on vcp) followed by a tap buffer, with vcn taken straight from vctrl and vcp from a pfet diode fed by a copy of the starving nfet. The line of 32 cells, loaded by the bank's clock inputs and the PFD's tap input, was swept with vctrl held by a source (a 48 ns transient at each setting, reltol = 1e-3).
 
 .. list-table::
    :header-rows: 1
@@ -414,11 +414,11 @@ The receiver bench first judged each word bit by the input at the edge of its de
 Open items of the sampler
 -------------------------
 
-- The pump's current sources are small (0.5/0.5 um and 0.72/0.5 um). From the kit's matching constants their up and down currents may differ by 15 to 20% (one sigma), which over a reset pulse of 0.24 to 0.42 ns is about 50 ps of static error. No mismatch sample of the DLL has been run. Larger sources or a shorter reset pulse may be needed when the sampler is signed off over mismatch.
-- Above about 1.05 V the parked up source conducts backwards and sinks up to 19 uA at vdds. It only speeds the descent from the reset level, and it is why vctrl sits 35 to 48 mV below vdds while rst_n is low.
-- Far from lock the up and down currents differ widely (-45% at 1.2 V and +112% at 0.6 V at tt), which changes only the acquisition.
-- The ref path's extra gate load matches tap 31's edge as the line delivers it with the bank's clock loads, and a 200 ps edge on ref through 50 ohm. A much slower ref edge, from a pad or a long route, moves the static error.
-- Each slicer samples about 0.28 ns after its tap at tt. Aligning the slicers' clocks rather than the cells' outputs to ref would remove that latency, but would move the PFD's tap input to a tap buffer's output, whose edge is far sharper.
+- One of ten mismatch samples at tt (sign-off of commit adb8594) and three of ten at ss_cold (``make dll-mismatch`` on commit adb8594) hold their taps within 100 ps but leave tap 31 47 to 65 ps off at the end of the run, outside the 50 ps lock window. The pump's remaining up and down mismatch over the PFD's reset pulse sets most of that static error, and a shorter reset pulse was not tried.
+- Above about 1.05 V the parked up source conducts backwards. It only speeds the descent from the reset level.
+- Far from lock the up and down currents differ widely, which changes only the acquisition.
+- Each slicer samples about 0.28 ns after its tap at tt. The tap buffers' own mismatch moves each slicer's clock, and no run has measured it.
+- The start-up gate needs tap 31 about 1 ns ahead of refd to take that refd edge (see Start of the receiver deck). It engages only after a reset that reaches the fast end, where tap 31 leads by 6 ns or more, so it never meets a smaller lead in use.
 
 Reference edge and the cell ahead of the line
 ---------------------------------------------
@@ -427,19 +427,64 @@ The release 0.5 PFD slowed its ref path by about 9 fF so that a 200 ps ref edge 
 
 The first cut added a dummy cell after tap 31 and 5 fF of route on both PFD inputs, so that refd and tap 31 carried the same load. In ``signoff sim ... dll --corner tt --at edge=1n`` the loop locked in 14 cycles with tap 31 within 3 ps, but the worst tap was 342 ps off. Tap 30 was 331 ps early and tap 31 on time, because the extra load on tap 31 alone slowed cell 31 by about 330 ps. A starved cell drives about 10 fF a node, so each femtofarad there is worth about 40 ps. The dummy cell and the route capacitors are gone. Tap 31 now drives the PFD's input inverter in place of a next cell, which is the same inverter, so every tap carries the same load. refd carries one cell input more than tap 31, which changes only the edge's slope at the PFD. The line must be drawn folded, with the PFD beside both of its ends.
 
+DLL over mismatch
+-----------------
+
+Ten fixed mismatch samples of the release 0.5 DLL with the bank's clock inputs at tt gave a worst tap error of 59 to 210 ps, and three samples never held tap 31 within the 50 ps lock window. To find what sets the spread, the same ten samples were run with one group of devices at a time given ``mult=4``. The PDK's models scale a device's threshold mismatch by 1/sqrt(l w mult) and use mult for nothing else, so this is four times the area for mismatch alone with the circuit unchanged. Doubling W and L instead moved the lock voltage and the edges too far for a share to be read. Twice a sample's drop from the base run is that group's part of its error, and the table gives each group's share of the variance of the middle taps (12 to 19, less their part of tap 31's static error) and of tap 31's static error. With ten samples each share is good to about 0.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group at four times its area
+     - Middle taps (base sigma 66 ps)
+     - Tap 31 static (base sigma 47 ps)
+   * - Starving devices and the bias copy
+     - 0.32
+     - 0.07
+   * - Delay cells' inverters
+     - 0.55
+     - 0.01
+   * - Pump's sources and replica
+     - 0.00
+     - 0.59
+   * - PFD
+     - 0.00
+     - 0.26
+   * - Tap buffers, pump switches and parks, reset pfet
+     - 0.00
+     - 0.07
+
+The rising tap edge passes only the first inverter's nfet and starving nfet and the second inverter's pfet and starving pfet, and those four devices alone hold all of the line's spread. The PDK gives a 0.5/0.15 um nfet about 44 mV of threshold sigma, against 4.3 mV for the 2/0.5 um starving nfet, so the small inverter nfets weighed more than the estimate from the matching constants. The cell now has inverter nfets of 2/0.15 um and starving devices of 4/1 um (nfet) and 5.6/0.7 um (pfet). Starving pfets of 8/1 um hung so much gate on vcp that its diode lagged the loop, tap 31 overshot by 390 ps and lock took 25 cycles. The bias branch now runs at 1.5 times a cell's current (6/1 and 12/1 um), the pump's sources are 1/1 and 1.4/1 um (5.0 uA up and 4.7 uA down at lock at tt, up and down 5.6% apart in sigma over ten samples with vctrl held, against 13.6% before), and the loop capacitor is 50 um2 because the 64 starving gates bring vctrl to 2.7 pF. A larger pump with larger switches settled 62 to 88 ps late at ss_cold, and sources of length 2 um left up and down 28% apart at tt, so neither was kept. Inverter pfets of 2/0.15 um took the DLL alone to 0.51 mW at tt and were not kept.
+
+With the final cells the DLL with the bank's clock inputs gives, over ten samples at each corner (0.1 and 1 ns ref edges, in the sizing runs, which used the dll deck's start and tolerance switch and are not part of the sign-off), a worst tap error of 33 to 72 ps at tt, 34 to 78 ps at ss_cold and 24 to 65 ps at ff_hot, with tap 31 settling 56 ps early to 52 ps late. Two of the ten samples at ss_cold never held tap 31 within 50 ps (it settled 52 and 47 ps late), so the lock row is met on matched devices only. The sign-off's own ten samples at tt, with the last cycles at reltol 1e-4, hold every tap within 32 to 75 ps, and ``make dll-mismatch`` on commit adb8594 within 35 to 74 ps at ss_cold and 25 to 64 ps at ff_hot (doc/dll_mismatch.rst). The largest term left in tap 31's static error is the pump's remaining mismatch over the 334 ps a cycle that both switches conduct at lock, about 19 ps in sigma. A shorter PFD reset pulse would reduce it and was not tried. On matched devices the loop gain G is 0.215, 0.193 and 0.272 at tt, ss_cold and ff_hot (Kdl 119, 103 and 128 ns/V, from held-vctrl runs, with vctrl's capacitance from a 1 MHz AC run), the fastest line is 7.7 ns at ss_cold, and the DLL with the bank's clock inputs draws 0.44, 0.39 and 0.58 mW.
+
+The PFD's input inverters must match the cell's input. While they were still 0.5/0.15 um, tap 31 carried less load than every other tap, which put a 50 to 66 ps ramp along the line on matched devices and left 3 of 10 samples unlocked at tt. They are now 2/0.15 um.
+
+With the larger devices vctrl moves by about 1 mV within a period, against 0.05 mV before. The ripple is absent with vctrl held by a source, so it is charge from the starving gates' channels and their coupling, and it leaves a step of 10 to 30 ps in mid-line on matched devices. A loop capacitor of 270 um2 removes it but slows lock to 23 cycles, so it is left as it stands.
+
+Clock inputs against the whole bank
+-----------------------------------
+
+The dll rows run on the DLL with the bank's clock inputs (benches/dll_circuit.spice), about three times faster than with the whole bank. The same deck with the sampler and its bank in place of the clock inputs (bank inputs at BUF's output common mode through 330 ohm, as the release 0.5 dll deck had them) ran at tt with a 0.1 ns ref edge and the last cycles at reltol 1e-4. Each tap's mean delay over the last ten cycles differs by at most 3.1 ps between the two (``signoff sim`` runs with the cells of commit c2f5f43, 495 s of analysis for the whole bank against about 140 s, both while other runs shared the machine). With the cells before the mismatch sizing the two differed by up to 10.9 ps in a bow along the line (6.7 ps with the last cycles at 3e-4), whose cause was not found. The whole bank stays in the receiver bench, which also measures the sampler's power.
+
 Reset of the PFD and the start-up gate
 --------------------------------------
 
-A short rst_n near lock must not touch the PFD, because clearing the flip-flops and the gate there is what slipped the receiver at ss_cold. The PFD's own reset (``reset_arm``) is therefore the NOR of rst_n and a detector that falls once vctrl is near the fast end, and it clears the tap flip-flop and the arm flip-flop only then. The first detector was an inverter with a strong pfet and a weak, long nfet on vctrl. Its threshold was 1.13, 0.88 and 1.41 V at tt, ss_cold and ff_hot, which at ss_cold lies below the 0.884 V lock voltage. The detector is now two nfets of 4/0.5 um in series (the lower one a diode) against a weak pfet, which switches about two nfet thresholds up: 1.32, 1.44 and 1.22 V against lock voltages of 0.82, 0.88 and 0.79 V and reset levels of about 1.76, 1.67 and 1.85 V (DC sweep of the PFD alone).
+A short rst_n near lock must not touch the PFD, because clearing the flip-flops and the gate there is what slipped the receiver at ss_cold. The PFD's own reset (``reset_arm``) is therefore the NOR of rst_n and a detector that falls once vctrl is near the fast end, and it clears the tap flip-flop and the arm flip-flop only then. The first detector was an inverter with a strong pfet and a weak, long nfet on vctrl. Its threshold was 1.13, 0.88 and 1.41 V at tt, ss_cold and ff_hot, which at ss_cold lies below the 0.884 V lock voltage. The detector is now two nfets of 4/0.5 um in series (the lower one a diode) against a weak pfet, which switches about two nfet thresholds up: 1.32, 1.44 and 1.22 V at tt, ss_cold and ff_hot (DC sweep of the PFD alone), against lock voltages of 0.80, 0.86 and 0.78 V with the final cells and reset levels of about 1.76, 1.67 and 1.85 V.
 
 With the flip-flops no longer held by rst_n, the PFD kept pumping while rst_n was low. Started from vctrl at 0 V, vctrl rose to 1.35 V at tt within 27 ns, and at ss_cold reached 1.47 V and then fell back to 1.31 V with rst_n still low, because the line ran fast and the boosted down current outgrew the reset pfet. The PFD's first stage on the down side is now a NAND with rst_n, so dn and the pump's boost stay off while rst_n is low and the reset pfet alone drives vctrl. The up side carries the same gate with its input tied high, so both sides keep one delay.
 
-From vctrl at 0 V the detector trips after 20.9 ns at tt (``dll`` bench, reset_width_ns), too close to the 27 ns release that the dll deck had used, so the deck now releases rst_n 3.5 periods (60 ns) after the start. The datasheet gives the minimum rst_n width at each corner from this figure.
+From vctrl at 0 V the detector first tripped after 20.9 ns at tt, too close to the 27 ns release that the dll deck had used, so the deck now releases rst_n 3.5 periods (60 ns) after the start. With the final cells the PFD's reset asserts 21.5, 35.6 and 15.6 ns after the start at tt, ss_cold and ff_hot (``dll`` bench, reset_width_ns, in the sign-off of commit adb8594), and the datasheet asks for 60 ns.
 
 Restart near lock
 -----------------
 
-The dll_loop deck locks from the fast end, then drops rst_n for 0.2 ns about 0.4 ns ahead of a refd edge. The reset pfet raises vctrl by about 10 mV, which puts tap 31 0.5 to 1.9 ns ahead of refd in the next cycle (0.73 ns at ss_cold), and the loop must take that back without a slip. With the new reset the PFD does not see the pulse. The same run with the release 0.5 PFD (its gate clocked by dn and cleared by rst_n through a small inverter) recovered too, to a ratio of 0.28 at ss_cold, because a 0.2 ns pulse is too short to clear that gate. The release 0.5 failure needed the gate cleared, as it was when the receiver deck computed its operating point with rst_n low. The receiver deck now starts the PFD idle and armed (``.ic`` on qref, qtap and arm), as a running loop would leave it, and its short rst_n resets only the retiming logic.
+The dll_loop deck locks from the fast end, then drops rst_n for 0.2 ns about 0.4 ns ahead of a refd edge. The reset pfet raises vctrl by about 10 mV, which puts tap 31 0.6 to 1.9 ns ahead of refd over the next cycles, and the loop must take that back without a slip. With the new reset the PFD does not see the pulse. The same run with the release 0.5 PFD (its gate clocked by dn and cleared by rst_n through a small inverter) recovered too, to a ratio of 0.28 at ss_cold, because a 0.2 ns pulse is too short to clear that gate. The release 0.5 failure needed the gate cleared, as it was when the receiver deck computed its operating point with rst_n low.
+
+Start of the receiver deck
+--------------------------
+
+The receiver deck starts the whole receiver near lock through ``.ic`` rather than from a reset, to save the acquisition. Its line starts empty, so the first refd edge has no tap-31 edge to meet. With the PFD's gate open at the start, that refd edge set the ref flip-flop for a whole period, the boosted up current raised vctrl by about 0.1 V, and the loop then compared each refd edge with the tap-31 edge it had launched itself and ran to the fast end (a deck of the DLL with the bank's clock inputs ended 10.9 ns off with vctrl at 1.67 V, at tt). With the gate closed it drops the first refd edge, and it then needs tap 31 well ahead of the second one: started 2 to 4 mV above the lock voltage (tap 31 0.31 to 0.52 ns ahead) the gate armed too late, dropped the refd edge and the line slipped past a period and a half at tt and at ss_cold, while 8 mV (about 1 ns ahead) locked on every try. The gate's arming runs through the tap flip-flop, dn, the arm flip-flop and the weak end of the ref reset, about 0.5 to 1 ns. The receiver deck therefore starts vctrl 8 mV above the DLL-alone lock voltage with the gate closed, which its bits, judged at their own clock edges, do not mind. A start from vctrl near lock with only a few tens of picoseconds of lead, as the receiver bench of release 0.5 made, would slip the same way, which is why the gate engages only after a reset that reaches the fast end. The mismatch samples of the dll rows start from a reset like the matched runs, because a start from the matched lock voltage still had tap 31 53 ps off after 17 cycles at G of about 0.13 there.
 
 Measurement of taps after the release
 -------------------------------------
@@ -460,3 +505,11 @@ Sampler logic in co-simulation
 ------------------------------
 
 The sampler logic first went through d_cosim with one 36-bit input vector and one 33-bit output vector, as the trim logic does with 24 bits each way, and read word as 80000000 or 00000000 whatever its inputs. ngspice's Verilator shim sets and reads port bits with a shift of a 32-bit integer, so a port wider than 32 bits is scrambled. The wrapper now has a 4-bit control input (rst_n and the three capture clocks) and the 32-bit q, and a 1-bit word_clk and the 32-bit word out. Verilator lists ports by width class and keeps their order within a class, so the pins run rst_n, tap23, tap15, tap7, q[31] to q[0] in and word_clk, word[31] to word[0] out, the order of the single vectors that were planned. A deck that drove distinct patterns on every q bit read every word back right, and an Icarus run of the logic with 32 taps 520.8 ps apart found every word equal to the samples of exactly one period. Neither check is committed. The logic's own self-checking bench, reset test and flow are listed in signoff/pending as not built yet.
+
+CI time with the calibrated DLL
+-------------------------------
+
+Before their rows were written, one run of each new bench was profiled with ``signoff sim`` at tt: the dll deck (32.5 periods of the DLL with the bank's clock inputs, acquisition at reltol 1e-3 and the last 16 cycles at 1e-4) took 140 s of analysis, against 495 s for the same deck with the whole bank, the dll_loop deck (28.5 periods at 1e-3) 68 to 102 s, and the whole receiver's transient 221 to 372 s at a corner with its DLL-alone lock run beside it. The tail of the dll deck costs the same at reltol 1e-4 as at 3e-4 (140 s either way at tt), so it runs at the sign-off's 1e-4, which also removes the 5 to 8 ps of cycle-to-cycle wander that 3e-4 left on the middle taps.
+
+In the ``.ci/run`` of commit adb8594 on a clean clone with an empty HOME, ngspice's own analysis times add up to 74.3 CPU-minutes for the 120 trim runs, 41.7 for the 16 dll runs (six matched runs at two ref edges and three corners, and ten mismatch samples, the longest 171 s), 15.5 for the three whole-receiver transients and 3.0 for the three dll_loop runs, without the runs that print no analysis time (the receiver's DLL-alone lock, the DC and AC benches, the faults). That run ended SIGNOFF PASS on both configurations (40 of 40 items of the chain's specification rows and 5 of 5 faults, and the core's DRC, LVS, extraction, 3 rows and layout fault) with 222 pytest cases, in 1858 s (31 minutes) wall and 8510 s of user and system time (142 CPU-minutes) on 8 cores. ``make dll-mismatch`` (20 dll runs, 57 CPU-minutes) ran beside it for 17 of those minutes, so its wall time is longer than a run alone. CI2_TEXT
+

@@ -185,7 +185,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 39
      - The whole receiver at ss_cold, started from the DLL-alone lock voltage with a 0.2 ns rst_n, lost lock: the reset cleared the start-up gate, tap 31's first edge led ref by 0.39 ns and armed it too late to take that ref edge, and the loop slipped towards two periods.
      - The receiver fails at ss_cold, and a restart near lock can slip a cycle
-     - The PFD's flip-flops and its gate are reset only once rst_n has pulled vctrl about two nfet thresholds up (0.4 to 0.6 V above the lock voltage, a line under 10 ns at every corner), so a short rst_n near lock leaves the loop running and the gate drops no ref edge. The pump's down side is held off while rst_n is low, so the reset pfet alone moves vctrl. The datasheet gives the minimum rst_n width from an empty loop capacitor at every corner.
+     - The PFD's flip-flops and its gate are reset only once rst_n has pulled vctrl about two nfet thresholds up (0.4 to 0.6 V above the lock voltage, a line under 10 ns at every corner), so a short rst_n near lock leaves the loop running and the gate drops no ref edge. The pump's down side is held off while rst_n is low, so the reset pfet alone moves vctrl. The datasheet gives the minimum rst_n width from an empty loop capacitor at every corner. The gate itself still needs tap 31 about 1 ns ahead to take the next refd edge, not the 50 ps that the plan named as the alternative, so the receiver deck starts vctrl 8 mV above the DLL-alone lock voltage with the gate closed (design notes, Start of the receiver deck).
      - ``receiver`` at every corner; ``dll_loop`` (a 0.2 ns rst_n near lock, dll_restart) at every corner; ``dll`` (reset_width_ns from vctrl at 0 V)
    * - 40
      - Ten mismatch samples of the release 0.5 DLL at tt gave a worst tap error of 59 to 210 ps, seven of ten over the 100 ps row, and two samples never within the lock window.

@@ -205,7 +205,7 @@ def plot_dll(spec, run, out):
     axis.set_ylabel("|tap 31 - refd| (ps)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
-    figure.suptitle("DLL lock with the slicer bank, 50 ps window dashed", fontsize=10)
+    figure.suptitle("DLL lock with the bank's clock inputs, 50 ps window dashed", fontsize=10)
     stamp(figure, run)
     figure.tight_layout()
     figure.savefig(out / "dll_lock.png", dpi=90)
