@@ -479,7 +479,7 @@ From vctrl at 0 V the detector first tripped after 20.9 ns at tt, too close to t
 Restart near lock
 -----------------
 
-The dll_loop deck locks from the fast end, then drops rst_n for 0.2 ns about 0.4 ns ahead of a refd edge. The reset pfet raises vctrl by about 10 mV, which puts tap 31 0.6 to 1.9 ns ahead of refd over the next cycles, and the loop must take that back without a slip. With the new reset the PFD does not see the pulse. The same run with the release 0.5 PFD (its gate clocked by dn and cleared by rst_n through a small inverter) recovered too, to a ratio of 0.28 at ss_cold, because a 0.2 ns pulse is too short to clear that gate. The release 0.5 failure needed the gate cleared, as it was when the receiver deck computed its operating point with rst_n low.
+The dll_loop deck locks from the fast end, then drops rst_n for 0.2 ns about 0.4 ns ahead of a refd edge. The reset pfet raises vctrl by about 10 mV, which puts tap 31 0.74 to 1.70 ns ahead of refd over the next cycles (sign-off of commit adb8594), and the loop must take that back without a slip. With the new reset the PFD does not see the pulse. The same run with the release 0.5 PFD (its gate clocked by dn and cleared by rst_n through a small inverter) recovered too, to a ratio of 0.28 at ss_cold, because a 0.2 ns pulse is too short to clear that gate. The release 0.5 failure needed the gate cleared, as it was when the receiver deck computed its operating point with rst_n low.
 
 Start of the receiver deck
 --------------------------
