@@ -7,7 +7,8 @@
 * The PFD then compares two edges of one shape whatever edge ref has, and every tap is timed from refd.
 * Tap 31 drives the PFD's input in place of a next cell, so it carries every tap's load. The line must
 * fold back so that the PFD sits beside both of its ends, because a few femtofarads of extra wire on tap 31
-* slow cell 31 alone by tens of picoseconds.
+* slow cell 31 alone by tens of picoseconds. The cell's own tap buffer (clkref) drives no slicer, which
+* changes only that buffer's output edge, not refd's.
 xcellref vdds vss ref refd clkref vctrl vcp delay
 
 * delay line, tap k at the output of cell k

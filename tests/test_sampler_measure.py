@@ -408,28 +408,18 @@ def test_dll_loop_ratio_of_shrinking_error(tmp_path, capsys, first):
     assert values["error_ratio"] == pytest.approx(0.8 ** 13, rel=1e-3)
 
 
+# errors from the fast end, and errors at the release within half a period either way
 @pytest.mark.parametrize("first, final, ratio", [
     (-10e-9, 2.5e-9, 0.25),
     (-10e-9, -10e-9, 1.0),
     (-10e-9, -12.5e-9, 1.25),
-])
-def test_dll_loop_ratio_keeps_magnitudes(tmp_path, capsys, first, final, ratio):
-    write_table(tmp_path / "dll_loop.txt", loop_table(loop_run(approach(first, final))))
-    sampler_measure.measure_dll_loop(tmp_path)
-    values = figures(capsys)
-    assert values["first_error_ns"] == pytest.approx(first * 1e9, rel=1e-4)
-    assert values["last_error_ns"] == pytest.approx(final * 1e9, rel=1e-4)
-    assert values["error_ratio"] == pytest.approx(ratio, rel=1e-4)
-
-
-@pytest.mark.parametrize("first, final, ratio", [
     (-4e-9, -1e-9, 0.25),
     (4e-9, 1e-9, 0.25),
     (-2e-9, 0.5e-9, 0.25),
     (0.3e-9, 0.3e-9, 1.0),
     (-1e-9, -3e-9, 3.0),
 ])
-def test_dll_loop_error_at_release_within_half_a_period(tmp_path, capsys, first, final, ratio):
+def test_dll_loop_ratio_keeps_magnitudes(tmp_path, capsys, first, final, ratio):
     write_table(tmp_path / "dll_loop.txt", loop_table(loop_run(approach(first, final))))
     sampler_measure.measure_dll_loop(tmp_path)
     values = figures(capsys)
