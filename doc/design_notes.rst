@@ -491,6 +491,11 @@ Measurement of taps after the release
 
 The first dll measurements trimmed every edge list at the reset release. A tap-31 edge launched before the release but arriving after it was then paired with the next refd edge, which fails the pairing or shifts a figure by a whole period whenever tap 31 lags refd at the release. At ss_cold tap 31's last edge before the release came only 0.37 ns ahead of it. The tests of the new measurements found this (``tests/test_sampler_measure.py``). Edges are now paired from the start of the run, where the line is empty, and the cycles after the release are selected afterwards. The receiver's lock check had also kept timing tap 31 from the ref pin, which reads refd's own 0.8 to 1 ns latency as error, and now reads refd.
 
+Measurement of a sign-off with mismatch samples
+-----------------------------------------------
+
+Two ``.ci/run`` attempts failed on the dll_tap_error_mismatch row before commit adb8594, both in the measurement. In the first (commit 574ed15), one sample at tt held its taps within 74 ps but left tap 31 outside the 50 ps lock window, and the measurement raised an error for the unlocked run, so signoff voided the sample and the row had no value. A run that never locks now prints ``locked = 0`` and no lock count, which still fails the lock row on a matched run, while its tap error is judged. In the second (commit 4a16d35), six of ten samples failed the pairing with 34 refd edges against 31 tap edges: while vctrl rises from 0 V at the start of the dll deck, a slow cell in some samples swallowed an early edge, which index pairing from the start of the run cannot survive. The deck holds the line at its fast end, under half a period, through the last period of its reset, so refd's edges are now taken from one period before the release and each tap's from refd's first edge on, which pairs every tap edge with the refd edge that launched it. A line that lagged there would fail the pairing rather than give a figure.
+
 Sampler logic after reset
 -------------------------
 
