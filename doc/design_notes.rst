@@ -516,5 +516,5 @@ CI time with the calibrated DLL
 
 Before their rows were written, one run of each new bench was profiled with ``signoff sim`` at tt: the dll deck (32.5 periods of the DLL with the bank's clock inputs, acquisition at reltol 1e-3 and the last 16 cycles at 1e-4) took 140 s of analysis, against 495 s for the same deck with the whole bank, the dll_loop deck (28.5 periods at 1e-3) 68 to 102 s, and the whole receiver's transient 221 to 372 s at a corner with its DLL-alone lock run beside it. The tail of the dll deck costs the same at reltol 1e-4 as at 3e-4 (140 s either way at tt), so it runs at the sign-off's 1e-4, which also removes the 5 to 8 ps of cycle-to-cycle wander that 3e-4 left on the middle taps.
 
-In the ``.ci/run`` of commit adb8594 on a clean clone with an empty HOME, ngspice's own analysis times add up to 74.3 CPU-minutes for the 120 trim runs, 41.7 for the 16 dll runs (six matched runs at two ref edges and three corners, and ten mismatch samples, the longest 171 s), 15.5 for the three whole-receiver transients and 3.0 for the three dll_loop runs, without the runs that print no analysis time (the receiver's DLL-alone lock, the DC and AC benches, the faults). That run ended SIGNOFF PASS on both configurations (40 of 40 items of the chain's specification rows and 5 of 5 faults, and the core's DRC, LVS, extraction, 3 rows and layout fault) with 222 pytest cases, in 1858 s (31 minutes) wall and 8510 s of user and system time (142 CPU-minutes) on 8 cores. ``make dll-mismatch`` (20 dll runs, 57 CPU-minutes) ran beside it for 17 of those minutes, so its wall time is longer than a run alone. A second ``.ci/run`` of commit adb8594 on a clean clone with an empty HOME, alone on the machine, was green in 1438 s (24 minutes) wall with 7996 s of user and 102 s of system time (135 CPU-minutes), SIGNOFF PASS on both configurations with the same figures and 222 pytest cases. That is within the 30 minutes and 200 CPU-minutes of the budget. Release 0.5's run of commit 3f65cfe took 140 CPU-minutes with the whole bank in the dll bench at one ref edge, so the second ref edge, the ten mismatch samples, the receiver at two more corners and the sampler logic's bench and flow cost about what the bank's clock inputs saved. No 2-core machine was tried. From the CPU time alone such a machine would need about 70 minutes, inside CI's limit of 120 minutes, and the calibrated slicer bank is budgeted at about 27 CPU-minutes more.
+In the ``.ci/run`` of commit adb8594 on a clean clone with an empty HOME, ngspice's own analysis times add up to 74.3 CPU-minutes for the 120 trim runs, 41.7 for the 16 dll runs (six matched runs at two ref edges and three corners, and ten mismatch samples, the longest 171 s), 15.5 for the three whole-receiver transients and 3.0 for the three dll_loop runs, without the runs that print no analysis time (the receiver's DLL-alone lock, the DC and AC benches, the faults). That run ended SIGNOFF PASS on both configurations (40 of 40 items of the chain's specification rows and 5 of 5 faults, and the core's DRC, LVS, extraction, 3 rows and layout fault) with 222 pytest cases, in 1858 s (31 minutes) wall and 8510 s of user and system time (142 CPU-minutes) on 8 cores. ``make dll-mismatch`` (20 dll runs, 57 CPU-minutes) ran beside it for 17 of those minutes, so its wall time is longer than a run alone. A second ``.ci/run`` of commit adb8594 on a clean clone with an empty HOME, alone on the machine, was green in 1438 s (24 minutes) wall with 7996 s of user and 102 s of system time (135 CPU-minutes), SIGNOFF PASS on both configurations with the same figures and 222 pytest cases. That is within the 30 minutes and 200 CPU-minutes of the budget. Release 0.5's run of commit 3f65cfe took 140 CPU-minutes with the whole bank in the dll bench at one ref edge, so the second ref edge, the ten mismatch samples, the receiver at two more corners and the sampler logic's bench and flow cost about what the bank's clock inputs saved. No 2-core machine was tried. From the CPU time alone such a machine would need about 70 minutes, inside CI's limit of 120 minutes, and the calibrated slicer bank is budgeted at about 27 CPU-minutes more. The ``.ci/run`` of commit 443bc84 (two loop tests merged into one case list and a comment in the DLL parent, after adb8594) on a clean clone with an empty HOME was green in 1490 s (25 minutes) wall with 8251 s of user and 104 s of system time (139 CPU-minutes), SIGNOFF PASS on both configurations and 222 pytest cases.
 
