@@ -1,7 +1,7 @@
 aegtrimchain datasheet
 ======================
 
-aegtrimchain is the DC-coupled differential receive gain chain of an impulse-UWB ranging receiver on SKY130. It takes the 100 ohm differential antenna straight onto its pins, gives 27 to 28.5 dB of gain over 480 MHz or more at maximum gain, and drives a bank of 32 slicers clocked by a delay-locked loop on the 60 MHz system clock, which hands the back end one 32-bit word of samples at 1.92 GS/s each reference period. An enable pin powers the gain stages down between pulses, so that a receiver at 1 Mpulse/s can run the chain for 40 ns of each microsecond for about 1 mW. There are no coupling capacitors. Each of the two gain stages carries a PMOS triode trim bank across its load resistors, and a test mode lets a production tester trim the chain's offset to within 3 mV at the slicer inputs through a pad buffer and its own comparator.
+aegtrimchain is the DC-coupled differential receive gain chain of an impulse-UWB ranging receiver on SKY130. It takes the 100 ohm differential antenna straight onto its pins, gives 27 to 28.5 dB of gain over 480 MHz or more at maximum gain, and drives a bank of 32 slicers clocked by a delay-locked loop on the 60 MHz system clock, which hands the back end one 32-bit word of samples at 1.92 GS/s each reference period. An enable pin powers the gain stages down between pulses, so that a receiver at 1 Mpulse/s can run the chain for 40 ns of each microsecond for about 1 mW. There are no coupling capacitors. Each of the two gain stages carries a PMOS triode trim bank across its load resistors, and a test mode lets a production tester trim the chain's offset to within 3 mV at the slicer inputs, at the supply and temperature of the trim, through a pad buffer and its own comparator.
 
 The chain contains a shunt-feedback TIA that matches the antenna, two resistor-loaded variable-gain stages (VGA1, VGA2) with seven equal steps of about 1.4 dB each, a unity-gain buffer (BUF) to the slicers, pass-gate taps after VGA1 and BUF with a source-follower pad buffer, a constant-gm bias reference, and the test-mode logic. The core (VGA1, VGA2, both taps and BUF) is drawn and every figure below that involves it comes from its extracted layout. The TIA, pad buffer and bias block and the whole sampler (delay line, PFD, charge pump, bias and slicer bank) are schematics with estimated wire loads, and both logic blocks are synthesisable SystemVerilog. Every figure in this datasheet comes from the sign-off run of commit adb8594 (``.ci/run`` on a clean clone) unless another run is named beside it.
 
@@ -269,6 +269,7 @@ Tester requirements
 
 The tester must meet these conditions, which the residual rows below are run with.
 
+- Trim at the supply that the part will run at, because the codes null the offset at the trim's supply and temperature only.
 - Trim the part with the antenna's own DC resistance at the inputs (100 ohm for a balanced antenna, a short for a balun). A TIA offset reaches the output about 2 times with 100 ohm and about 7.5 times with the inputs shorted, so a part trimmed on one source and used on the other is off by up to 25 mV.
 - The comparator may have up to 1 mV of offset. The swapped searches cancel it together with the pad buffer's own offset.
 - The comparator's decision must be settled by the rising tclk edge that follows it, and cmp must be 1 when obsp is above obsn.
@@ -293,7 +294,7 @@ Offset after a room-temperature trim
 
 The tester trims each part once at 27 C, and you restore the codes through load after every reset, at whatever temperature the part then runs. The offset at the BUF output then moves with temperature, because the codes null the offset at 27 C only. The trim banks are pfet triode fingers, whose resistance follows the pfet's mobility and threshold while the loads follow res_high_po, and the pairs' offset at the output follows gm/Id. No run has yet separated these shares.
 
-``make drift`` trims 10 mismatch seeds at tt with the trim bench, including its receiver noise, then holds each seed's codes in normal use (gains at 7, test mode off) and reads the operating point at -40, 27 and 85 C. The offset at 27 C must agree with the search's own residual to within 0.1 mV. In the run of ``make drift`` on commit 80f7352 the residual after the trim is at most 0.93 mV, and with the same codes the offset reaches 3.63 mV at -40 C and 2.14 mV at 85 C. One seed of 10 exceeds 3 mV, in the cold. After a room-temperature trim you should therefore expect up to about 3.6 mV over the whole temperature range, which is over the 3 mV that the residual row holds at the trim temperature. The row on this figure (drift_offset, in corners/drift.toml) gates nothing.
+``make drift`` trims 10 mismatch seeds at tt with the trim bench, including its receiver noise, then holds each seed's codes in normal use (gains at 7, test mode off) and reads the operating point at -40, 27 and 85 C. The offset at 27 C must agree with the search's own residual to within 0.1 mV. In the run of ``make drift`` on commit 80f7352 the residual after the trim is at most 0.93 mV, and with the same codes the offset reaches 3.63 mV at -40 C and 2.14 mV at 85 C. One seed of 10 exceeds 3 mV, in the cold. On tt transistors at 1.8 V you should therefore expect up to about 3.6 mV over the whole temperature range, which is over the 3 mV that the residual row holds at the trim temperature. The codes also null the offset at the trim's supply only. A part trimmed at 1.8 V and run at 1.71 V, and a slow or fast part trimmed at 27 C and 1.8 V and run at the slow-cold or fast-hot corner, exceed 3 mV on some samples. The row on this figure (drift_offset, in corners/drift.toml) gates nothing.
 
 .. include:: drift.rst
 
@@ -303,6 +304,8 @@ Figures
 Every figure below comes from one run, named at the top of the included table. Rows marked extracted ran on the chain with the extracted core and the TIA, pad buffer and bias block as schematics. The model rows come from the Python model, whose parameters are fitted from block runs on the same netlist at the same corner.
 
 .. include:: results.rst
+
+The three residual rows run the search and read the offset at the same corner, so their ss_cold and ff_hot figures are for a part trimmed at that corner, not for a part trimmed at 27 C as in the production flow (see Offset after a room-temperature trim).
 
 Power, test mode off, at every corner (``make power-corners`` on commit 0f18ba4): 11.39 mW at tt, 7.46 mW at ss_cold and 16.83 mW at ff_hot. The power row holds at tt. The spread follows the constant-gm bias, whose currents scale with the inverse of the sheet resistance and with gm/Id.
 

@@ -192,3 +192,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - dll_tap_error and dll_lock fail on most dies
      - Samples of the release 0.5 DLL with each group at four times its area for mismatch alone put 0.55 of the middle taps' variance in the delay cells' inverters, 0.32 in the starving devices, and 0.59 and 0.26 of tap 31's static variance in the pump's sources and the PFD. The inverter nfets are now 2/0.15 um, the starving devices 4/1 um (nfet) and 5.6/0.7 um (pfet), the pump's sources 1/1 and 1.4/1 um, and the bias branch runs at 1.5 times a cell's current so that vcp follows the loop. The PFD's input inverters match the cell's.
      - ``dll_mismatch`` (dll_tap_error_mismatch, 10 samples at tt); ``make dll-mismatch`` at ss_cold and ff_hot; the shares in the design notes
+   * - 41
+     - A 27 C trim was said to hold about 3.6 mV on any part; other supplies, slow and fast parts exceed 3 mV on some samples.
+     - Datasheet overstated
+     - Narrowed to tt, 1.8 V; trim at the operating supply.
+     - Datasheet

@@ -24,7 +24,7 @@ aegtrimchain is a DC-coupled differential receive gain chain for the impulse-UWB
 
 ## Results
 
-The receiver's sampler (the DLL, the bank of 32 slicers and the retiming logic, release 0.5) is at transistor level as schematics with estimated wire loads, and its logic is co-simulated in ngspice through d_cosim and Verilator. The chain is at transistor level with the core (both gain stages, both taps and BUF) drawn in Magic and simulated extracted with capacitance only, the TIA, pad buffer and bias block as schematics with estimated wire and pad loads, the trim logic co-simulated the same way, the logic's own bench, reset test and OpenROAD flow, and a Python model of the stages fitted at each corner. Every chain bench loads BUF with the slicer bank. Release 0.4 added power-down for duty-cycled reception and a trim range of at least 4 sigma of the offset that each search must remove. Release 0.5 filters the observation path, decides each stage-2 trim bit on 3 reads, brings the sign-off within its CPU budget, and adds the sampler. Release 0.6 feeds the DLL's line and PFD from one more starved cell, so that the DLL holds for ref edges of 0.1 to 1 ns, resets the PFD only from the fast end, so that a short rst_n near lock cannot slip a cycle, sizes the DLL against mismatch, runs the whole receiver at every corner, and gives the sampler's retiming logic its own bench, reset test and flow. Every figure below comes from the `.ci/run` of commit adb8594 on a clean clone (`signoff run` of both configurations, which ended SIGNOFF PASS on both). "Extracted" marks figures of the chain with the extracted core, "schematic" figures of the sampler alone, and "model" the Python model. The residual offsets are the worst of 10 fixed mismatch seeds at each corner (20 runs for the two comparator offsets), with receiver noise added at the tester comparator. The full tables, plots and the model's figures are in the [datasheet](doc/datasheet.rst).
+The receiver's sampler (the DLL, the bank of 32 slicers and the retiming logic, release 0.5) is at transistor level as schematics with estimated wire loads, and its logic is co-simulated in ngspice through d_cosim and Verilator. The chain is at transistor level with the core (both gain stages, both taps and BUF) drawn in Magic and simulated extracted with capacitance only, the TIA, pad buffer and bias block as schematics with estimated wire and pad loads, the trim logic co-simulated the same way, the logic's own bench, reset test and OpenROAD flow, and a Python model of the stages fitted at each corner. Every chain bench loads BUF with the slicer bank. Release 0.4 added power-down for duty-cycled reception and a trim range of at least 4 sigma of the offset that each search must remove. Release 0.5 filters the observation path, decides each stage-2 trim bit on 3 reads, brings the sign-off within its CPU budget, and adds the sampler. Release 0.6 feeds the DLL's line and PFD from one more starved cell, so that the DLL holds for ref edges of 0.1 to 1 ns, resets the PFD only from the fast end, so that a short rst_n near lock cannot slip a cycle, sizes the DLL against mismatch, runs the whole receiver at every corner, and gives the sampler's retiming logic its own bench, reset test and flow. Every figure below comes from the `.ci/run` of commit adb8594 on a clean clone (`signoff run` of both configurations, which ended SIGNOFF PASS on both). "Extracted" marks figures of the chain with the extracted core, "schematic" figures of the sampler alone, and "model" the Python model. The residual offsets are the worst of 10 fixed mismatch seeds at each corner (20 runs for the two comparator offsets), each trimmed and read at that corner, with receiver noise added at the tester comparator. The full tables, plots and the model's figures are in the [datasheet](doc/datasheet.rst).
 
 | Row | Limit | From | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The receiver's sampler (the DLL, the bank of 32 slicers and the retiming logic, 
 | S11, 10 to 300 MHz (dB) | at most -9 | extracted | -20.5 | -21.8 | -16.2 |
 | S11, 10 to 600 MHz (dB), stretch | at most -10 at tt | extracted | -16.1 | | |
 | Noise figure at 100 MHz (dB) | at most 12 | extracted | 9.90 | 9.31 | 10.44 |
-| Residual offset after trim (mV) | at most 3 | extracted | 0.93 | 1.18 | 1.06 |
+| Residual offset after trim, trimmed and read at the same corner (mV) | at most 3 | extracted | 0.93 | 1.18 | 1.06 |
 | Residual offset through a balun (mV), project row | at most 3 | extracted | 1.51 | 1.20 | 1.53 |
 | Residual offset with 1 mV of comparator offset either way (mV), project row | at most 3 | extracted | 1.45 | 1.52 | 1.65 |
 | Stage 1 trim range (sigma of the tap1 offset), project row | at least 4 | extracted, 30 samples | 5.58 | 4.97 | 6.05 |
@@ -65,7 +65,7 @@ The receiver's sampler (the DLL, the bank of 32 slicers and the retiming logic, 
 | Sampler logic bench failures, unknown outputs after reset, project rows | 0, 0 | RTL in Icarus | 0, 0 | | |
 | Sampler logic routing violations, setup and hold slack (ns), slow and fast with 5% derate, project rows | 0, at least 0 | routed logic | 0, 0.56, 0.41 | | |
 
-The sampler's rows are the project's own, from the architecture. The DLL rows run on the DLL with the bank's clock inputs, whose taps lie within 3.1 ps of those with the whole bank at tt, with ref edges of 0.1 and 1 ns at every corner, and the tap error also on 10 mismatch samples at tt. `make dll-mismatch` (commit adb8594) puts the worst tap of 10 samples at 74.2 ps at ss_cold and 64.0 ps at ff_hot. One sample of 10 at tt and three at ss_cold hold their taps within 100 ps but leave tap 31 47 to 65 ps off at the end of the run, outside the 50 ps lock window, which the lock row judges on matched devices only. The receiver rows run the whole receiver at every corner, where every word bit whose input exceeds 10 mV at its slicer's clock edge is judged against the sign of that input. The bank hangs about 130 fF on each of outp and outn, which took about 4% off the chain's bandwidth. The trim range rows hold the sigma of each sample's untrimmed offset over its full-bank swing at most 0.25, which is a range of at least 4 sigma. Power at ss_cold and ff_hot comes from `make power-corners` on commit 0f18ba4, because both power rows hold at tt only. With en high for 40 ns of every microsecond the chain averages 0.99 mW at tt. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended. The receiver noise at the tester comparator is 0.40, 0.35 and 0.42 mV rms at tt, ss_cold and ff_hot, and the searches of the trim runs took 91 to 94 test clocks. After one trim at 27 C the offset at the BUF output moves to at most 3.63 mV at -40 C and 2.14 mV at 85 C over 10 seeds (`make drift` on commit 80f7352), so one seed in ten exceeds 3 mV in the cold. The residual row holds at the trim temperature. All six planted faults (the TIA feedback resistors drawn ten times long, a TIA wire load with the wrong unit prefix, the TIA tail switch's gate tied to vdd, two trim bits with swapped labels in the layout, the swapped searches reading cmp straight, and the PFD's up and down outputs swapped at the charge pump) are caught. `signoff/pending` lists the drift figure, which gates nothing, and every part of the calibrated slicer bank, which is not built yet. No row of the specification is listed there.
+The sampler's rows are the project's own, from the architecture. The DLL rows run on the DLL with the bank's clock inputs, whose taps lie within 3.1 ps of those with the whole bank at tt, with ref edges of 0.1 and 1 ns at every corner, and the tap error also on 10 mismatch samples at tt. `make dll-mismatch` (commit adb8594) puts the worst tap of 10 samples at 74.2 ps at ss_cold and 64.0 ps at ff_hot. One sample of 10 at tt and three at ss_cold hold their taps within 100 ps but leave tap 31 47 to 65 ps off at the end of the run, outside the 50 ps lock window, which the lock row judges on matched devices only. The receiver rows run the whole receiver at every corner, where every word bit whose input exceeds 10 mV at its slicer's clock edge is judged against the sign of that input. The bank hangs about 130 fF on each of outp and outn, which took about 4% off the chain's bandwidth. The trim range rows hold the sigma of each sample's untrimmed offset over its full-bank swing at most 0.25, which is a range of at least 4 sigma. Power at ss_cold and ff_hot comes from `make power-corners` on commit 0f18ba4, because both power rows hold at tt only. With en high for 40 ns of every microsecond the chain averages 0.99 mW at tt. A bias start-up time of 0 means that every tail was within 2% of its live value when the supply ramp ended. The receiver noise at the tester comparator is 0.40, 0.35 and 0.42 mV rms at tt, ss_cold and ff_hot, and the searches of the trim runs took 91 to 94 test clocks. After one trim at 27 C, at tt and 1.8 V, the offset at the BUF output moves to at most 3.63 mV at -40 C and 2.14 mV at 85 C over 10 seeds (`make drift` on commit 80f7352), so one seed in ten exceeds 3 mV in the cold. The codes null the offset at the trim's supply and temperature only: a part trimmed at 1.8 V and run at 1.71 V, and a slow or fast part trimmed at 27 C and 1.8 V and run at ss_cold or ff_hot, exceed 3 mV on some samples, so the tester trims at the supply that the part will run at. All six planted faults (the TIA feedback resistors drawn ten times long, a TIA wire load with the wrong unit prefix, the TIA tail switch's gate tied to vdd, two trim bits with swapped labels in the layout, the swapped searches reading cmp straight, and the PFD's up and down outputs swapped at the charge pump) are caught. `signoff/pending` lists the drift figure, which gates nothing, and every part of the calibrated slicer bank, which is not built yet. No row of the specification is listed there.
 
 ## Use
 
