@@ -518,3 +518,5 @@ Before their rows were written, one run of each new bench was profiled with ``si
 
 In the ``.ci/run`` of commit adb8594 on a clean clone with an empty HOME, ngspice's own analysis times add up to 74.3 CPU-minutes for the 120 trim runs, 41.7 for the 16 dll runs (six matched runs at two ref edges and three corners, and ten mismatch samples, the longest 171 s), 15.5 for the three whole-receiver transients and 3.0 for the three dll_loop runs, without the runs that print no analysis time (the receiver's DLL-alone lock, the DC and AC benches, the faults). That run ended SIGNOFF PASS on both configurations (40 of 40 items of the chain's specification rows and 5 of 5 faults, and the core's DRC, LVS, extraction, 3 rows and layout fault) with 222 pytest cases, in 1858 s (31 minutes) wall and 8510 s of user and system time (142 CPU-minutes) on 8 cores. ``make dll-mismatch`` (20 dll runs, 57 CPU-minutes) ran beside it for 17 of those minutes, so its wall time is longer than a run alone. A second ``.ci/run`` of commit adb8594 on a clean clone with an empty HOME, alone on the machine, was green in 1438 s (24 minutes) wall with 7996 s of user and 102 s of system time (135 CPU-minutes), SIGNOFF PASS on both configurations with the same figures and 222 pytest cases. That is within the 30 minutes and 200 CPU-minutes of the budget. Release 0.5's run of commit 3f65cfe took 140 CPU-minutes with the whole bank in the dll bench at one ref edge, so the second ref edge, the ten mismatch samples, the receiver at two more corners and the sampler logic's bench and flow cost about what the bank's clock inputs saved. No 2-core machine was tried. From the CPU time alone such a machine would need about 70 minutes, inside CI's limit of 120 minutes, and the calibrated slicer bank is budgeted at about 27 CPU-minutes more. The ``.ci/run`` of commit 443bc84 (two loop tests merged into one case list and a comment in the DLL parent, after adb8594) on a clean clone with an empty HOME was green in 1490 s (25 minutes) wall with 8251 s of user and 104 s of system time (139 CPU-minutes), SIGNOFF PASS on both configurations and 222 pytest cases.
 
+The ``.ci/run`` of commit eaa48c2 (documents only after c1d910f) on a clean clone with an empty HOME, alone on another machine of 8 cores (AMD EPYC at 2.0 GHz under KVM), was green in 5729 s (95 minutes) wall with 31841 s of user and 340 s of system time (536 CPU-minutes), SIGNOFF PASS on both configurations with the figures of adb8594 and 222 pytest cases. That is over the 30 minutes and 200 CPU-minutes of the budget, and inside CI's limit of 120 minutes. The circuits and benches are those of 443bc84, and ngspice's analysis times grew by 1.7 to 5 times: 163.2 CPU-minutes for the 120 trim runs (74.3 in adb8594), 177.7 for the 16 dll runs (41.7, the longest now 738 s), 54.4 for the three whole-receiver transients (15.5) and 15.7 for the three dll_loop runs (3.0). One trim run of that sign-off, run again alone on the idle machine, took 50 s of analysis against 85 s beside seven other runs, where the trim runs of adb8594 averaged 37 s beside seven others, so running eight at once slows this machine's cores far more than it slowed the first machine's. Nothing in the sign-off was cut for this; on such a machine the budget is not met.
+

@@ -85,7 +85,7 @@ make check
 
 `make typical` runs every bench once at tt. `signoff sim` draws no fewer than two mismatch samples, so the trim and wake rows take two seeds there, and the mismatch bench runs its 30 short DC samples because its rows judge a sigma. Before the sampler it took about 5 minutes and 17 CPU-minutes on 8 cores. In the sign-off of commit adb8594 each dll run took up to 171 s of analysis and each whole-receiver transient up to 321 s, after its DLL-alone lock, which was not timed, so allow about 10 minutes.
 
-`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, the sampler's rows, the model bench, both logic blocks' benches and reset tests, and the OpenROAD flow of each. `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. The `.ci/run` of commit 6fa6df0 on a clean clone with an empty HOME took 1023 s (17 minutes) wall and 116 CPU-minutes (6792 s user and 180 s system) on 8 cores, most of it in the 120 trim runs. The `.ci/run` of commit 8ae860f, with the same circuits, took 1258 s (21 minutes) wall and 133 CPU-minutes (7760 s user and 197 s system) and gave the same figures. With the sampler, the `.ci/run` of commit ba401f1 on a clean clone with an empty HOME took 1640 s (27 minutes) wall and 149 CPU-minutes (8745 s user and 182 s system) on 8 cores, within the 30 minutes and 260 CPU-minutes of the budget. The `.ci/run` of commit ec879db, with the same circuits, took 1592 s (27 minutes) wall and 138 CPU-minutes (8117 s user and 186 s system) and gave the same figures. The `.ci/run` of commit 3f65cfe, whose dll bench biases the bank's inputs at BUF's output common mode, took 1569 s (26 minutes) wall and 140 CPU-minutes (8212 s user and 175 s system), and only the dll rows' figures moved. With release 0.6, the `.ci/run` of commit adb8594 on a clean clone with an empty HOME, alone on the machine, took 1438 s (24 minutes) wall and 135 CPU-minutes (7996 s user and 102 s system) on 8 cores, within the 30 minutes and 200 CPU-minutes of the budget, and that of commit 443bc84 1490 s (25 minutes) wall and 139 CPU-minutes (8251 s user and 104 s system).
+`make check` lints the RTL, builds the Verilator library for d_cosim into `build/cosim`, draws the core into `build/layout/core.gds` (`make layout`), runs the pytest suite, then `signoff run` on both configurations in `signoff/`. `signoff/aegtrimchain.toml` holds every row of the specification on the chain with the extracted core, the sampler's rows, the model bench, both logic blocks' benches and reset tests, and the OpenROAD flow of each. `signoff/core.toml` holds the core's DRC, LVS and extraction and the core's own gain and bandwidth. The `.ci/run` of commit 6fa6df0 on a clean clone with an empty HOME took 1023 s (17 minutes) wall and 116 CPU-minutes (6792 s user and 180 s system) on 8 cores, most of it in the 120 trim runs. The `.ci/run` of commit 8ae860f, with the same circuits, took 1258 s (21 minutes) wall and 133 CPU-minutes (7760 s user and 197 s system) and gave the same figures. With the sampler, the `.ci/run` of commit ba401f1 on a clean clone with an empty HOME took 1640 s (27 minutes) wall and 149 CPU-minutes (8745 s user and 182 s system) on 8 cores, within the 30 minutes and 260 CPU-minutes of the budget. The `.ci/run` of commit ec879db, with the same circuits, took 1592 s (27 minutes) wall and 138 CPU-minutes (8117 s user and 186 s system) and gave the same figures. The `.ci/run` of commit 3f65cfe, whose dll bench biases the bank's inputs at BUF's output common mode, took 1569 s (26 minutes) wall and 140 CPU-minutes (8212 s user and 175 s system), and only the dll rows' figures moved. With release 0.6, the `.ci/run` of commit adb8594 on a clean clone with an empty HOME, alone on the machine, took 1438 s (24 minutes) wall and 135 CPU-minutes (7996 s user and 102 s system) on 8 cores, within the 30 minutes and 200 CPU-minutes of the budget, and that of commit 443bc84 1490 s (25 minutes) wall and 139 CPU-minutes (8251 s user and 104 s system). The `.ci/run` of commit eaa48c2, which changes documents only, ran on a slower machine of 8 cores (AMD EPYC, 2.0 GHz) and took 5729 s (95 minutes) wall and 536 CPU-minutes (31841 s user and 340 s system), over the budget of 30 minutes and 200 CPU-minutes, with the same figures and SIGNOFF PASS on both configurations.
 
 | Target | Does |
 |---|---|
